@@ -1,0 +1,202 @@
+"""Shared geometry helpers for the ovate_cells KLayout generators (IHP SG13G2).
+
+Runs inside KLayout's Python: standard library and pya only.  All coordinates
+taken by these helpers are in micrometres and are snapped to the 5 nm grid;
+every drawing function takes a pya.Cell and draws into it.
+
+Stable API (other generators read this file):
+  LAYERS, layer(cell, name)                    layer table and layer index
+  rect(cell, name, x0, y0, x1, y1)             one box
+  via_array(cell, via, x0, y0, x1, y1)         as many vias as fit the box, enclosure included
+  via_stack(cell, bottom, top, x0, y0, x1, y1) metals and vias from bottom to top over one box
+  ptap_row(cell, x0, y0, x1, y1)               substrate tie: Activ + pSD + Cont + Metal1
+  ptap_ring(cell, x0, y0, x1, y1, width)       four ptap rows around the box (outer edge given)
+  label(cell, metal, text, x, y)               port text on the metal's label layer (x/25)
+  sg13_library(), pcell(layout, name, params)  the kit's SG13_dev PCells
+  fail(msg)                                    clear message on stderr, exit status 1
+"""
+
+import os
+import sys
+
+GRID = 0.005  # um
+
+# name: (layer, datatype)
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.label": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.label": (10, 25),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.label": (30, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "NWell": (31, 0),
+    "Substrate": (40, 0),
+}
+
+METALS = ["Metal1", "Metal2", "Metal3"]
+VIA_BETWEEN = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2"}
+
+# via/contact: size, space, space in arrays larger than n x n (n, space), enclosure used here
+VIA_RULES = {
+    "Cont": dict(size=0.16, space=0.18, big=(4, 0.20), enc=0.07),
+    "Via1": dict(size=0.19, space=0.22, big=(3, 0.29), enc=0.05),
+    "Via2": dict(size=0.19, space=0.22, big=(3, 0.29), enc=0.05),
+}
+
+
+def fail(msg):
+    """Stop the generator with a clear message and a non-zero exit status."""
+    sys.stderr.write("ERROR: %s\n" % msg)
+    sys.stderr.flush()
+    sys.exit(1)
+
+
+def snap(v):
+    """um -> integer nm on the 5 nm grid."""
+    return int(round(v / GRID)) * 5
+
+
+def layer(cell, name):
+    ln, dt = LAYERS[name]
+    return cell.layout().layer(ln, dt)
+
+
+def rect(cell, name, x0, y0, x1, y1):
+    """Draw one box (um) on layer `name`; returns the pya.Box in dbu (1 nm)."""
+    import pya
+    b = pya.Box(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+    if b.width() > 0 and b.height() > 0:
+        cell.shapes(layer(cell, name)).insert(b)
+    return b
+
+
+def _fit(length, size, space):
+    """Number of cuts of `size` with `space` that fit in `length` (um)."""
+    n = int((length + space + 1e-9) // (size + space))
+    return max(n, 0)
+
+
+def via_array(cell, via, x0, y0, x1, y1, enc=None):
+    """Fill the box (um, the metal overlap) with cuts of `via`, leaving `enc` on
+    every side, centred.  Returns the number of cuts (0 if none fits)."""
+    r = VIA_RULES[via]
+    e = r["enc"] if enc is None else enc
+    size = r["size"]
+    w = abs(x1 - x0) - 2 * e
+    h = abs(y1 - y0) - 2 * e
+    sx = sy = r["space"]
+    nx, ny = _fit(w, size, sx), _fit(h, size, sy)
+    nbig, sbig = r["big"]
+    if nx > nbig and ny > nbig:
+        # the wider spacing is needed in one direction only
+        sy = sbig
+        ny = _fit(h, size, sy)
+    if nx < 1 or ny < 1:
+        return 0
+    cx, cy = (x0 + x1) / 2.0, (y0 + y1) / 2.0
+    px, py = size + sx, size + sy
+    # keep the array on the 5 nm grid: snap the first cut's corner
+    fx = cx - (nx * size + (nx - 1) * sx) / 2.0
+    fy = cy - (ny * size + (ny - 1) * sy) / 2.0
+    fx = snap(fx) * 1e-3
+    fy = snap(fy) * 1e-3
+    for i in range(nx):
+        for j in range(ny):
+            xa = fx + i * px
+            ya = fy + j * py
+            rect(cell, via, xa, ya, xa + size, ya + size)
+    return nx * ny
+
+
+def via_stack(cell, bottom, top, x0, y0, x1, y1):
+    """Draw every metal from `bottom` to `top` over the box and fill the vias between."""
+    i0, i1 = METALS.index(bottom), METALS.index(top)
+    for m in METALS[i0:i1 + 1]:
+        rect(cell, m, x0, y0, x1, y1)
+    for a, b in zip(METALS[i0:i1], METALS[i0 + 1:i1 + 1]):
+        via_array(cell, VIA_BETWEEN[(a, b)], x0, y0, x1, y1)
+
+
+def ptap_row(cell, x0, y0, x1, y1, contacts=True):
+    """Substrate tie over the box: Activ, pSD (0.03 um larger), Cont rows, Metal1."""
+    rect(cell, "Activ", x0, y0, x1, y1)
+    rect(cell, "pSD", min(x0, x1) - 0.03, min(y0, y1) - 0.03, max(x0, x1) + 0.03, max(y0, y1) + 0.03)
+    rect(cell, "Metal1", x0, y0, x1, y1)
+    if contacts:
+        via_array(cell, "Cont", x0, y0, x1, y1)
+
+
+def ptap_ring(cell, x0, y0, x1, y1, width=0.62):
+    """A closed ptap ring whose outer edge is the box; returns the inner box (um)."""
+    import pya
+    x0, x1 = min(x0, x1), max(x0, x1)
+    y0, y1 = min(y0, y1), max(y0, y1)
+    w = width
+    outer = pya.Region(pya.Box(snap(x0), snap(y0), snap(x1), snap(y1)))
+    inner = pya.Region(pya.Box(snap(x0 + w), snap(y0 + w), snap(x1 - w), snap(y1 - w)))
+    ring = outer - inner
+    cell.shapes(layer(cell, "Activ")).insert(ring)
+    cell.shapes(layer(cell, "Metal1")).insert(ring)
+    cell.shapes(layer(cell, "pSD")).insert(ring.sized(30))
+    # contacts: horizontal sides over the full width, vertical sides between them
+    via_array(cell, "Cont", x0, y0, x1, y0 + w)
+    via_array(cell, "Cont", x0, y1 - w, x1, y1)
+    via_array(cell, "Cont", x0, y0 + w, x0 + w, y1 - w)
+    via_array(cell, "Cont", x1 - w, y0 + w, x1, y1 - w)
+    return (x0 + w, y0 + w, x1 - w, y1 - w)
+
+
+def label(cell, metal, text, x, y, size=0.2):
+    """Port text on the label layer (x/25) of `metal` ("Metal1", "Metal2", "Metal3")."""
+    import pya
+    t = pya.Text(text, pya.Trans(snap(x), snap(y)))
+    t.size = snap(size)
+    cell.shapes(layer(cell, metal + ".label")).insert(t)
+
+
+_LIB = None
+
+
+def sg13_library():
+    """Register and return the kit's SG13_dev PCell library."""
+    global _LIB
+    import pya
+    if _LIB is not None:
+        return _LIB
+    lib = pya.Library.library_by_name("SG13_dev")
+    if lib is None:
+        root = os.environ.get("PDK_ROOT", "/opt/pdk")
+        kdir = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "python")
+        for p in (kdir, os.path.join(kdir, "pycell4klayout-api", "source", "python")):
+            if p not in sys.path:
+                sys.path.append(p)
+        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+        lib = pya.Library.library_by_name("SG13_dev")
+    if lib is None:
+        fail("the SG13_dev PCell library could not be loaded from $PDK_ROOT")
+    _LIB = lib
+    return lib
+
+
+def pcell(layout, name, params):
+    """A (library proxy) cell of the kit PCell `name` with the given parameters."""
+    sg13_library()
+    c = layout.create_cell(name, "SG13_dev", params)
+    if c is None:
+        fail("PCell %s not found in SG13_dev" % name)
+    return c
+
+
+def um_str(v):
+    """A PCell length string: 12.0 -> '12u', 0.5 -> '0.5u'."""
+    s = ("%.4f" % v).rstrip("0").rstrip(".")
+    return s + "u"

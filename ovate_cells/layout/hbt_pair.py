@@ -1,0 +1,218 @@
+import json
+import sys
+
+import pya
+
+# PCELL LIMITS
+NX_MIN = 1
+NX_MAX = 10
+PCELL_LE_UM = 0.9
+PCELL_WE_UM = 0.07
+PORT_ROLES = ("C1", "C2", "B1", "B2", "E", "VSS")
+
+# LAYERS
+ACTIV = (1, 0)
+PSD = (14, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_LABEL = (8, 25)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+METAL2_LABEL = (10, 25)
+
+# RULES (nm)
+CONT_SIZE = 160
+CONT_PITCH = 360
+VIA1_SIZE = 190
+VIA1_SPACE = 220
+VIA1_ENDCAP = 50
+STUB_WIDTH = 2 * VIA1_SIZE + VIA1_SPACE + 2 * VIA1_ENDCAP
+GRID = 5
+
+# PCELL GEOMETRY (nm, device frame)
+# The PCell draws its own Activ/pSD ring around each device, 0.5 um wide and
+# without contacts. The two rings are made to share their inner side and then
+# carry the VSS contacts, so the pair needs no separate tie ring.
+RING_WIDTH = 500
+RING_OUTER_X = 3150
+RING_OUTER_BOTTOM = -3130
+RING_OUTER_TOP = 3580
+PSD_OUTER_X = 3350
+PSD_OUTER_BOTTOM = -3330
+PSD_OUTER_TOP = 3780
+FINGER_STEP = 1850
+
+
+def fail(message):
+    sys.stderr.write("hbt_pair: %s\n" % message)
+    sys.exit(1)
+
+
+def snap(value):
+    return int(round(value / GRID)) * GRID
+
+
+def read_params(path):
+    try:
+        with open(path) as handle:
+            params = json.load(handle)
+    except (OSError, ValueError) as error:
+        fail("cannot read %s (%s)" % (path, error))
+
+    for key in ("cell", "model", "nx", "ports"):
+        if key not in params:
+            fail("%s has no '%s'" % (path, key))
+    if params["model"] != "npn13G2":
+        fail("model %r is not npn13G2" % params["model"])
+
+    nx = params["nx"]
+    if not isinstance(nx, int) or isinstance(nx, bool) or not NX_MIN <= nx <= NX_MAX:
+        fail("nx=%r cannot be drawn, the npn13G2 PCell takes Nx from %d to %d"
+             % (nx, NX_MIN, NX_MAX))
+
+    ports = params["ports"]
+    if not isinstance(ports, list) or len(ports) != len(PORT_ROLES):
+        fail("ports must name %s in this order" % " ".join(PORT_ROLES))
+
+    # The kit fixes the emitter at 0.9 um x 0.07 um, so any other size is drawn at that one.
+    for key, fixed in (("le_um", PCELL_LE_UM), ("we_um", PCELL_WE_UM)):
+        if key in params and abs(params[key] - fixed) > 1e-6:
+            sys.stderr.write("hbt_pair: %s=%g is not drawable, using %g\n" % (key, params[key], fixed))
+
+    return params
+
+
+def pin_boxes(cell, layout):
+    metal1_pins = []
+    metal2_pins = []
+    for shape in cell.shapes(layout.layer(8, 2)).each():
+        metal1_pins.append(shape.bbox())
+    for shape in cell.shapes(layout.layer(10, 2)).each():
+        metal2_pins.append(shape.bbox())
+    if len(metal1_pins) != 2 or len(metal2_pins) != 1:
+        fail("npn13G2 PCell pins not as expected")
+    metal1_pins.sort(key=lambda box: box.bottom)
+    return {"B": metal1_pins[0], "C": metal1_pins[1], "E": metal2_pins[0]}
+
+
+def via1_pair(shapes, center_x, bottom, top):
+    y = snap((bottom + top) / 2 - VIA1_SIZE / 2)
+    for offset in (-VIA1_SPACE // 2 - VIA1_SIZE, VIA1_SPACE // 2):
+        x = snap(center_x + offset)
+        shapes.insert(pya.Box(x, y, x + VIA1_SIZE, y + VIA1_SIZE))
+
+
+def contact_row(shapes, start, stop, fixed, horizontal):
+    count = (stop - start - CONT_SIZE) // CONT_PITCH + 1
+    first = snap(start + (stop - start - (count - 1) * CONT_PITCH - CONT_SIZE) / 2)
+    for index in range(count):
+        low = first + index * CONT_PITCH
+        half = CONT_SIZE // 2
+        if horizontal:
+            shapes.insert(pya.Box(low, fixed - half, low + CONT_SIZE, fixed + half))
+        else:
+            shapes.insert(pya.Box(fixed - half, low, fixed + half, low + CONT_SIZE))
+
+
+def label(shapes, text, x, y):
+    shapes.insert(pya.Text(text, pya.Trans(pya.Trans.R0, x, y)))
+
+
+def build(params):
+    nx = params["nx"]
+    names = dict(zip(PORT_ROLES, params["ports"]))
+
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    top = layout.create_cell(params["cell"])
+
+    device = layout.create_cell("npn13G2", "SG13_dev", {
+        "Nx": nx,
+        "le": "%gu" % PCELL_LE_UM,
+        "we": "%gu" % PCELL_WE_UM,
+    })
+    if device is None:
+        fail("SG13_dev has no npn13G2 PCell, check KLAYOUT_PATH")
+    pins = pin_boxes(device, layout)
+    span = FINGER_STEP * (nx - 1)
+
+    # DEVICE PLACEMENT
+    # Q2 sits right of the axis as drawn, Q1 is its M90 image, and the offset
+    # lays the two PCell rings on top of each other along the axis.
+    offset = RING_OUTER_X - RING_WIDTH // 2
+    placements = {
+        "1": pya.Trans(pya.Trans.M90, -offset, 0),
+        "2": pya.Trans(pya.Trans.R0, offset, 0),
+    }
+    for trans in placements.values():
+        top.insert(pya.CellInstArray(device.cell_index(), trans))
+
+    activ = top.shapes(layout.layer(*ACTIV))
+    psd = top.shapes(layout.layer(*PSD))
+    cont = top.shapes(layout.layer(*CONT))
+    metal1 = top.shapes(layout.layer(*METAL1))
+    via1 = top.shapes(layout.layer(*VIA1))
+    metal2 = top.shapes(layout.layer(*METAL2))
+    metal1_label = top.shapes(layout.layer(*METAL1_LABEL))
+    metal2_label = top.shapes(layout.layer(*METAL2_LABEL))
+
+    outer_x = offset + span + RING_OUTER_X
+
+    # SUBSTRATE RING
+    inner = RING_WIDTH // 2
+    ring_rows = (RING_OUTER_BOTTOM + inner, RING_OUTER_TOP - inner)
+    ring_columns = (-outer_x + inner, 0, outer_x - inner)
+    for y in ring_rows:
+        box = pya.Box(-outer_x, y - inner, outer_x, y + inner)
+        activ.insert(box)
+        psd.insert(box.enlarged(PSD_OUTER_X - RING_OUTER_X, PSD_OUTER_X - RING_OUTER_X))
+        metal1.insert(box)
+        contact_row(cont, -outer_x + inner - CONT_SIZE // 2, outer_x - inner + CONT_SIZE // 2, y, True)
+    for x in ring_columns:
+        box = pya.Box(x - inner, RING_OUTER_BOTTOM, x + inner, RING_OUTER_TOP)
+        activ.insert(box)
+        psd.insert(box.enlarged(PSD_OUTER_X - RING_OUTER_X, PSD_OUTER_X - RING_OUTER_X))
+        metal1.insert(box)
+        contact_row(cont, ring_rows[0] + CONT_PITCH, ring_rows[1] - CONT_PITCH, x, False)
+    label(metal1_label, names["VSS"], 0, ring_rows[0])
+
+    # EMITTER BAR
+    emitter = pins["E"].transformed(placements["2"])
+    metal2.insert(pya.Box(-emitter.left, emitter.bottom, emitter.left, emitter.top))
+    label(metal2_label, names["E"], 0, emitter.center().y)
+
+    # COLLECTOR AND BASE STUBS
+    # Collectors leave upwards and bases downwards on Metal2, clear of the
+    # emitter bar, each to the cell edge where it is labelled.
+    stub_x = offset + span // 2
+    for side, sign in (("1", -1), ("2", 1)):
+        center_x = sign * stub_x
+        half = STUB_WIDTH // 2
+
+        collector = pins["C"].transformed(placements[side])
+        metal2.insert(pya.Box(center_x - half, collector.bottom, center_x + half, PSD_OUTER_TOP))
+        via1_pair(via1, center_x, collector.bottom, collector.top)
+        label(metal2_label, names["C" + side], center_x, PSD_OUTER_TOP - half)
+
+        base = pins["B"].transformed(placements[side])
+        metal2.insert(pya.Box(center_x - half, PSD_OUTER_BOTTOM, center_x + half, base.top))
+        via1_pair(via1, center_x, base.bottom, base.top)
+        label(metal2_label, names["B" + side], center_x, PSD_OUTER_BOTTOM + half)
+
+    return layout, top
+
+
+def main():
+    params_path = globals().get("params")
+    out_path = globals().get("out")
+    if not params_path or not out_path:
+        fail("run with -rd params=CELL.json -rd out=CELL.gds")
+
+    layout, top = build(read_params(params_path))
+    layout.write(out_path)
+    box = top.dbbox()
+    print("hbt_pair: wrote %s, %s, %.3f um x %.3f um" % (out_path, top.name, box.width(), box.height()))
+
+
+main()
