@@ -15,9 +15,11 @@ ACTIV = (1, 0)
 PSD = (14, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
 METAL1_LABEL = (8, 25)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
 METAL2_LABEL = (10, 25)
 
 # RULES (nm)
@@ -37,7 +39,7 @@ RING_WIDTH = 500
 RING_OUTER_X = 3150
 RING_OUTER_BOTTOM = -3130
 RING_OUTER_TOP = 3580
-PSD_OUTER_X = 3350
+PSD_MARGIN = 200
 PSD_OUTER_BOTTOM = -3330
 PSD_OUTER_TOP = 3780
 FINGER_STEP = 1850
@@ -74,7 +76,7 @@ def read_params(path):
     if not isinstance(ports, list) or len(ports) != len(PORT_ROLES):
         fail("ports must name %s in this order" % " ".join(PORT_ROLES))
 
-    # The kit fixes the emitter at 0.9 um x 0.07 um, so any other size is drawn at that one.
+    # The kit allows only the 0.9 um x 0.07 um emitter. Other sizes are drawn at that size with a warning.
     for key, fixed in (("le_um", PCELL_LE_UM), ("we_um", PCELL_WE_UM)):
         if key in params and abs(params[key] - fixed) > 1e-6:
             sys.stderr.write("hbt_pair: %s=%g is not drawable, using %g\n" % (key, params[key], fixed))
@@ -83,12 +85,8 @@ def read_params(path):
 
 
 def pin_boxes(cell, layout):
-    metal1_pins = []
-    metal2_pins = []
-    for shape in cell.shapes(layout.layer(8, 2)).each():
-        metal1_pins.append(shape.bbox())
-    for shape in cell.shapes(layout.layer(10, 2)).each():
-        metal2_pins.append(shape.bbox())
+    metal1_pins = [shape.bbox() for shape in cell.shapes(layout.layer(*METAL1_PIN)).each()]
+    metal2_pins = [shape.bbox() for shape in cell.shapes(layout.layer(*METAL2_PIN)).each()]
     if len(metal1_pins) != 2 or len(metal2_pins) != 1:
         fail("npn13G2 PCell pins not as expected")
     metal1_pins.sort(key=lambda box: box.bottom)
@@ -166,13 +164,13 @@ def build(params):
     for y in ring_rows:
         box = pya.Box(-outer_x, y - inner, outer_x, y + inner)
         activ.insert(box)
-        psd.insert(box.enlarged(PSD_OUTER_X - RING_OUTER_X, PSD_OUTER_X - RING_OUTER_X))
+        psd.insert(box.enlarged(PSD_MARGIN, PSD_MARGIN))
         metal1.insert(box)
         contact_row(cont, -outer_x + inner - CONT_SIZE // 2, outer_x - inner + CONT_SIZE // 2, y, True)
     for x in ring_columns:
         box = pya.Box(x - inner, RING_OUTER_BOTTOM, x + inner, RING_OUTER_TOP)
         activ.insert(box)
-        psd.insert(box.enlarged(PSD_OUTER_X - RING_OUTER_X, PSD_OUTER_X - RING_OUTER_X))
+        psd.insert(box.enlarged(PSD_MARGIN, PSD_MARGIN))
         metal1.insert(box)
         contact_row(cont, ring_rows[0] + CONT_PITCH, ring_rows[1] - CONT_PITCH, x, False)
     label(metal1_label, names["VSS"], 0, ring_rows[0])
@@ -183,8 +181,8 @@ def build(params):
     label(metal2_label, names["E"], 0, emitter.center().y)
 
     # COLLECTOR AND BASE STUBS
-    # Collectors leave upwards and bases downwards on Metal2, clear of the
-    # emitter bar, each to the cell edge where it is labelled.
+    # Each stub starts at the edge of its Metal1 bar that faces the emitter bar,
+    # which leaves 0.235 um of Metal2 space there against 0.21 um for M2.b.
     stub_x = offset + span // 2
     for side, sign in (("1", -1), ("2", 1)):
         center_x = sign * stub_x

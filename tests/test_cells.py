@@ -1,0 +1,177 @@
+import json
+import os
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+from ovate_cells.benches import mirror_bench
+from ovate_cells.cells import hbt_pair, load_cases, tail_mirror
+from ovate_cells.netlist import render
+from ovate_cells.sizing import SizingError
+
+CASES = ROOT / "tests" / "cases" / "primitives.toml"
+RESOLVED = load_cases(CASES)
+KLAYOUT_ENV = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
+MIRROR = {"name": "bad_mirror", "id_out_ua": 50, "l_um": 1.0, "ic": 1.5, "outputs": 4, "units_out": 2, "units_ref": 2}
+
+
+def expected_devices(params):
+    if params["kind"] == "tail_mirror":
+        return "nmos", sum(params["units"].values()) + 2 * params["dummies_per_end"]
+    return "npn13G2", 2
+
+
+# NETLISTS
+@pytest.mark.parametrize("params", RESOLVED, ids=lambda params: params["cell"])
+def test_netlist_device_count(params):
+    netlist = render(params)
+    prefix = "XM" if params["kind"] == "tail_mirror" else "XQ"
+    devices = [line for line in netlist.splitlines() if line.startswith(prefix)]
+    assert len(devices) == expected_devices(params)[1]
+    assert f".subckt {params['cell']} {' '.join(params['ports'])}" in netlist
+
+
+def test_mirror_width_from_sizing():
+    params = tail_mirror(dict(MIRROR, name="sized"))
+    assert params["ic"] == pytest.approx(1.5, rel=0.01)
+    assert params["w_unit_um"] * 2 == pytest.approx(50e-6 * 1.0 / (params["i0_a"] * 1.5), rel=0.01)
+
+
+# SIZES THE KIT CANNOT DRAW
+def test_mirror_finger_too_narrow():
+    with pytest.raises(SizingError, match="PCell cannot draw"):
+        tail_mirror(dict(MIRROR, id_out_ua=0.4, l_um=0.13, ic=10.0))
+
+
+@pytest.mark.parametrize("key", ["units_out", "units_ref"])
+@pytest.mark.parametrize("count", [1, 3, 0])
+def test_mirror_unit_count_not_even(key, count):
+    with pytest.raises(SizingError, match=key):
+        tail_mirror(dict(MIRROR, **{key: count}))
+
+
+def test_mirror_missing_key():
+    case = dict(MIRROR)
+    del case["ic"]
+    with pytest.raises(SizingError, match="lacks ic"):
+        tail_mirror(case)
+
+
+@pytest.mark.parametrize("nx", [0, 11, 1.5])
+def test_hbt_nx_outside_pcell(nx):
+    with pytest.raises(SizingError, match="nx"):
+        hbt_pair({"name": "bad_pair", "nx": nx})
+
+
+def test_hbt_nx_at_both_ends():
+    assert hbt_pair({"name": "pair", "nx": 1})["nx"] == 1
+    assert hbt_pair({"name": "pair", "nx": 10})["nx"] == 10
+
+
+# CASES FILE
+def test_cases_missing(tmp_path):
+    with pytest.raises(SizingError, match="missing"):
+        load_cases(tmp_path / "none.toml")
+
+
+def test_cases_garbled(tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_text("[[tail_mirror]\nname = \n")
+    with pytest.raises(SizingError, match="TOML"):
+        load_cases(path)
+
+
+def test_cases_unknown_primitive(tmp_path):
+    path = tmp_path / "unknown.toml"
+    path.write_text("[[spiral]]\nname = \"x\"\n")
+    with pytest.raises(SizingError, match="spiral"):
+        load_cases(path)
+
+
+def test_cases_repeated_name(tmp_path):
+    path = tmp_path / "repeated.toml"
+    path.write_text("[[hbt_pair]]\nname = \"p\"\nnx = 1\n[[hbt_pair]]\nname = \"p\"\nnx = 2\n")
+    with pytest.raises(SizingError, match="repeats"):
+        load_cases(path)
+
+
+# GENERATED BENCH
+def test_mirror_bench_is_current():
+    committed = (ROOT / "benches" / "mirror.sp").read_text()
+    assert committed == mirror_bench(RESOLVED), "benches/mirror.sp is stale: run make benches"
+
+
+def test_mirror_bench_needs_a_mirror():
+    with pytest.raises(ValueError, match="no tail mirror"):
+        mirror_bench([params for params in RESOLVED if params["kind"] != "tail_mirror"])
+
+
+# LAYOUTS BUILT BY MAKE
+@pytest.mark.parametrize("params", RESOLVED, ids=lambda params: params["cell"])
+def test_layout_device_count(params):
+    import klayout.db as db
+
+    path = ROOT / "build" / "gds" / f"{params['cell']}.gds"
+    assert path.is_file(), f"{path.name} is missing: run make first"
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()
+    assert [cell.name for cell in top] == [params["cell"]]
+    device, count = expected_devices(params)
+    placed = [inst for inst in top[0].each_inst() if inst.cell.name.split("$")[0] == device]
+    assert len(placed) == count
+
+
+def run_layout_script(script, params, tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    return subprocess.run(["klayout", "-zz", "-r", str(ROOT / "ovate_cells" / "layout" / script),
+                           "-rd", f"params={path}", "-rd", f"out={tmp_path / 'out.gds'}"],
+                          env=KLAYOUT_ENV, capture_output=True, text=True, timeout=300)
+
+
+def test_mirror_layout_refuses_narrow_finger(tmp_path):
+    params = tail_mirror(dict(MIRROR, name="narrow"))
+    params.update(w_unit_um=0.75, ng_unit=3)
+    result = run_layout_script("tail_mirror.py", params, tmp_path)
+    assert result.returncode != 0
+    assert "finger" in result.stderr
+    assert not (tmp_path / "out.gds").exists()
+
+
+def test_hbt_layout_refuses_zero_emitters(tmp_path):
+    params = hbt_pair({"name": "pair", "nx": 1})
+    params["nx"] = 0
+    result = run_layout_script("hbt_pair.py", params, tmp_path)
+    assert result.returncode != 0
+    assert "nx" in result.stderr
+    assert not (tmp_path / "out.gds").exists()
+
+
+# COMMON-CENTROID ARRANGEMENT
+@pytest.mark.parametrize("units", [
+    {"IREF": 2, "OUT1": 2, "OUT2": 2, "OUT3": 2, "OUT4": 2},
+    {"IREF": 2, "OUT1": 4, "OUT2": 4},
+    {"IREF": 4, "OUT1": 2},
+    {"OUT1": 6, "IREF": 2},
+])
+def test_arrangement_centroids_coincide(units):
+    from ovate_cells.layout.tail_mirror import DUMMY, arrangement
+
+    slots = arrangement(units, 1)
+    assert slots[0] == slots[-1] == DUMMY
+    assert slots == slots[::-1]
+    middle = (len(slots) - 1) / 2
+    for net, count in units.items():
+        places = [index for index, name in enumerate(slots) if name == net]
+        assert len(places) == count
+        assert sum(places) / count == pytest.approx(middle)
+
+
+@pytest.mark.parametrize("units", [{}, {"IREF": 3}, {"IREF": 2, "OUT1": 0}, {"IREF": 2, "VSS": 2}])
+def test_arrangement_refuses(units):
+    from ovate_cells.layout.tail_mirror import arrangement
+
+    with pytest.raises(ValueError):
+        arrangement(units, 1)

@@ -20,7 +20,7 @@ make test     # runs pytest and both sign-off runs (signoff/primitives.toml, sig
 | KLayout (`klayout -zz -r`) | layout generators that place the kit's SG13_dev PCells |
 | Magic, Netgen | extraction and LVS, called by `signoff` |
 | IHP SG13G2 under `$PDK_ROOT` | models, PCells and rule decks (`PDK_ROOT` defaults to /opt/pdk) |
-| Python 3.11 with numpy, scipy, Jinja2, pytest | sizing core, netlist generators, tests |
+| Python 3.11 with numpy, scipy, Jinja2, pytest and the klayout module | sizing core, netlist generators, tests |
 
 The netlists are Jinja2 templates for now. Hdl21 with ihp-hdl21 is planned in its own environment and stands on the pending list.
 
