@@ -9,7 +9,7 @@ CELLS := $(shell $(PYTHON) -m ovate_cells.cells --list $(CASES))
 SOURCES := $(shell find ovate_cells -name '*.py' -o -name '*.j2' -o -name '*.csv')
 LAYOUT_COMMON := ovate_cells/layout/common.py
 
-.PHONY: all netlists layouts test pytest signoff signoff-primitives signoff-vco sizing-tables benches clean
+.PHONY: all netlists layouts views test pytest signoff signoff-primitives signoff-vco sizing-tables benches clean
 
 all: netlists layouts build/gds/primitives.gds
 
@@ -40,6 +40,10 @@ sizing-tables:
 
 benches:
 	$(PYTHON) -m ovate_cells.benches $(CASES)
+
+views: netlists
+	rm -f design/primitives/*.spice
+	cp build/netlist/*.spice design/primitives/
 
 # TESTS AND SIGN-OFF
 test: all pytest signoff
