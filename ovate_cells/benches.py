@@ -1,5 +1,3 @@
-"""Type out the benches that follow the primitive cases."""
-
 import argparse
 from pathlib import Path
 

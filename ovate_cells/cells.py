@@ -1,5 +1,3 @@
-"""Resolve the primitive sizes in a cases file into layout parameters and schematic netlists."""
-
 import argparse
 import json
 import tomllib

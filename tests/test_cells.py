@@ -175,3 +175,18 @@ def test_arrangement_refuses(units):
 
     with pytest.raises(ValueError):
         arrangement(units, 1)
+
+
+def test_signoff_lists_every_case():
+    import tomllib
+
+    config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    assert sorted(cell["name"] for cell in config["cell"]) == sorted(params["cell"] for params in RESOLVED)
+
+
+def test_merged_library_holds_every_cell():
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(ROOT / "build" / "gds" / "primitives.gds"))
+    assert sorted(cell.name for cell in layout.top_cells()) == sorted(params["cell"] for params in RESOLVED)

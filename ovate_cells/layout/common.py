@@ -1,21 +1,3 @@
-"""Shared geometry helpers for the ovate_cells KLayout generators (IHP SG13G2).
-
-Runs inside KLayout's Python: standard library and pya only.  All coordinates
-taken by these helpers are in micrometres and are snapped to the 5 nm grid;
-every drawing function takes a pya.Cell and draws into it.
-
-Stable API (other generators read this file):
-  LAYERS, layer(cell, name)                    layer table and layer index
-  rect(cell, name, x0, y0, x1, y1)             one box
-  via_array(cell, via, x0, y0, x1, y1)         as many vias as fit the box, enclosure included
-  via_stack(cell, bottom, top, x0, y0, x1, y1) metals and vias from bottom to top over one box
-  ptap_row(cell, x0, y0, x1, y1)               substrate tie: Activ + pSD + Cont + Metal1
-  ptap_ring(cell, x0, y0, x1, y1, width)       four ptap rows around the box (outer edge given)
-  label(cell, metal, text, x, y)               port text on the metal's label layer (x/25)
-  sg13_library(), pcell(layout, name, params)  the kit's SG13_dev PCells
-  fail(msg)                                    clear message on stderr, exit status 1
-"""
-
 import os
 import sys
 
@@ -41,9 +23,6 @@ LAYERS = {
     "NWell": (31, 0),
     "Substrate": (40, 0),
 }
-
-METALS = ["Metal1", "Metal2", "Metal3"]
-VIA_BETWEEN = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2"}
 
 # via/contact: size, space, space in arrays larger than n x n (n, space), enclosure used here
 VIA_RULES = {
@@ -115,15 +94,6 @@ def via_array(cell, via, x0, y0, x1, y1, enc=None):
             ya = fy + j * py
             rect(cell, via, xa, ya, xa + size, ya + size)
     return nx * ny
-
-
-def via_stack(cell, bottom, top, x0, y0, x1, y1):
-    """Draw every metal from `bottom` to `top` over the box and fill the vias between."""
-    i0, i1 = METALS.index(bottom), METALS.index(top)
-    for m in METALS[i0:i1 + 1]:
-        rect(cell, m, x0, y0, x1, y1)
-    for a, b in zip(METALS[i0:i1], METALS[i0 + 1:i1 + 1]):
-        via_array(cell, VIA_BETWEEN[(a, b)], x0, y0, x1, y1)
 
 
 def ptap_row(cell, x0, y0, x1, y1, contacts=True):

@@ -1,7 +1,11 @@
 import json
+import os
 import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+from ovate_cells.layout import common  # noqa: E402
 
 # PCELL LIMITS
 NX_MIN = 1
@@ -11,16 +15,16 @@ PCELL_WE_UM = 0.07
 PORT_ROLES = ("C1", "C2", "B1", "B2", "E", "VSS")
 
 # LAYERS
-ACTIV = (1, 0)
-PSD = (14, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_LABEL = (8, 25)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-METAL2_PIN = (10, 2)
-METAL2_LABEL = (10, 25)
+ACTIV = common.LAYERS["Activ"]
+PSD = common.LAYERS["pSD"]
+CONT = common.LAYERS["Cont"]
+METAL1 = common.LAYERS["Metal1"]
+METAL1_PIN = common.LAYERS["Metal1.pin"]
+METAL1_LABEL = common.LAYERS["Metal1.label"]
+VIA1 = common.LAYERS["Via1"]
+METAL2 = common.LAYERS["Metal2"]
+METAL2_PIN = common.LAYERS["Metal2.pin"]
+METAL2_LABEL = common.LAYERS["Metal2.label"]
 
 # RULES (nm)
 CONT_SIZE = 160
@@ -46,8 +50,7 @@ FINGER_STEP = 1850
 
 
 def fail(message):
-    sys.stderr.write("hbt_pair: %s\n" % message)
-    sys.exit(1)
+    common.fail("hbt_pair: " + message)
 
 
 def snap(value):
@@ -125,13 +128,11 @@ def build(params):
     layout.dbu = 0.001
     top = layout.create_cell(params["cell"])
 
-    device = layout.create_cell("npn13G2", "SG13_dev", {
+    device = common.pcell(layout, "npn13G2", {
         "Nx": nx,
-        "le": "%gu" % PCELL_LE_UM,
-        "we": "%gu" % PCELL_WE_UM,
+        "le": common.um_str(PCELL_LE_UM),
+        "we": common.um_str(PCELL_WE_UM),
     })
-    if device is None:
-        fail("SG13_dev has no npn13G2 PCell, check KLAYOUT_PATH")
     pins = pin_boxes(device, layout)
     span = FINGER_STEP * (nx - 1)
 

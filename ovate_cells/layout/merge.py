@@ -1,8 +1,9 @@
-# Merge the per-cell GDS files into one library. Run under klayout -zz -r with -rd out=... -rd cells="a.gds b.gds"
 import sys
 
 import pya
 
+if "cells" not in globals() or "out" not in globals():
+    sys.exit("merge: give -rd out=LIBRARY.gds -rd cells=\"A.gds B.gds\"")
 paths = cells.split()  # noqa: F821 (set by -rd)
 if not paths:
     sys.exit("merge: no cell files given")

@@ -1,11 +1,3 @@
-"""Technology current I0 and slope factor n from ngspice DC sweeps.
-
-n comes from the steepest subthreshold slope, n = 1 / (UT * max dln(ID)/dVGS).
-The inversion coefficient at each bias then follows from the EKV interpolation,
-gm/ID * n * UT = 2 / (1 + sqrt(1 + 4 IC)), and I0 = ID / (IC * W/L) is the
-median over the moderate-inversion points (0.3 < IC < 3).
-"""
-
 import argparse
 import csv
 from pathlib import Path
@@ -42,7 +34,12 @@ wrdata sweep.txt {'-' if sign > 0 else ''}i(VD)
 
 
 def fit_i0_n(vgs, drain_current, w_over_l, temp_c):
-    """Fit I0 (A) and n to one sweep of |VGS| against |ID|."""
+    """I0 (A) and n from one sweep of |VGS| against |ID|.
+
+    n comes from the steepest subthreshold slope. IC at each bias follows from
+    the EKV relation gm/ID * n * UT = 2 / (1 + sqrt(1 + 4 IC)), and I0 is the
+    median of ID / (IC * W/L) over the points with 0.3 < IC < 3.
+    """
     vgs = np.abs(np.asarray(vgs, dtype=float))
     current = np.abs(np.asarray(drain_current, dtype=float))
     if len(vgs) < 20 or np.any(~np.isfinite(current)) or np.any(current <= 0):
