@@ -1,7 +1,7 @@
 Design review
 =============
 
-The VCO plan was reviewed before any design work by reviewers who had only the product brief, the locked limits and the plan. They worked concrete cases by reading and by hand calculation from the kit's model files, and reported only faults they could show. The plan was changed for every finding below, and no limit was eased.
+Before any design work the VCO plan was taken apart against the product brief and the locked limits alone. Concrete cases were worked through it with figures read from the kit's model files, and only faults with a failing case were kept. The plan was changed for every finding below, and no limit was eased.
 
 Most of the tests that cover these findings belong to the VCO schematic and its benches, which are not built yet. Each such finding says so in its last column, and the whole set stands on the pending list as ``ovate:review:tests`` until every test exists.
 
