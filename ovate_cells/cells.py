@@ -3,13 +3,9 @@ import json
 import tomllib
 from pathlib import Path
 
+from .layout.pcell_limits import NPN_LE_UM, NPN_NX_MAX, NPN_NX_MIN, NPN_WE_UM
 from .netlist import render
 from .sizing import SizingError, size_mos
-
-HBT_NX_MAX = 10
-HBT_LE_UM = 0.9
-HBT_WE_UM = 0.07
-
 
 def _require(case, keys):
     missing = [key for key in keys if key not in case]
@@ -59,15 +55,15 @@ def tail_mirror(case):
 def hbt_pair(case):
     _require(case, ("name", "nx"))
     nx = case["nx"]
-    if not isinstance(nx, int) or not 1 <= nx <= HBT_NX_MAX:
-        raise SizingError(f"case '{case['name']}': nx = {nx} is outside 1 to {HBT_NX_MAX}, which the npn13G2 PCell draws")
+    if not isinstance(nx, int) or not NPN_NX_MIN <= nx <= NPN_NX_MAX:
+        raise SizingError(f"case '{case['name']}': nx = {nx} is outside {NPN_NX_MIN} to {NPN_NX_MAX}, which the npn13G2 PCell draws")
     return {
         "cell": case["name"],
         "kind": "hbt_pair",
         "model": "npn13G2",
         "nx": nx,
-        "le_um": HBT_LE_UM,
-        "we_um": HBT_WE_UM,
+        "le_um": NPN_LE_UM,
+        "we_um": NPN_WE_UM,
         "ports": ["C1", "C2", "B1", "B2", "E", "VSS"],
     }
 

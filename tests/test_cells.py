@@ -190,3 +190,11 @@ def test_merged_library_holds_every_cell():
     layout = db.Layout()
     layout.read(str(ROOT / "build" / "gds" / "primitives.gds"))
     assert sorted(cell.name for cell in layout.top_cells()) == sorted(params["cell"] for params in RESOLVED)
+
+
+def test_mirror_layout_refuses_length_off_grid(tmp_path):
+    params = tail_mirror(dict(MIRROR, name="off_grid"))
+    params["l_um"] = 1.005
+    result = run_layout_script("tail_mirror.py", params, tmp_path)
+    assert result.returncode != 0
+    assert "10 nm" in result.stderr

@@ -6,12 +6,8 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 from ovate_cells.layout import common  # noqa: E402
+from ovate_cells.layout.pcell_limits import NPN_LE_UM, NPN_NX_MAX, NPN_NX_MIN, NPN_WE_UM  # noqa: E402
 
-# PCELL LIMITS
-NX_MIN = 1
-NX_MAX = 10
-PCELL_LE_UM = 0.9
-PCELL_WE_UM = 0.07
 PORT_ROLES = ("C1", "C2", "B1", "B2", "E", "VSS")
 
 # LAYERS
@@ -71,16 +67,16 @@ def read_params(path):
         fail("model %r is not npn13G2" % params["model"])
 
     nx = params["nx"]
-    if not isinstance(nx, int) or isinstance(nx, bool) or not NX_MIN <= nx <= NX_MAX:
+    if not isinstance(nx, int) or isinstance(nx, bool) or not NPN_NX_MIN <= nx <= NPN_NX_MAX:
         fail("nx=%r cannot be drawn, the npn13G2 PCell takes Nx from %d to %d"
-             % (nx, NX_MIN, NX_MAX))
+             % (nx, NPN_NX_MIN, NPN_NX_MAX))
 
     ports = params["ports"]
     if not isinstance(ports, list) or len(ports) != len(PORT_ROLES):
         fail("ports must name %s in this order" % " ".join(PORT_ROLES))
 
     # The kit allows only the 0.9 um x 0.07 um emitter. Other sizes are drawn at that size with a warning.
-    for key, fixed in (("le_um", PCELL_LE_UM), ("we_um", PCELL_WE_UM)):
+    for key, fixed in (("le_um", NPN_LE_UM), ("we_um", NPN_WE_UM)):
         if key in params and abs(params[key] - fixed) > 1e-6:
             sys.stderr.write("hbt_pair: %s=%g is not drawable, using %g\n" % (key, params[key], fixed))
 
@@ -130,8 +126,8 @@ def build(params):
 
     device = common.pcell(layout, "npn13G2", {
         "Nx": nx,
-        "le": common.um_str(PCELL_LE_UM),
-        "we": common.um_str(PCELL_WE_UM),
+        "le": common.um_str(NPN_LE_UM),
+        "we": common.um_str(NPN_WE_UM),
     })
     pins = pin_boxes(device, layout)
     span = FINGER_STEP * (nx - 1)

@@ -2,10 +2,11 @@ import json
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+from ovate_cells.layout.pcell_limits import FINGER_MIN_UM, L_MIN_UM, on_grid  # noqa: E402
+
 DUMMY = "DUMMY"
 MODEL = "sg13_lv_nmos"
-MIN_L_UM = 0.13
-MIN_FINGER_UM = 0.3
 
 # GEOMETRY (um, y = 0 at the bottom of the units' Activ)
 STRIP_WIDTH = 0.29          # source and drain Metal1, one Via1 wide
@@ -88,19 +89,15 @@ def check_params(params):
         finger_um = float(params["w_unit_um"]) / ng
     except (TypeError, ValueError):
         return problems + ["l_um and w_unit_um must be numbers"]
-    if l_um < MIN_L_UM - 1e-9:
-        problems.append(f"l_um = {l_um:g} is under the {MIN_L_UM} um that the PCell draws")
-    if not _on_grid(l_um, 0.005):
-        problems.append(f"l_um = {l_um:g} is off the 5 nm grid")
-    if finger_um < MIN_FINGER_UM - 1e-9:
-        problems.append(f"finger width w_unit_um / ng_unit = {finger_um:g} um is under {MIN_FINGER_UM} um")
-    if not _on_grid(finger_um, 0.01):
+    if l_um < L_MIN_UM - 1e-9:
+        problems.append(f"l_um = {l_um:g} is under the {L_MIN_UM} um that the PCell draws")
+    if not on_grid(l_um):
+        problems.append(f"l_um = {l_um:g} is not a multiple of 10 nm")
+    if finger_um < FINGER_MIN_UM - 1e-9:
+        problems.append(f"finger width w_unit_um / ng_unit = {finger_um:g} um is under {FINGER_MIN_UM} um")
+    if not on_grid(finger_um):
         problems.append(f"finger width w_unit_um / ng_unit = {finger_um:g} um is not a multiple of 10 nm")
     return problems
-
-
-def _on_grid(value, step):
-    return abs(value / step - round(value / step)) < 1e-6
 
 
 # DRAWING
@@ -223,9 +220,6 @@ def build(params, common):
 
 
 def main(params_path, out_path):
-    root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-    if root not in sys.path:
-        sys.path.insert(0, root)
     from ovate_cells.layout import common
 
     try:

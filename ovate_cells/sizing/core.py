@@ -5,14 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
+from ..layout.pcell_limits import FINGER_MIN_UM, GRID_UM, L_MIN_UM, on_grid
 from .kit import check_model, check_section, kit_root
 from .physics import thermal_voltage
 
 TABLE = Path(__file__).parent / "tables" / "mos_i0_n.csv"
-L_MIN_UM = 0.13
-L_MAX_UM = 10.0
-FINGER_MIN_UM = 0.3
-GRID_UM = 0.01
+L_MAX_UM = 10.0            # longest extracted length
 
 
 class SizingError(ValueError):
@@ -43,10 +41,6 @@ class MosSize:
     @property
     def gm_over_id(self):
         return gm_over_id(self.ic, self.n, self.temp_c)
-
-
-def on_grid(value_um):
-    return abs(value_um / GRID_UM - round(value_um / GRID_UM)) < 1e-6
 
 
 def check_length(l_um):
