@@ -9,7 +9,8 @@ CELLS := $(shell $(PYTHON) -m ovate_cells.cells --list $(CASES))
 SOURCES := $(shell find ovate_cells -name '*.py' -o -name '*.j2' -o -name '*.csv')
 LAYOUT_COMMON := ovate_cells/layout/common.py
 
-.PHONY: all netlists layouts views test pytest signoff signoff-primitives signoff-vco sizing-tables benches clean
+.PHONY: all netlists layouts views test pytest signoff signoff-primitives signoff-vco sizing-tables exploration \
+	bench-sizing vco-sizing benches clean
 
 all: netlists layouts build/gds/primitives.gds
 
@@ -37,6 +38,17 @@ build/gds/primitives.gds: $(CELLS:%=build/gds/%.gds) ovate_cells/layout/merge.py
 # GENERATED SOURCES
 sizing-tables:
 	$(PYTHON) -m ovate_cells.sizing.extract
+	$(PYTHON) -m ovate_cells.sizing.npn
+
+# SIZING STUDIES
+exploration:
+	$(PYTHON) -m ovate_cells.sizing.exploration --plot build/exploration/operating_plane.png
+
+bench-sizing:
+	$(PYTHON) -m ovate_cells.sizing.bench
+
+vco-sizing:
+	$(PYTHON) -m ovate_cells.vco.tails
 
 benches:
 	$(PYTHON) -m ovate_cells.benches $(CASES)

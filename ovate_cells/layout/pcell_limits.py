@@ -2,7 +2,9 @@
 # the KLayout generators, so it must stay free of numpy and pya.
 
 L_MIN_UM = 0.13
+L_MAX_UM = 10.0            # longest L the model is fitted to
 FINGER_MIN_UM = 0.3
+FINGER_MAX_UM = 10.0       # widest finger the model is fitted to
 GRID_UM = 0.01              # finger width and L
 
 NPN_NX_MIN = 1

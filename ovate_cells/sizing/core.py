@@ -1,20 +1,36 @@
 import csv
 import math
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 
-from ..layout.pcell_limits import FINGER_MIN_UM, GRID_UM, L_MIN_UM, on_grid
+from ..layout.pcell_limits import FINGER_MAX_UM, FINGER_MIN_UM, GRID_UM, L_MAX_UM, L_MIN_UM, on_grid
 from .kit import check_model, check_section, kit_root
+from .oxide import oxide_capacitance
 from .physics import thermal_voltage
 
 TABLE = Path(__file__).parent / "tables" / "mos_i0_n.csv"
-L_MAX_UM = 10.0            # longest extracted length
+TEMP_MIN_C = -40.0
+TEMP_MAX_C = 85.0
+IC_MIN = 0.01
+IC_MAX = 100.0
+VA_IC = (0.1, 1.0, 10.0)
+COLUMNS = ("model", "section", "temp_c", "l_um", "w_finger_um", "n", "i0_ua",
+           "va_ic0.1_v", "va_ic1_v", "va_ic10_v", "ioff_pa_sq")
 
 
 class SizingError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Technology:
+    i0_a: float
+    n: float
+    va_v: tuple             # at VA_IC
+    ioff_a_sq: float        # drain current per square at VGS = 0, |VDS| = 0.6 V
 
 
 @dataclass(frozen=True)
@@ -27,8 +43,15 @@ class MosSize:
     ic: float
     ng: int
     w_finger_um: float
-    n: float
-    i0_a: float
+    tech: Technology
+
+    @property
+    def n(self):
+        return self.tech.n
+
+    @property
+    def i0_a(self):
+        return self.tech.i0_a
 
     @property
     def w_um(self):
@@ -42,7 +65,38 @@ class MosSize:
     def gm_over_id(self):
         return gm_over_id(self.ic, self.n, self.temp_c)
 
+    @property
+    def gm_s(self):
+        return self.gm_over_id * self.id_a
 
+    @property
+    def vdsat_v(self):
+        return vdsat(self.ic, self.temp_c)
+
+    @property
+    def va_v(self):
+        return early_voltage(self.ic, self.tech)
+
+    @property
+    def intrinsic_gain(self):
+        return self.gm_over_id * self.va_v
+
+    @property
+    def fti_hz(self):
+        return intrinsic_bandwidth(self.ic, self.l_um, self.tech, self.model, self.section, self.temp_c)
+
+    @property
+    def gate_cap_f(self):
+        """Intrinsic gate capacitance Cgs + Cgb in saturation, without overlap."""
+        cox = oxide_capacitance(self.model, self.section)
+        return cox * self.gate_area_um2 * 1e-12 * (gate_source_cap(self.ic) + gate_bulk_cap(self.ic, self.n))
+
+    @property
+    def ioff_a(self):
+        return self.tech.ioff_a_sq * self.w_um / self.l_um
+
+
+# LIMITS
 def check_length(l_um):
     if not L_MIN_UM - 1e-9 <= l_um <= L_MAX_UM + 1e-9:
         raise SizingError(f"L = {l_um} um is outside {L_MIN_UM} to {L_MAX_UM} um")
@@ -53,47 +107,110 @@ def check_length(l_um):
 def check_finger(w_finger_um):
     if w_finger_um < FINGER_MIN_UM - 1e-9:
         raise SizingError(f"finger width {w_finger_um} um is under {FINGER_MIN_UM} um, which the PCell cannot draw")
+    if w_finger_um > FINGER_MAX_UM + 1e-9:
+        raise SizingError(f"finger width {w_finger_um} um is over {FINGER_MAX_UM} um, where the model is not valid")
     if not on_grid(w_finger_um):
         raise SizingError(f"finger width {w_finger_um} um is not a multiple of 10 nm, which the PCell cannot draw")
+
+
+def check_temperature(temp_c):
+    if not TEMP_MIN_C - 1e-9 <= temp_c <= TEMP_MAX_C + 1e-9:
+        raise SizingError(f"temperature {temp_c} C is outside the extracted {TEMP_MIN_C:g} to {TEMP_MAX_C:g} C")
+
+
+def check_ic(ic):
+    if not IC_MIN <= ic <= IC_MAX:
+        raise SizingError(f"IC = {ic} is outside {IC_MIN} to {IC_MAX}")
+
+
+# TABLE
+@lru_cache(maxsize=8)
+def _load(path, mtime):
+    with open(path) as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    if reader.fieldnames is None or not set(COLUMNS) <= set(reader.fieldnames):
+        raise SizingError(f"sizing table {path} has no valid header")
+
+    groups = {}
+    for number, row in enumerate(reader, 2):
+        try:
+            values = [float(row[name]) for name in COLUMNS[2:]]
+        except (TypeError, ValueError) as error:
+            raise SizingError(f"sizing table {path}: unparsed row {number}") from error
+        temp_c, l_um, w_finger_um, n, i0_ua, *rest = values
+        if not (n > 0.5 and i0_ua > 0 and min(rest) > 0):
+            raise SizingError(f"sizing table {path}: implausible value in row {number}")
+        groups.setdefault((row["model"], row["section"], temp_c), {})[(l_um, w_finger_um)] = (
+            i0_ua * 1e-6, n, *rest[:3], rest[3] * 1e-12)
+
+    grids = {}
+    for key, points in groups.items():
+        lengths = sorted({point[0] for point in points})
+        fingers = sorted({point[1] for point in points})
+        if len(points) != len(lengths) * len(fingers) or len(lengths) < 2 or len(fingers) < 2:
+            raise SizingError(f"sizing table {path}: {key[0]} {key[1]} {key[2]:g} C is not a full L by finger grid")
+        data = np.array([[points[(length, finger)] for finger in fingers] for length in lengths])
+        grids[key] = (np.log(lengths), np.log(fingers), data)
+    return grids
 
 
 def read_table(path=TABLE):
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"sizing table {path} is missing; run make sizing-tables")
-    rows = []
-    with open(path) as handle:
-        lines = [line for line in handle if not line.startswith("#")]
-    reader = csv.DictReader(lines)
-    if reader.fieldnames is None or not {"model", "section", "temp_c", "l_um", "n", "i0_ua"} <= set(reader.fieldnames):
-        raise SizingError(f"sizing table {path} has no valid header")
-    for number, row in enumerate(reader, 2):
-        try:
-            rows.append((row["model"], row["section"], float(row["temp_c"]), float(row["l_um"]),
-                         float(row["n"]), float(row["i0_ua"]) * 1e-6))
-        except (TypeError, ValueError) as error:
-            raise SizingError(f"sizing table {path}: unparsed row {number}") from error
-        if not (rows[-1][4] > 0.5 and rows[-1][5] > 0):
-            raise SizingError(f"sizing table {path}: implausible n or I0 in row {number}")
-    return rows
+    return _load(str(path), path.stat().st_mtime_ns)
 
 
-def technology(model, l_um, section="mos_tt", temp_c=27.0, table=TABLE):
-    """I0 (A) and n at one length, interpolated in log L between extracted lengths."""
+def _bilinear(grid, l_um, w_finger_um):
+    log_lengths, log_fingers, data = grid
+    x, y = math.log(l_um), math.log(w_finger_um)
+    if not (log_lengths[0] - 1e-9 <= x <= log_lengths[-1] + 1e-9 and log_fingers[0] - 1e-9 <= y <= log_fingers[-1] + 1e-9):
+        raise SizingError(f"L = {l_um} um, finger {w_finger_um} um lies outside the extracted grid")
+    i = min(max(np.searchsorted(log_lengths, x) - 1, 0), len(log_lengths) - 2)
+    j = min(max(np.searchsorted(log_fingers, y) - 1, 0), len(log_fingers) - 2)
+    tx = (x - log_lengths[i]) / (log_lengths[i + 1] - log_lengths[i])
+    ty = (y - log_fingers[j]) / (log_fingers[j + 1] - log_fingers[j])
+
+    # currents and Early voltages in log, n linear
+    corners = data[i:i + 2, j:j + 2, :].copy()
+    logged = [0, 2, 3, 4, 5]
+    corners[:, :, logged] = np.log(corners[:, :, logged])
+    value = ((1 - tx) * (1 - ty) * corners[0, 0] + tx * (1 - ty) * corners[1, 0]
+             + (1 - tx) * ty * corners[0, 1] + tx * ty * corners[1, 1])
+    value[logged] = np.exp(value[logged])
+    return value
+
+
+def technology(model, l_um, section="mos_tt", temp_c=27.0, w_finger_um=FINGER_MAX_UM, table=TABLE):
+    """I0, n, VA and leakage at one L and finger width, interpolated between extracted points.
+
+    Bilinear in log L and log finger width, then linear in temperature (leakage in log).
+    """
     check_model(model)
     check_section(section)
     check_length(l_um)
-    points = sorted((row[3], row[4], row[5]) for row in read_table(table)
-                    if row[0] == model and row[1] == section and abs(row[2] - temp_c) < 1e-6)
-    if len(points) < 2:
+    check_finger(w_finger_um)
+    check_temperature(temp_c)
+    grids = read_table(table)
+    temps = sorted(key[2] for key in grids if key[0] == model and key[1] == section)
+    if not temps or not temps[0] - 1e-9 <= temp_c <= temps[-1] + 1e-9:
         raise SizingError(f"no extraction for {model} {section} at {temp_c:g} C; run make sizing-tables")
-    lengths, slopes, currents = (np.array(column) for column in zip(*points))
-    if not lengths[0] - 1e-9 <= l_um <= lengths[-1] + 1e-9:
-        raise SizingError(f"L = {l_um} um is outside the extracted lengths for {model} {section}")
-    x = np.log(l_um)
-    return float(np.interp(x, np.log(lengths), currents)), float(np.interp(x, np.log(lengths), slopes))
+
+    upper = next(k for k, temp in enumerate(temps) if temp >= temp_c - 1e-9)
+    lower = max(upper - 1, 0)
+    high = _bilinear(grids[(model, section, temps[upper])], l_um, w_finger_um)
+    if upper == lower or abs(temps[upper] - temp_c) < 1e-9:
+        value = high
+    else:
+        low = _bilinear(grids[(model, section, temps[lower])], l_um, w_finger_um)
+        t = (temp_c - temps[lower]) / (temps[upper] - temps[lower])
+        value = (1 - t) * low + t * high
+        value[5] = math.exp((1 - t) * math.log(low[5]) + t * math.log(high[5]))
+    return Technology(float(value[0]), float(value[1]), tuple(float(v) for v in value[2:5]), float(value[5]))
 
 
+# RELATIONS
 def gm_over_id(ic, n, temp_c=27.0):
     """EKV interpolation of gm/ID (1/V) against the inversion coefficient."""
     if ic <= 0:
@@ -101,23 +218,76 @@ def gm_over_id(ic, n, temp_c=27.0):
     return 2.0 / (n * thermal_voltage(temp_c) * (1.0 + math.sqrt(1.0 + 4.0 * ic)))
 
 
+def vdsat(ic, temp_c=27.0):
+    """Drain-source saturation voltage, 2 UT sqrt(IC + 0.25) + 3 UT."""
+    if ic <= 0:
+        raise SizingError(f"IC = {ic} must be positive")
+    ut = thermal_voltage(temp_c)
+    return 2.0 * ut * math.sqrt(ic + 0.25) + 3.0 * ut
+
+
+def early_voltage(ic, tech):
+    """VA from the sweeps, interpolated in log IC and held at the end values outside IC 0.1 to 10."""
+    return float(np.exp(np.interp(math.log(ic), np.log(VA_IC), np.log(tech.va_v))))
+
+
+def _source_charge(ic):
+    return math.sqrt(ic + 0.25) - 0.5
+
+
+def gate_source_cap(ic):
+    """Cgs / (Cox W L) in saturation: 0 in weak, 1/3 at IC = 1, 2/3 in strong inversion."""
+    q = _source_charge(ic)
+    return q * (2.0 * q + 3.0) / (3.0 * (q + 1.0) ** 2)
+
+
+def gate_bulk_cap(ic, n):
+    """Cgb / (Cox W L) in saturation: (n - 1)/n times what the channel does not take."""
+    return (n - 1.0) / n * (1.0 - gate_source_cap(ic))
+
+
+def intrinsic_bandwidth(ic, l_um, tech, model, section="mos_tt", temp_c=27.0):
+    """fTi = gm / (2 pi (Cgs + Cgb)), in which W cancels."""
+    cox = oxide_capacitance(model, section)
+    length = l_um * 1e-6
+    gm_per_w_over_l = ic * tech.i0_a * gm_over_id(ic, tech.n, temp_c)
+    return gm_per_w_over_l / (2 * math.pi * cox * length ** 2 * (gate_source_cap(ic) + gate_bulk_cap(ic, tech.n)))
+
+
+# SIZING
 def size_mos(id_a, l_um, ic, model="sg13_lv_nmos", section="mos_tt", temp_c=27.0,
-             max_finger_um=10.0, fingers_multiple=1, kit="ihp-sg13g2", table=TABLE):
-    """Width from drain current, length and inversion coefficient: W = ID * L / (I0 * IC)."""
+             max_finger_um=FINGER_MAX_UM, fingers_multiple=1, kit="ihp-sg13g2", table=TABLE):
+    """Width from drain current, length and inversion coefficient: W = ID L / (I0 IC).
+
+    I0 depends on the finger width, so the split is repeated until the finger count settles.
+    """
     kit_root(kit)
     if not id_a > 0:
         raise SizingError(f"drain current {id_a} A must be positive")
-    if not ic > 0:
-        raise SizingError(f"IC = {ic} must be positive")
+    check_ic(ic)
     if fingers_multiple < 1:
         raise SizingError("fingers_multiple must be at least 1")
-    i0, n = technology(model, l_um, section, temp_c, table)
+    check_finger(max_finger_um)
 
-    w_um = id_a * l_um / (i0 * ic)
-    ng = max(1, math.ceil(w_um / max_finger_um - 1e-9))
+    # widen the finger count only, so the split cannot oscillate
+    tech = technology(model, l_um, section, temp_c, max_finger_um, table)
+    ng = max(1, math.ceil(id_a * l_um / (tech.i0_a * ic) / max_finger_um - 1e-9))
     ng = fingers_multiple * math.ceil(ng / fingers_multiple)
-    w_finger_um = round(w_um / ng / GRID_UM) * GRID_UM
-    check_finger(w_finger_um)
+    seen = set()
+    for _ in range(20):
+        w_um = id_a * l_um / (tech.i0_a * ic)
+        if w_um / ng > max_finger_um + GRID_UM / 2:
+            ng += fingers_multiple
+            continue
+        split = round(w_um / ng / GRID_UM) * GRID_UM
+        # a split may toggle by one grid step between two values, either of which is drawn
+        if round(split / GRID_UM) in seen:
+            break
+        seen.add(round(split / GRID_UM))
+        tech = technology(model, l_um, section, temp_c, min(max(split, FINGER_MIN_UM), max_finger_um), table)
+    else:
+        raise SizingError(f"finger split for {id_a:g} A at L = {l_um} um, IC = {ic} does not settle")
+    check_finger(split)
 
-    drawn_ic = id_a / (i0 * ng * w_finger_um / l_um)
-    return MosSize(model, section, temp_c, id_a, l_um, drawn_ic, ng, round(w_finger_um, 6), n, i0)
+    drawn_ic = id_a / (tech.i0_a * ng * split / l_um)
+    return MosSize(model, section, temp_c, id_a, l_um, drawn_ic, ng, round(split, 6), tech)
