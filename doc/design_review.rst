@@ -61,7 +61,7 @@ First review
      - Off tails with VGS = 0 and a ΣW/L of 1000 to 2000 leak 2 to 4 µA at ff_hot. The V-to-I's PMOS source is a second path.
      - high
      - A stacked cut-off device sized for 10 mV of drop and counted in the headroom, and PMOS gate lines pulled to VDD when off.
-     - Power-down bench at ff_hot with VCTRL at 0 V and at VDD. Not built yet.
+     - Power-down bench at ff_hot with VCTRL at 0 V and at VDD. Not built yet. ``make vco-sizing`` prints the off current of every tail device from the table and from ngspice: 23.1 µA at ff_hot without the cut-off device, more than the estimate here, so the cut-off device stays in the plan.
    * - R10
      - At a crossing at ss_cold both bases sit 167 mV under VDD, so the tail node falls to about 0.02 V against a VDSAT of 0.10 V and the mean tail current drops to about 91 %.
      - medium
@@ -101,4 +101,109 @@ A second reading of the plan and the specification found two more cases. Nothing
      - The mismatch row names neither the tail nor VCTRL. Im = Itot − Ix, so errors in Itot and Ix grow relative to Im as Ix rises. With 0.6 % from the tail pair and 0.5 % in each reference, the main tail reads 0.78 % at VCTRL = 1.0 V and 1.08 % at 0.2 V.
      - high
      - ``tails.itail_ua`` is one main tail at VCTRL = 0.2 V, where Ix = 0.4 Itot. The 0.8 % budget is applied there, including the subtraction, and the bench prints the latch tail's spread at the same point.
-     - Tail Monte Carlo at VCTRL = 0.2 V. Not built yet, on the pending list as ``ovate:review:mismatch_point``.
+     - ``make vco-sizing`` sizes the main tails at that point (mos_ss, −40 °C, Ix cap 0.63 Itot) and prints the split against the 0.8 % budget with the subtraction's factors, 0.730 % in the module. The tail Monte Carlo at VCTRL = 0.2 V is not built yet and stays on the pending list as ``ovate:review:mismatch_point``.
+
+Third review
+------------
+
+S3 to S6 and S9 to S12 came from readers who had only the requirements and the plan with its output buffer, and S7 and S8 from our own runs with ideal and then real tails. The plan takes each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S3
+     - The 50 fF output load on stage 4 takes the top of the span away: with kit passives and ideal tails ss_hot reached only 2.44 to 2.47 GHz, and the loaded swing fell to 350 mVpp at ff_cold.
+     - high
+     - An output buffer (a fifth CML pair on its own line) drives OUTP and OUTN, and every ring node carries the same MIM.
+     - VCO tuning bench at every locked corner with 50 fF on OUTP and OUTN. Not built yet.
+   * - S4
+     - The tails were sized at gm/ID 25, but at the mismatch row's point gm/ID is about 29, so the tail pair alone gave 0.82 %.
+     - high
+     - The main tails are sized at the row's point (mos_ss, −40 °C, VCTRL = 0.2 V).
+     - ``make vco-sizing`` sizes them there. The tails Monte Carlo is not built yet.
+   * - S5
+     - Built bottom-up, the bias came to about 347 µA, so the supply reached 2.47 mA at ff_cold.
+     - high
+     - The bias is built bottom-up in the VCO study, and the ring current, buffer current and reference ratio are traded until ff_cold draws at most 2.25 mA.
+     - Supply bench at ff_cold and ff_hot, and the study's bias table. Not built yet.
+   * - S6
+     - On the main line the buffer's tail falls to about 210 µA at VCTRL = 0.2 V, and its swing depends on its tail's drain capacitance.
+     - medium
+     - The buffer has its own line, reference leg and precharge, and its swing is measured only with the sized tail in place.
+     - Tuning bench at every locked corner, swing at OUTP and OUTN. Not built yet.
+   * - S7
+     - 0.3 pF on every main tail node pulled ss_hot from 2.92 to 2.12 GHz, and a main tail sized for mismatch at IC 2 carries about 0.21 pF.
+     - high
+     - The main tails are sized from the drain capacitance the top of the span can carry (0.12 to 0.2 pF), and the sizing module reports the drain capacitance of each size.
+     - ``make vco-sizing`` prints the main tail's junction and overlap capacitance from the model (117 fF), and ``tests/test_vco_tails.py`` holds it against an AC simulation. The tuning bench with sized tails is not built yet.
+   * - S8
+     - A diode-connected reference sits at VDS = VGS and the tails do not, so the tails ran 10 to 13 % short at ss_cold and up to 21 % over at ff_hot, and the supply reached 2.44 mA at ff_cold.
+     - high
+     - Every tail reference is a replica whose drain sits at the tail's drain voltage.
+     - Supply and tuning benches, and the mirror bench's low-VDS figure (M2). Not built yet.
+   * - S9
+     - A follower from the replica's collector to the line leaves no window that works at both ff_hot and ss_cold.
+     - high
+     - The collector is held about 0.3 V below VDD, and an amplifier referenced to VDD drives the line.
+     - Supply and tuning benches printing each tail's current against its set value. Not built yet.
+   * - S10
+     - Uncompensated, the replica loop rang at 147 MHz and took 281 ns to settle to 1 %.
+     - high
+     - Each line's loop is compensated from loop-gain runs at every corner with the extracted line.
+     - Start-up bench at every locked corner, and a loop-gain run per line. Not built yet.
+   * - S11
+     - With the replica's base at VDD, pulling the collector or the line low when EN is low drew hundreds of µA.
+     - high
+     - EN switches the replica's base to VSS and opens a header in each line driver.
+     - Power-down bench at ff_hot with VCTRL at 0 V and at VDD. Not built yet.
+   * - S12
+     - At the Ix cap of 0.63 Itot the main tail carries 113 µA at ss_cold, the narrow tail and its reference give 0.89 %, and the subtraction multiplies the references' errors by 2.7 and 1.7.
+     - high
+     - L = 3.2 µm at W about 184 µm, with both references held to about 0.15 %, or Im made directly by a steering V-to-I.
+     - ``make vco-sizing``: main tail 182.8 µm by 3.2 µm, tail pair 0.521 %, references 0.148 % and 0.187 %, 0.730 % in total. The tails Monte Carlo split by group is not built yet.
+
+Plan cases from the first measurements
+--------------------------------------
+
+The first cells were measured with our own decks beside the project's runs, and five more cases came out of that. M1 to M5 are kept with the sizing and layout work that answers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - tail_mirror_t (268 µm² per side, IC 2) gave 0.51 to 0.71 % per output at −40 °C in a 40-sample kit Monte Carlo, so the tail mirror alone nearly fills the 0.8 % budget.
+     - high
+     - The VCO's tails are sized from the mismatch module at −40 °C and at the mismatch row's point, with the split shown against the budget.
+     - ``tests/test_mismatch.py`` (mirror σ against a 40-sample Monte Carlo), ``tests/test_vco_tails.py`` (the main tail against its reference in a 40-sample Monte Carlo at mos_ss and −40 °C) and ``make vco-sizing``. The tails Monte Carlo split by group belongs to the VCO benches, which are not built yet.
+   * - M2
+     - The mirror bench holds every output at the reference's VDS, so it reads 0.03 to 0.05 % and never sees the tail's drain near 0.17 V. With the outputs at 0.30 V the output current fell 3.7 % at ss and −40 °C.
+     - medium
+     - The mirror bench also prints the error with the outputs at the tail's lowest working drain voltage, as a row of its own.
+     - Not built yet, on the pending list as ``ovate:review:mirror_low_vds``.
+   * - M3
+     - The extraction sweep started at VGS = 0, but at mos_ff and 85 °C the steepest subthreshold slope lies below 0 V, so n read 0.3 to 0.9 % high.
+     - low
+     - The sweep starts at −0.3 V.
+     - ``tests/test_sizing.py`` (a charge-based EKV curve with known n and I0, and the same curve cut at 0 V) and the corner tables. The nmos at L = 1 µm, mos_ff and 85 °C read n 0.86 % high from 0 V.
+   * - M4
+     - The table held only for the finger width it was taken at. One 127 µm finger needs 54 mV less VGS and leaks five times more than the same width in 10 µm fingers.
+     - medium
+     - The table carries the finger width as a column (0.3 to 10 µm), and the sizing repeats the split until the finger count settles.
+     - ``tests/test_sizing.py``, gm/ID, VDSAT and intrinsic gain against the model's operating point at IC 0.1, 1 and 10 for nmos and pmos on the drawn finger split.
+   * - M5
+     - Drawn in one row, tail_mirror_t is 260 × 17 µm, while the block targets about 110 × 110 µm.
+     - medium
+     - The VCO's tails are drawn as two-dimensional common-centroid arrays.
+     - Not built yet, on the pending list as ``ovate:layout:tail_array_2d``.

@@ -1,12 +1,17 @@
 import argparse
 import itertools
 import time
+from pathlib import Path
 
 import numpy as np
 
 from .core import size_mos
 from .kit import MOS_SECTIONS
+from .mismatch import mirror_sigma
+from .npn import npn_point
 from .operating_point import simulate
+
+AGREEMENT_POINTS = (("mos_tt", 27.0, 1.0), ("mos_ss", -40.0, 3.2), ("mos_ff", 85.0, 0.13))
 
 
 def queries(count):
@@ -19,13 +24,8 @@ def queries(count):
                    temp_c=float(rng.choice((-40.0, 27.0, 85.0))))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="time sizing queries against one ngspice operating point")
-    parser.add_argument("--count", type=int, default=10000)
-    parser.add_argument("--run-dir", default="build/sizing/bench")
-    args = parser.parse_args(argv)
-
-    points = list(queries(args.count))
+def timing(count, run_dir):
+    points = list(queries(count))
     size_mos(**points[0])
     start = time.perf_counter()
     for point in points:
@@ -33,11 +33,65 @@ def main(argv=None):
     sizing = time.perf_counter() - start
 
     start = time.perf_counter()
-    simulate(size_mos(**points[0]), 0.6, args.run_dir)
+    simulate(size_mos(**points[0]), 0.6, run_dir)
     spice = time.perf_counter() - start
-    print(f"{args.count} sizing queries: {sizing:.2f} s ({sizing / args.count * 1e6:.0f} us each)")
-    print(f"one ngspice operating point (sweep, bias and op): {spice * 1e3:.0f} ms")
-    print(f"one operating point costs as much as {spice / (sizing / args.count):.0f} queries")
+    return [f"{count} sizing queries: {sizing:.2f} s ({sizing / count * 1e6:.0f} us each)",
+            f"one ngspice operating point (sweep, bias and op): {spice * 1e3:.0f} ms, "
+            f"as long as {spice / (sizing / count):.0f} queries"]
+
+
+def agreement(run_root):
+    """The relations against the model's operating point, 20 uA at |VDS| = 0.6 V, on the drawn fingers."""
+    lines = ["| Device | Section, T, L | IC | gm/ID EKV / PSP | VDSAT EKV / PSP vdss | gain EKV / PSP | fTi EKV / PSP |",
+             "|---|---|---|---|---|---|---|"]
+    for model, (section, temp_c, l_um), ic in itertools.product(("sg13_lv_nmos", "sg13_lv_pmos"), AGREEMENT_POINTS,
+                                                               (0.1, 1.0, 10.0)):
+        size = size_mos(20e-6, l_um, ic, model=model, section=section, temp_c=temp_c)
+        point = simulate(size, 0.6, Path(run_root) / f"{model}_{section}_{temp_c:g}_{ic:g}")
+        lines.append(f"| {model} | {section}, {temp_c:g} °C, {l_um:g} µm | {ic:g} | "
+                     f"{size.gm_over_id:.2f} / {point.gm_over_id:.2f} | "
+                     f"{size.vdsat_v * 1e3:.0f} / {point.vdsat_v * 1e3:.0f} mV | "
+                     f"{size.intrinsic_gain:.1f} / {point.gm_s / point.gds_s:.1f} | "
+                     f"{size.fti_hz / 1e6:.0f} / {point.fti_hz / 1e6:.0f} MHz |")
+    return lines
+
+
+def monte_carlo(run_root, runs=40):
+    from ..vco.tails import tail_monte_carlo
+
+    lines = []
+    for section, temp_c in (("mos_tt", 27.0), ("mos_ss", -40.0)):
+        size = size_mos(50e-6, 1.0, 1.0, section=section, temp_c=temp_c)
+        samples = tail_monte_carlo(size, size, Path(run_root) / f"mirror_{section}_{temp_c:g}", runs)
+        expected = mirror_sigma(size.model, size.gm_over_id, size.w_um, size.w_um, size.l_um)
+        lines.append(f"1:1 mirror, 50 uA, L = 1 um, IC 1, {section} {temp_c:g} C: {runs}-sample sigma "
+                     f"{samples.std(ddof=1) * 100:.3f} %, module {expected * 100:.3f} %")
+    return lines
+
+
+def npn_figures():
+    cold = npn_point(500e-6, 1, "hbt_wcs", -40.0)
+    lines = [f"npn13G2 Nx 1, 500 uA, hbt_wcs, -40 C: VBE {cold.vbe_v:.4f} V"]
+    for temp_c in (-40.0, 27.0, 85.0):
+        steps = [npn_point(ic, 1, "hbt_typ", temp_c).vbe_v - npn_point(ic, 2, "hbt_typ", temp_c).vbe_v
+                 for ic in (10e-6, 100e-6, 500e-6)]
+        lines.append(f"npn13G2 hbt_typ {temp_c:g} C, VBE of Nx 1 over Nx 2 at 10, 100 and 500 uA: "
+                     + ", ".join(f"{step * 1e3:.1f}" for step in steps) + " mV")
+    for current in (10e-6, 1e-3):
+        point = npn_point(current, 1, "hbt_typ", 27.0)
+        lines.append(f"npn13G2 Nx 1, {current * 1e6:g} uA, hbt_typ, 27 C: gm / (IC/UT) {point.gm_ut_over_ic:.3f}, "
+                     f"fT {point.ft_hz / 1e9:.0f} GHz, beta {point.beta:.0f}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="sizing queries against ngspice: time, agreement and mismatch")
+    parser.add_argument("--count", type=int, default=10000)
+    parser.add_argument("--run-dir", default="build/sizing/bench")
+    args = parser.parse_args(argv)
+    for line in (timing(args.count, Path(args.run_dir) / "timing") + [""] + agreement(Path(args.run_dir) / "agreement")
+                 + [""] + monte_carlo(Path(args.run_dir) / "monte_carlo") + [""] + npn_figures()):
+        print(line)
 
 
 if __name__ == "__main__":

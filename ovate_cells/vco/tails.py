@@ -8,7 +8,7 @@ from pathlib import Path
 from ..sizing.core import SizingError, size_mos, technology
 from ..sizing.kit import MOS_MODELS, MOS_SECTIONS
 from ..sizing.extract import polarity
-from ..sizing.mismatch import device_current_sigma, mirror_sigma, resistor_sigma
+from ..sizing.mismatch import mirror_sigma, resistor_sigma
 from ..sizing.ngspice import read_wrdata, run_deck
 from ..sizing.operating_point import simulate
 

@@ -11,6 +11,8 @@ make test     # runs pytest and both sign-off runs (signoff/primitives.toml, sig
 
 `.ci/run` installs what the build uses into `.venv`, runs `make test` and prints `signoff/pending`.
 
+The sizing studies have targets of their own, outside CI: `make sizing-tables` rewrites the committed corner tables, `make exploration` repeats the reference paper's exploration and writes its plot under build/, `make vco-sizing` prints the VCO's tail sizes and their mismatch split, and `make bench-sizing` times the sizing against ngspice. The Sizing note in doc/ describes them.
+
 ## Tools
 
 | Tool | Use |
@@ -20,7 +22,7 @@ make test     # runs pytest and both sign-off runs (signoff/primitives.toml, sig
 | KLayout (`klayout -zz -r`) | layout generators that place the kit's SG13_dev PCells |
 | Magic, Netgen | extraction and LVS, called by `signoff` |
 | IHP SG13G2 under `$PDK_ROOT` | models, PCells and rule decks (`PDK_ROOT` defaults to /opt/pdk) |
-| Python 3.11 with numpy, scipy, Jinja2, pytest and the klayout module | sizing core, netlist generators, tests |
+| Python 3.11 with numpy, scipy, matplotlib, Jinja2, pytest and the klayout module | sizing module, netlist generators, tests |
 
 The netlists are Jinja2 templates for now. Hdl21 with ihp-hdl21 is planned in its own environment and stands on the pending list.
 
@@ -28,7 +30,9 @@ The netlists are Jinja2 templates for now. Hdl21 with ihp-hdl21 is planned in it
 
 | Folder | Contents |
 |---|---|
-| `ovate_cells/sizing` | I0 and n extraction, the committed table it writes (`make sizing-tables`), W from ID, L and IC |
+| `ovate_cells/sizing` | corner tables from ngspice sweeps (`make sizing-tables`), W from ID, L and IC, gm/ID, VDSAT, gain and fTi, Pelgrom mismatch, npn13G2, the reference paper's exploration |
+| `ovate_cells/vco` | the VCO's tail sizing (`make vco-sizing`) |
+| `design/vco` | the VCO's sizing table |
 | `ovate_cells/netlist` | Jinja2 schematic templates |
 | `ovate_cells/layout` | one klayout.db generator per primitive, and the merge script |
 | `ovate_cells/cells.py` | turns `tests/cases/primitives.toml` into layout parameters and schematics |

@@ -4,19 +4,7 @@ The first two primitives are the cells at the centre of the VCO: the NMOS tail m
 
 ## Sizing
 
-Every MOS width comes from `ovate_cells.sizing.size_mos(ID, L, IC)`, which computes W = ID·L/(I0·IC) and splits W into fingers of at most 10 µm on the 10 nm grid. I0 and n are read from `ovate_cells/sizing/tables/mos_i0_n.csv`, which `make sizing-tables` writes from ngspice DC sweeps at VDS = 0.6 V. n is taken from the steepest subthreshold slope. IC at each bias then follows from the EKV relation gm/ID·n·UT = 2/(1 + sqrt(1 + 4·IC)), and I0 is the median of ID/(IC·W/L) over the points between IC = 0.3 and 3.
-
-| L (µm) | n | I0 (µA) |
-|---|---|---|
-| 0.13 | 1.374 | 0.517 |
-| 0.5 | 1.239 | 0.752 |
-| 1.0 | 1.221 | 0.788 |
-| 2.0 | 1.214 | 0.802 |
-| 10 | 1.210 | 0.819 |
-
-These are sg13_lv_nmos figures in mos_tt at 27 °C, from `make sizing-tables`. The other sections, the temperatures and the pmos are not extracted yet.
-
-As a second simulation, `tests/test_sizing.py` sizes a 20 µA device at L = 1 µm and reads gm/ID from a fresh ngspice sweep. The simulated gm/ID was 19.55 V⁻¹ at IC = 1 against 19.57 V⁻¹ from the EKV relation, and 8.50 V⁻¹ at IC = 10 against 8.56 V⁻¹. A one-off run of the same comparison at IC = 0.1 gave 29.42 V⁻¹ against 29.01 V⁻¹. The test holds IC = 1 and 10 to 10 %.
+Every MOS width comes from `ovate_cells.sizing.size_mos(ID, L, IC)`, which computes W = ID·L/(I0·IC) from the corner tables and splits W into fingers that the PCell draws. The method, the tables and their agreement with ngspice are described in the Sizing note.
 
 ## Tail mirror
 
@@ -32,12 +20,12 @@ The gates are contacted above the row to a Metal1 bus. Each drain goes down on M
 
 | Cell | ID per output | L | IC | Unit W (fingers) | Area |
 |---|---|---|---|---|---|
-| tail_mirror_s | 50 µA | 1.0 µm | 1.50 | 21.15 µm (3) | 1158 µm² |
-| tail_mirror_t | 190 µA | 1.5 µm | 2.00 | 89.28 µm (9) | 4435 µm² |
+| tail_mirror_s | 50 µA | 1.0 µm | 1.50 | 21.81 µm (3) | 1173 µm² |
+| tail_mirror_t | 190 µA | 1.5 µm | 2.00 | 91.60 µm (10) | 4704 µm² |
 
-tail_mirror_t is the main tail at mid-tuning (Im = Itot/2 with Itot = 380 µA), with 268 µm² of gate per output. The tail sizing against the 0.8 % mismatch budget belongs to the full sizing module.
+tail_mirror_t is the main tail at mid-tuning (Im = Itot/2 with Itot = 380 µA), with 275 µm² of gate per output. The VCO's own tails are sized against the 0.8 % mismatch budget in the Sizing note (The VCO's first sizing).
 
-The mirror bench (`benches/mirror.sp`, typed out by `python -m ovate_cells.benches`) feeds each reference from an ideal current source and holds every output at the reference's voltage. It prints the largest error of an output current against the drawn ratio. In `signoff run signoff/primitives.toml` on the extracted netlists with wire resistance, the worst error was 0.052 % (tail_mirror_s at ss_cold), against the specification's 1 %. Mismatch is not part of this row.
+The mirror bench (`benches/mirror.sp`, typed out by `python -m ovate_cells.benches`) feeds each reference from an ideal current source and holds every output at the reference's voltage. It prints the largest error of an output current against the drawn ratio. In `make test` on commit 3af05a5, `signoff run signoff/primitives.toml` on the extracted netlists with wire resistance gave a worst error of 0.053 % (spec.mirror_ratio in its report), against the specification's 1 %. Mismatch is not part of this row.
 
 ## HBT pair
 
@@ -59,4 +47,4 @@ The PCell draws only the 0.9 × 0.07 µm emitter and Nx from 1 to 10. The LVS co
 
 ## Sign-off
 
-`signoff run signoff/primitives.toml` runs the kit's DRC, LVS with device sizes, extraction (with wire resistance on the mirrors), the mirror bench at tt, ss_cold and ff_hot, and the rebuilt check of the committed schematics in `design/primitives`. It ended SIGNOFF PASS on this commit. Antenna and density rules are not run by it.
+`signoff run signoff/primitives.toml` runs the kit's DRC, LVS with device sizes, extraction (with wire resistance on the mirrors), the mirror bench at tt, ss_cold and ff_hot, and the rebuilt check of the committed schematics in `design/primitives`. It ended SIGNOFF PASS in `make test` on commit 3af05a5. Antenna and density rules are not run by it.

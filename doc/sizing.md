@@ -1,0 +1,147 @@
+# Sizing
+
+Every MOS in ovate-cells is sized from its drain current, channel length and inversion coefficient, following the inversion-coefficient method of the reference paper (A CAD Methodology for Optimizing Transistor Current and Sizing in Analog CMOS Design). The width follows from W = ID·L/(I0·IC), and `ovate_cells.sizing.size_mos` splits it into fingers that the PCell draws (0.3 to 10 µm on the 10 nm grid). No width is typed in anywhere.
+
+## Extraction
+
+`make sizing-tables` writes two committed tables from ngspice runs, one folder and one thread per run.
+
+- `ovate_cells/sizing/tables/mos_i0_n.csv` holds sg13_lv_nmos and sg13_lv_pmos in all five cornerMOSlv sections (mos_tt, mos_ss, mos_ff, mos_sf, mos_fs), at −40, 27 and 85 °C, for twelve lengths from 0.13 to 10 µm and six finger widths from 0.3 to 10 µm (2160 rows, 46 s on 6 jobs).
+- `ovate_cells/sizing/tables/npn13g2.csv` holds npn13G2 in hbt_typ, hbt_bcs and hbt_wcs at the same temperatures, for Nx = 1, 2 and 4 and collector currents from 10 µA to 1 mA.
+
+Each MOS row comes from two VGS sweeps of a two-finger device, from −0.3 to 1.2 V in 2 mV steps, at |VDS| = 0.6 and 0.7 V. n is taken from the steepest subthreshold slope, IC at each bias from the EKV relation gm/ID·n·UT = 2/(1 + sqrt(1 + 4·IC)), and I0 as the median of ID/(IC·W/L) between IC = 0.3 and 3. VA = ID/gds is read at IC 0.1, 1 and 10 from the two sweeps, and the off current per square at VGS = 0. The sweep starts below 0 V, because the steepest slope lies there at fast and hot corners. Started at 0 V, the same nmos at L = 1 µm read n 0.86 % high and I0 2.9 % high at mos_ff and 85 °C (a one-off run of `extract()` with the start moved to 0 V).
+
+The module reads the table and never runs ngspice on a query. It interpolates bilinearly in log L and log finger width, then linearly in temperature (the off current in log). L, finger width, temperature and IC outside 0.13 to 10 µm, 0.3 to 10 µm, −40 to 85 °C and 0.01 to 100 are errors. Because I0 depends on the finger width, `size_mos` repeats the split until the finger count settles. At L = 1 µm, mos_tt and 27 °C, the nmos I0 is 0.682 µA on 0.3 µm fingers and 0.774 µA on 10 µm fingers, and the pmos I0 moves the other way, from 0.256 to 0.202 µA.
+
+The sg13_lv_nmos and sg13_lv_pmos figures at L = 1 µm and 10 µm fingers are listed below, from `python -m ovate_cells.sizing.extract --summary 1.0`.
+
+| Model | Section | T (°C) | n | I0 (µA) | VA at IC 0.1 / 1 / 10 (V) | Off current (nA/square) |
+|---|---|---|---|---|---|---|
+| sg13_lv_nmos | mos_tt | -40 | 1.217 | 0.692 | 1.35 / 1.64 / 3.27 | 0.0125 |
+| sg13_lv_nmos | mos_tt | 27 | 1.216 | 0.773 | 1.44 / 1.83 / 3.89 | 0.549 |
+| sg13_lv_nmos | mos_tt | 85 | 1.223 | 0.794 | 1.53 / 2 / 4.39 | 5.6 |
+| sg13_lv_nmos | mos_ss | -40 | 1.198 | 0.641 | 1.3 / 1.59 / 3.19 | 0.00189 |
+| sg13_lv_nmos | mos_ss | 27 | 1.198 | 0.718 | 1.38 / 1.76 / 3.8 | 0.128 |
+| sg13_lv_nmos | mos_ss | 85 | 1.207 | 0.739 | 1.46 / 1.92 / 4.29 | 1.68 |
+| sg13_lv_nmos | mos_ff | -40 | 1.231 | 0.749 | 1.4 / 1.7 / 3.35 | 0.066 |
+| sg13_lv_nmos | mos_ff | 27 | 1.225 | 0.827 | 1.5 / 1.9 / 3.98 | 2.01 |
+| sg13_lv_nmos | mos_ff | 85 | 1.228 | 0.838 | 1.6 / 2.07 / 4.47 | 16.4 |
+| sg13_lv_nmos | mos_sf | -40 | 1.207 | 0.665 | 1.32 / 1.61 / 3.23 | 0.0049 |
+| sg13_lv_nmos | mos_sf | 27 | 1.207 | 0.744 | 1.41 / 1.8 / 3.85 | 0.267 |
+| sg13_lv_nmos | mos_sf | 85 | 1.214 | 0.765 | 1.5 / 1.96 / 4.34 | 3.07 |
+| sg13_lv_nmos | mos_fs | -40 | 1.222 | 0.717 | 1.38 / 1.67 / 3.3 | 0.0288 |
+| sg13_lv_nmos | mos_fs | 27 | 1.222 | 0.802 | 1.47 / 1.87 / 3.94 | 1.05 |
+| sg13_lv_nmos | mos_fs | 85 | 1.226 | 0.816 | 1.56 / 2.03 / 4.43 | 9.61 |
+| sg13_lv_pmos | mos_tt | -40 | 1.195 | 0.151 | 27.4 / 12 / 13.1 | 0.000147 |
+| sg13_lv_pmos | mos_tt | 27 | 1.217 | 0.202 | 33.1 / 15.1 / 15.6 | 0.00205 |
+| sg13_lv_pmos | mos_tt | 85 | 1.246 | 0.253 | 37 / 17.5 / 17.3 | 0.0399 |
+| sg13_lv_pmos | mos_ss | -40 | 1.185 | 0.145 | 27.3 / 12 / 13 | 3.71e-05 |
+| sg13_lv_pmos | mos_ss | 27 | 1.207 | 0.192 | 33 / 15 / 15.6 | 0.000481 |
+| sg13_lv_pmos | mos_ss | 85 | 1.241 | 0.241 | 36.8 / 17.5 / 17.3 | 0.0136 |
+| sg13_lv_pmos | mos_ff | -40 | 1.214 | 0.161 | 27.1 / 11.9 / 13.2 | 0.000602 |
+| sg13_lv_pmos | mos_ff | 27 | 1.230 | 0.215 | 33 / 15 / 15.7 | 0.00927 |
+| sg13_lv_pmos | mos_ff | 85 | 1.252 | 0.267 | 37 / 17.5 / 17.3 | 0.135 |
+| sg13_lv_pmos | mos_sf | -40 | 1.202 | 0.155 | 27.3 / 12 / 13.1 | 0.000295 |
+| sg13_lv_pmos | mos_sf | 27 | 1.224 | 0.209 | 33 / 15 / 15.7 | 0.00436 |
+| sg13_lv_pmos | mos_sf | 85 | 1.249 | 0.260 | 37 / 17.5 / 17.3 | 0.0728 |
+| sg13_lv_pmos | mos_fs | -40 | 1.189 | 0.147 | 27.4 / 12 / 13 | 7.35e-05 |
+| sg13_lv_pmos | mos_fs | 27 | 1.212 | 0.197 | 33.1 / 15.1 / 15.6 | 0.000992 |
+| sg13_lv_pmos | mos_fs | 85 | 1.244 | 0.247 | 36.9 / 17.5 / 17.3 | 0.0228 |
+
+Note that the nmos Early voltage is low in this model, under 2 V at IC 1 and L = 1 µm, so an nmos reaches an intrinsic gain of 40 only at long L or low IC.
+
+## Relations
+
+Each sized device (`MosSize`) gives gm/ID, VDSAT = 2·UT·sqrt(IC + 0.25) + 3·UT, VA interpolated in log IC from the table, the intrinsic gain gm/ID·VA, and the intrinsic bandwidth fTi = gm/(2π·(Cgs + Cgb)). The capacitances follow the paper's interpolation in its continuous form, Cgs = Cox·W·L·qs(2qs + 3)/(3(qs + 1)²) with qs = sqrt(IC + 0.25) − 0.5, and Cgb = Cox·W·L·(n − 1)/n·(1 − Cgs/(Cox·W·L)). Cox is read from toxo and epsroxo of the kit's model card, with the corner section's toxo factor applied.
+
+`make bench-sizing` sizes a 20 µA device on its drawn finger split, biases it in ngspice at |VDS| = 0.6 V and reads the model's operating point. The EKV interpolation and the kit's PSP model agree as follows.
+
+| Figure | Agreement |
+|---|---|
+| gm/ID | within 3 % everywhere, 7 % at L = 0.13 µm, mos_ff, 85 °C and IC 10 |
+| VDSAT | at L ≥ 1 µm within 4 % at IC 0.1, and the EKV figure 8 to 19 % above PSP's vdss at IC 1 and 10; at L = 0.13 µm up to 15 % off either way |
+| Intrinsic gain | within 14 % |
+| fTi | the EKV figure is 23 to 54 % below PSP at L ≥ 1 µm and 73 to 86 % below at L = 0.13 µm |
+
+The fTi gap is the largest. PSP puts the intrinsic charge on the electrical channel, which is shorter than drawn by the overlap on each side, and its inversion charge sits behind a thicker electrical oxide than toxo. The paper's relation on drawn L and toxo therefore overstates Cgs + Cgb, by 1.4 to 2.1 times at L = 1 µm. We keep the paper's relation and read its fTi as a lower bound. Gate and drain capacitance that a circuit sees are taken from the model's operating point (`ovate_cells.sizing.operating_point.simulate`) and never from the relation.
+
+## Mismatch
+
+`ovate_cells.sizing.mismatch` reads delvto_mm, factuo_mm, dw_mm and dl_mm from the kit's mismatch library. The kit scales delvto and factuo by the total gate area of a device, and draws W and L with fixed standard deviations of 4 nm and 2 nm.
+
+| Model | AVT (mV·µm) | Aβ (%·µm) | σW, σL (nm) |
+|---|---|---|---|
+| sg13_lv_nmos | 3.9 | 0.5 | 4, 2 |
+| sg13_lv_pmos | 2.2 | 0.33 | 4, 2 |
+
+The current error of one device is σ(ΔI/I) = sqrt((gm/ID·σVT)² + σβ²), with σβ holding the factuo, dW/W and dL/L terms. A mirror output against its reference is the root-sum-square of the two devices, so a reference 1/N the size of its output is counted. A pair's offset is sqrt(2)·sqrt(σVT² + (σβ/(gm/ID))²). Note that the dL/L term is not small. At L = 2.4 µm it adds 0.08 % per device, which sets a floor for strong-inversion mirrors at short L.
+
+The rppd mismatch follows the r3_cmc expressions of the kit (sheet resistance by 1/sqrt(W·L), width by 1/sqrt(L), length by 1/sqrt(W)). The contact heads do not vary in the kit's model, so the module reads high for short resistors.
+
+A 40-sample fixed-seed ngspice Monte Carlo (seed 12) of a 1:1 nmos mirror at 50 µA, L = 1 µm and IC 1 gave 1.518 % against 1.379 % from the module at mos_tt and 27 °C, and 1.685 % against 1.629 % at mos_ss and −40 °C (`make bench-sizing`).
+
+## npn13G2
+
+`ovate_cells.sizing.npn` gives gm = IC/UT as the weak-inversion limit, and VBE, β, the simulated gm and fT from its table, in log IC between table points and linearly in temperature. Each row is taken at VCB = 0 with self-heating on. The figures below are from `make bench-sizing`.
+
+- VBE at 500 µA, Nx = 1, hbt_wcs and −40 °C is 0.910 V, as the ovate-cells architecture assumes (Headroom).
+- Nx = 2 lowers VBE by 14 to 16 mV at −40 °C up to 100 µA, by 18.5 to 26 mV at 27 °C and by 22 to 30 mV at 85 °C, because the emitter resistance and self-heating scale with 1/Nx.
+- The simulated gm is 0.966 of IC/UT at 10 µA and 0.467 at 1 mA (Nx = 1, hbt_typ, 27 °C), where the emitter and base resistance take over.
+- fT is 12 GHz at 10 µA and 301 GHz at 1 mA (Nx = 1, hbt_typ, 27 °C).
+
+## The paper's exploration
+
+`make exploration` repeats the paper's worked example on sg13_lv_nmos at ID = 100 µA, mos_tt and 27 °C. It sweeps the twelve extracted lengths and IC from 0.01 to 100 against four targets: intrinsic gain above 40 V/V, fTi above 800 MHz, 1 % mirror mismatch and 1.5 mV pair mismatch (1σ). It writes the operating plane to build/exploration/operating_plane.png.
+
+| L (µm) | Gain > 40 | fTi > 800 MHz | Mirror < 1 % | Pair < 1.5 mV |
+|---|---|---|---|---|
+| 0.13 | none | IC 0.028 to 100 | none | IC 0.01 to 0.16 |
+| 0.5 | none | IC 0.40 to 100 | IC 0.01 to 0.089 | IC 0.01 to 2.2 |
+| 1 | IC 0.01 to 0.45 | IC 5.6 to 100 | IC 0.01 to 1 | IC 0.01 to 8.9 |
+| 2 | IC 0.01 to 10 | IC 89 to 100 | IC 0.01 to 100 | IC 0.01 to 32 |
+| 5 | IC 0.01 to 18 | none | IC 0.01 to 100 | IC 0.01 to 100 |
+| 10 | IC 0.01 to 28 | none | IC 0.01 to 100 | IC 0.01 to 100 |
+
+No L meets all four at once, which is the paper's own result for its 0.5 µm process: short L gives the bandwidth, long L the gain and the matching. On SG13G2 the gain target is the hardest, because the nmos Early voltage is low. The three low-frequency targets are met together from L = 1 µm at low IC, and over the widest IC span at L = 10 µm (up to IC 28), which the tool reports as its best L. Using PSP's fTi instead of the paper's lower bound does not close the gap, because gain and fTi still part at every L.
+
+## The VCO's first sizing
+
+`design/vco/sizing.csv` lists every MOS of the VCO's tail chain with its current, L and IC at the mismatch point (mos_ss, −40 °C, VCTRL = 0.2 V, Itot 306 µA with the Ix cap at 0.63 Itot, so the main tail carries 113 µA). A reference takes whole fingers of its tail's unit, so the ratio is exact in fingers. `make vco-sizing` prints the following.
+
+| Device | Count | ID (µA) | L (µm) | IC | W (fingers × µm) | Gate area (µm²) |
+|---|---|---|---|---|---|---|
+| main_tail | 4 | 113 | 3.2 | 2.90 | 182.8 (20 × 9.14) | 585 |
+| main_ref | 1 | 56.5 | 3.2 | 2.90 | 91.4 (10 × 9.14) | 292 |
+| latch_tail | 4 | 193 | 3.2 | 2.90 | 311.7 (32 × 9.74) | 997 |
+| latch_ref | 1 | 24.1 | 3.2 | 2.90 | 39.0 (4 × 9.74) | 125 |
+| buffer_tail | 1 | 225 | 1.6 | 2.90 | 188.2 (24 × 7.84) | 301 |
+| buffer_ref | 1 | 28.1 | 1.6 | 2.90 | 23.5 (3 × 7.84) | 38 |
+| itot_mirror (pmos) | 2 | 153 | 3.2 | 40 | 87.9 (9 × 9.77) | 281 |
+| ix_mirror | 2 | 96.5 | 10 | 40 | 35.0 (4 × 8.76) | 350 |
+
+The main tail is the narrow candidate of the ovate-cells architecture (The VCO), W about 184 µm at L = 3.2 µm. Its mismatch at the mismatch row's point splits as follows, with the Im = Itot − Ix subtraction multiplying the Itot reference's error by 2.7 and the Ix reference's by 1.7.
+
+| Contributor | σ | Factor | In Im |
+|---|---|---|---|
+| main tail against its reference (1:2) | 0.521 % | 1 | 0.521 % |
+| Itot reference mirror (pmos, strong inversion) | 0.148 % | 2.7 | 0.400 % |
+| Ix reference mirror (nmos, strong inversion) | 0.187 % | 1.7 | 0.318 % |
+| Root-sum-square | | | 0.730 % |
+
+That leaves 0.33 % of the 0.8 % budget for RREF, the core reference and the V-to-I, which an rppd RREF of about 27 µm² at 2 µm width meets on its own. A 40-sample Monte Carlo of the main tail against its reference at mos_ss and −40 °C gave 0.555 % (mean +0.04 %) against the module's 0.521 %. Drawn as above, the tail pair reads between 0.521 % (mos_ss) and 0.537 % (mos_ff) over the five sections at −40 °C. The latch tail at the Ix cap reads 0.712 % with its reference and the Ix mirror.
+
+The nmos Ix mirror cannot reach 0.15 % within L = 10 µm in strong inversion (it needs about 680 µm² at gm/ID 6, which at IC 40 wants an L near 13 µm). The 0.187 % it reaches still closes the budget, but the VCO study should show whether a steering V-to-I that makes Im directly is worth its current.
+
+| Line | Ratio | Gate area | Line capacitance, −40 / 85 °C | τ on the reference alone, −40 / 85 °C | Follower for 24 ns |
+|---|---|---|---|---|---|
+| main | 1:2 | 2630 µm² | 15.8 / 15.5 pF | 15 / 22 ns | 0.66 mS, 26 µA at gm/ID 25 |
+| latch | 1:8 | 4114 µm² | 24.8 / 24.2 pF | 56 / 82 ns | 1.03 mS, 41 µA |
+| buffer | 1:8 | 336 µm² | 2.05 / 1.99 pF | 4 / 6 ns | 0.09 mS, 3 µA |
+
+The line capacitance is the model's gate capacitance (cgg and both overlaps) at mos_ss. The main tail's drain carries 117 fF (41 fF junction and 76 fF gate-drain overlap at VDS = 0.17 V, mos_ss, −40 °C, and the same within 1 fF at 85 °C and at mos_tt), which lies at the low end of the 0.12 to 0.2 pF that the top of the span can carry.
+
+With every tail gate at 0 V at mos_ff and 85 °C, the off devices leak 23.1 µA at VDS = 0.75 V in ngspice (21.7 µA from the table at 0.6 V), 18.7 µA of it in the four latch tails and the four main tails. That is more than eleven times the 2 µA limit, and six to twelve times the estimate in the Design review (R9), so the stacked cut-off device under each tail group is required and not a refinement. Its leakage at ff_hot must be shown before the power-down budget of 0.5 µA can be believed.
+
+## Speed
+
+`make bench-sizing` times 10,000 sizing queries over both models, five sections and three temperatures at 1.85 s (185 µs each), against 113 ms for one ngspice operating point with its bias search, so one operating point costs as much as about 600 queries.
