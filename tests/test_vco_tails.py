@@ -157,3 +157,39 @@ def test_tail_pair_against_monte_carlo(run_dir):
     expected = mirror_sigma(main.model, main.gm_over_id, reference.w_um, main.w_um, main.l_um)
     assert abs(np.mean(samples)) < 0.005
     assert samples.std(ddof=1) == pytest.approx(expected, rel=0.30)
+
+
+def test_line_time_constant_against_transient(run_dir):
+    # a 1 % step of the main reference current settles the line with tau = C / gm of the reference
+    devices = read_sizing()
+    main, reference = devices["main_tail"], devices["main_ref"]
+    capacitance = sum(device.count * simulate(device.size, 0.6, run_dir / device.name).gate_cap_f
+                      for device in (main, reference))
+    point = simulate(reference.size, 0.6, run_dir / "reference_gm")
+    tau = capacitance / point.gm_s
+
+    def instance(name, drain, size):
+        return f"{name} {drain} line 0 0 {size.model} w={size.w_um:.4f}u l={size.l_um:g}u ng={size.ng}"
+    tails = "\n".join(instance(f"XT{k}", "tail", main.size) for k in range(main.count))
+    deck = f"""* main gate line after a 1 % step of its reference
+.lib cornerMOSlv.lib mos_ss
+.option temp=-40 tnom=27
+Iref 0 line pwl(0 {reference.size.id_a:.6e} 10n {reference.size.id_a:.6e} 10.1n {reference.size.id_a * 1.01:.6e})
+{instance("XR", "line", reference.size)}
+{tails}
+VT tail 0 0.6
+.control
+set num_threads=1
+tran 0.1n 400n
+meas tran start find v(line) at=10n
+meas tran final find v(line) at=400n
+let target = start + 0.632 * (final - start)
+meas tran crossing when v(line)=target rise=1
+print crossing
+.endc
+.end
+"""
+    folder = run_deck(deck, run_dir / "transient")
+    found = re.search(r"^crossing\s*=\s*(\S+)", (folder / "ngspice.log").read_text(), re.M)
+    assert found, "the line never crossed 63 % of its step"
+    assert float(found.group(1)) - 10.1e-9 == pytest.approx(tau, rel=0.25)

@@ -1,0 +1,140 @@
+import math
+import shutil
+
+import pytest
+
+from ovate_cells.sizing import SimulationError, size_mos
+from ovate_cells.sizing.exploration import TARGETS, best_length, explore, figures
+from ovate_cells.sizing.kit import KitError, ngspice_models
+from ovate_cells.sizing.oxide import oxide_capacitance
+from ovate_cells.sizing import operating_point
+from ovate_cells.vco import tails
+
+
+# EXPLORATION
+def _met(**spans):
+    met = {target.name: [] for target in TARGETS}
+    met["all"] = []
+    met.update(spans)
+    return met
+
+
+@pytest.mark.parametrize("target, inside, outside", [
+    ("gain", 40.01, 40.0), ("fti", 800.1e6, 800e6), ("mirror", 0.00999, 0.01), ("pair", 1.499e-3, 1.5e-3)])
+def test_target_just_past_its_limit(target, inside, outside):
+    rule = next(item for item in TARGETS if item.name == target)
+    assert rule.met(inside) and not rule.met(outside)
+
+
+def test_best_length_in_both_orders():
+    short = _met(fti=[1.0, 10.0], pair=[1.0])
+    long = _met(gain=[0.1, 1.0, 10.0], mirror=[0.1, 1.0, 10.0], pair=[0.1, 1.0])
+    assert best_length({0.5: short, 5.0: long}) == 5.0
+    assert best_length({5.0: long, 0.5: short}) == 5.0
+
+
+def test_best_length_prefers_the_wider_span_then_the_shorter_length():
+    narrow = _met(gain=[1.0], mirror=[1.0])
+    wide = _met(gain=[0.1, 1.0], mirror=[0.1, 1.0])
+    assert best_length({1.0: narrow, 2.0: wide}) == 2.0
+    assert best_length({2.0: wide, 1.0: narrow}) == 2.0
+    assert best_length({3.0: wide, 2.0: wide}) == 2.0
+
+
+def test_best_length_of_nothing():
+    with pytest.raises(ValueError):
+        best_length({})
+
+
+def test_figures_by_hand():
+    # W from the sizing, and the mirror from the threshold term alone, which dominates at IC 1
+    values = figures(2.0, 1.0)
+    size = size_mos(100e-6, 2.0, 1.0)
+    assert values["w_um"] == pytest.approx(size.w_um, rel=0.02)
+    by_hand = math.sqrt(2) * size.gm_over_id * 3.9e-3 / math.sqrt(values["w_um"] * 2.0)
+    assert values["mirror"] == pytest.approx(by_hand, rel=0.10)
+    assert values["pair"] == pytest.approx(by_hand / size.gm_over_id, rel=0.10)
+
+
+def test_exploration_shows_the_trade():
+    results = explore(lengths=(0.13, 10.0), ics=(0.1, 30.0))
+    assert results[0.13]["fti"] and not results[0.13]["gain"]
+    assert results[10.0]["gain"] and not results[10.0]["fti"]
+
+
+# OXIDE FROM THE MODEL FILES
+@pytest.fixture
+def fake_models(tmp_path, monkeypatch):
+    models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    for name in ("sg13g2_moslv_parm.lib", "cornerMOSlv.lib"):
+        shutil.copy(ngspice_models() / name, models / name)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return models
+
+
+def test_copied_models_read_alike(fake_models):
+    assert oxide_capacitance("sg13_lv_pmos") == pytest.approx(3.9 * 8.8541878128e-12 / 1.9704e-9)
+
+
+def test_missing_model_file(fake_models):
+    (fake_models / "cornerMOSlv.lib").unlink()
+    with pytest.raises(KitError, match="missing"):
+        oxide_capacitance("sg13_lv_nmos")
+
+
+def test_garbled_oxide(fake_models):
+    path = fake_models / "sg13g2_moslv_parm.lib"
+    path.write_text(path.read_text().replace("'2.2404e-09*sg13g2_lv_nmos_toxo'", "'2.2404e-09*toxo_x'"))
+    with pytest.raises(KitError, match="toxo"):
+        oxide_capacitance("sg13_lv_nmos")
+
+
+def test_section_without_oxide_factor(fake_models):
+    path = fake_models / "cornerMOSlv.lib"
+    text = path.read_text()
+    start = text.index(".LIB mos_ff")
+    path.write_text(text[:start] + text[start:].replace("sg13g2_lv_nmos_toxo ", "sg13g2_lv_nmos_toxa ", 1))
+    with pytest.raises(KitError, match="mos_ff"):
+        oxide_capacitance("sg13_lv_nmos", "mos_ff")
+
+
+# OUTPUT THAT CANNOT BE READ
+def _fake_run(log):
+    def run(deck, run_dir, *args, **kwargs):
+        run_dir.mkdir(parents=True, exist_ok=True)
+        (run_dir / "ngspice.log").write_text(log)
+        return run_dir
+    return run
+
+
+def test_operating_point_without_values(run_dir, monkeypatch):
+    monkeypatch.setattr(operating_point, "run_deck", _fake_run("v(g) = 0.4\n@n.xm1.nsg13_lv_nmos[ids] = 2e-5\n"))
+    with pytest.raises(SimulationError, match="lacks"):
+        operating_point.simulate(size_mos(20e-6, 1.0, 1.0), 0.6, run_dir)
+
+
+def test_operating_point_off_its_current(run_dir, monkeypatch):
+    values = {"ids": 1e-5, "gm": 1e-4, "gds": 1e-6, "vth": 0.3, "vdss": 0.1, "cgs": 1e-14, "cgb": 1e-15,
+              "cgg": 1e-14, "cgsol": 1e-15, "cgdol": 1e-15, "cjd": 1e-15}
+    log = "v(g) = 0.4\n" + "".join(f"@n.xm1.nsg13_lv_nmos[{key}] = {value}\n" for key, value in values.items())
+    monkeypatch.setattr(operating_point, "run_deck", _fake_run(log))
+    with pytest.raises(SimulationError, match="bias found"):
+        operating_point.simulate(size_mos(20e-6, 1.0, 1.0), 0.6, run_dir)
+
+
+def test_leakage_without_output(run_dir, monkeypatch):
+    monkeypatch.setattr(tails, "run_deck", _fake_run("Note: no such vector\n"))
+    with pytest.raises(ValueError, match="i\\(VD\\)"):
+        tails.leakage(size_mos(20e-6, 1.0, 1.0), 0.75, run_dir)
+
+
+def test_monte_carlo_with_repeated_samples(run_dir, monkeypatch):
+    def run(deck, folder, *args, **kwargs):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "tail.txt").write_text("".join(f" {k} 1.001\n" for k in range(40)))
+        return folder
+    monkeypatch.setattr(tails, "run_deck", run)
+    size = size_mos(20e-6, 1.0, 1.0)
+    with pytest.raises(ValueError, match="distinct"):
+        tails.tail_monte_carlo(size, size, run_dir)
