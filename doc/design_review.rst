@@ -61,7 +61,7 @@ First review
      - Off tails with VGS = 0 and a ΣW/L of 1000 to 2000 leak 2 to 4 µA at ff_hot. The V-to-I's PMOS source is a second path.
      - high
      - A stacked cut-off device sized for 10 mV of drop and counted in the headroom, and PMOS gate lines pulled to VDD when off.
-     - Power-down bench at ff_hot with VCTRL at 0 V and at VDD. Not built yet. ``make vco-sizing`` prints the off current of every tail device from the table and from ngspice: 23.1 µA at ff_hot without the cut-off device, more than the estimate here, so the cut-off device stays in the plan.
+     - Power-down bench at ff_hot with VCTRL at 0 V and at VDD. Not built yet. ``make vco-sizing`` prints the off current of every tail device from the table and from ngspice: 22.7 µA at ff_hot without the cut-off device, more than the estimate here, so the cut-off device stays in the plan.
    * - R10
      - At a crossing at ss_cold both bases sit 167 mV under VDD, so the tail node falls to about 0.02 V against a VDSAT of 0.10 V and the mean tail current drops to about 91 %.
      - medium
@@ -141,7 +141,7 @@ S3 to S6 and S9 to S12 came from readers who had only the requirements and the p
      - 0.3 pF on every main tail node pulled ss_hot from 2.92 to 2.12 GHz, and a main tail sized for mismatch at IC 2 carries about 0.21 pF.
      - high
      - The main tails are sized from the drain capacitance the top of the span can carry (0.12 to 0.2 pF), and the sizing module reports the drain capacitance of each size.
-     - ``make vco-sizing`` prints the main tail's junction and overlap capacitance from the model (117 fF), and ``tests/test_vco_tails.py`` holds it against an AC simulation. The tuning bench with sized tails is not built yet.
+     - ``make vco-sizing`` prints the main tail's junction and overlap capacitance from the model (116 fF), and ``tests/test_vco_tails.py`` holds it against an AC simulation. The tuning bench with sized tails is not built yet.
    * - S8
      - A diode-connected reference sits at VDS = VGS and the tails do not, so the tails ran 10 to 13 % short at ss_cold and up to 21 % over at ff_hot, and the supply reached 2.44 mA at ff_cold.
      - high

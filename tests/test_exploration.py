@@ -7,8 +7,7 @@ from ovate_cells.sizing import SimulationError, size_mos
 from ovate_cells.sizing.exploration import TARGETS, best_length, explore, figures
 from ovate_cells.sizing.kit import KitError, ngspice_models
 from ovate_cells.sizing.oxide import oxide_capacitance
-from ovate_cells.sizing import operating_point
-from ovate_cells.vco import tails
+from ovate_cells.sizing import monte_carlo, operating_point
 
 
 # EXPLORATION
@@ -124,17 +123,22 @@ def test_operating_point_off_its_current(run_dir, monkeypatch):
 
 
 def test_leakage_without_output(run_dir, monkeypatch):
-    monkeypatch.setattr(tails, "run_deck", _fake_run("Note: no such vector\n"))
-    with pytest.raises(ValueError, match="i\\(VD\\)"):
-        tails.leakage(size_mos(20e-6, 1.0, 1.0), 0.75, run_dir)
+    monkeypatch.setattr(operating_point, "run_deck", _fake_run("Note: no such vector\n"))
+    with pytest.raises(SimulationError, match="i\\(VD\\)"):
+        operating_point.leakage(size_mos(20e-6, 1.0, 1.0), 0.75, run_dir)
 
 
 def test_monte_carlo_with_repeated_samples(run_dir, monkeypatch):
     def run(deck, folder, *args, **kwargs):
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "tail.txt").write_text("".join(f" {k} 1.001\n" for k in range(40)))
+        (folder / "mirror.txt").write_text("".join(f" {k} 1.001\n" for k in range(40)))
         return folder
-    monkeypatch.setattr(tails, "run_deck", run)
+    monkeypatch.setattr(monte_carlo, "run_deck", run)
     size = size_mos(20e-6, 1.0, 1.0)
-    with pytest.raises(ValueError, match="distinct"):
-        tails.tail_monte_carlo(size, size, run_dir)
+    with pytest.raises(SimulationError, match="repeat"):
+        monte_carlo.mirror_monte_carlo(size, size, run_dir)
+
+
+def test_monte_carlo_of_unlike_devices(run_dir):
+    with pytest.raises(SimulationError, match="share"):
+        monte_carlo.mirror_monte_carlo(size_mos(20e-6, 1.0, 1.0), size_mos(20e-6, 1.0, 1.0, section="mos_ss"), run_dir)

@@ -1,7 +1,6 @@
 import math
 import shutil
 
-import numpy as np
 import pytest
 
 from ovate_cells.sizing import KitError, SimulationError, SizingError, size_mos
@@ -9,7 +8,7 @@ from ovate_cells.sizing.kit import ngspice_models
 from ovate_cells.sizing.mismatch import (MOS_FILE, RESISTOR_FILE, device_current_sigma, mirror_sigma,
                                          mos_mismatch, pair_sigma_v, resistor_mismatch, resistor_sigma,
                                          sigma_beta, sigma_vt)
-from ovate_cells.sizing.ngspice import read_wrdata, run_deck
+from ovate_cells.sizing.monte_carlo import mirror_monte_carlo, read_samples
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -178,54 +177,6 @@ def test_rppd_without_mismatch_switch(fake_kit):
 
 
 # SECOND SIMULATION
-def mirror_deck(size, section, temp_c, runs, seed):
-    w = f"w={size.w_um}u l={size.l_um}u ng={size.ng}"
-    return f"""* 1:1 {size.model} mirror, {runs} mismatch samples
-.lib cornerMOSlv.lib {section}_mismatch
-.temp {temp_c}
-Vdd vdd 0 1.2
-Iref vdd g {size.id_a}
-XM1 g g 0 0 {size.model} {w}
-Ehold hold 0 g 0 1
-Vsense hold d 0
-XM2 d g 0 0 {size.model} {w}
-.control
-setseed {seed}
-* The netlist was parsed, and its agauss values drawn, before setseed ran.
-* Reset once so the first sample comes from the seed as well.
-reset
-let ratio = vector({runs})
-let run = 0
-repeat {runs}
-  op
-  let const.ratio[const.run] = i(Vsense) / {size.id_a}
-  let const.run = const.run + 1
-  reset
-end
-setplot const
-let sample = vector({runs})
-setscale sample
-wrdata mirror.txt ratio
-.endc
-.end
-"""
-
-
-def read_samples(path, runs):
-    index, (values,) = read_wrdata(path, 1)
-    if len(index) != runs or not np.array_equal(index, np.arange(runs)):
-        raise SimulationError(f"{path} holds {len(index)} samples, not {runs}")
-    if len(np.unique(values)) != runs:
-        raise SimulationError(f"{path}: samples repeat, so agauss was not drawn again")
-    return values
-
-
-def mirror_monte_carlo(size, section, temp_c, run_dir, runs=40, seed=12):
-    """Iout/Iref - 1 of every sample."""
-    folder = run_deck(mirror_deck(size, section, temp_c, runs, seed), run_dir)
-    return read_samples(folder / "mirror.txt", runs) - 1.0
-
-
 def test_repeated_samples(tmp_path):
     path = tmp_path / "mirror.txt"
     path.write_text(" 0 1.01\n 1 0.99\n 2 1.01\n")
@@ -242,7 +193,7 @@ def test_too_few_samples(tmp_path):
 
 def test_mirror_against_monte_carlo(run_dir):
     size = size_mos(50e-6, 1.0, 1.0, section="mos_tt", temp_c=27.0)
-    error = mirror_monte_carlo(size, "mos_tt", 27.0, run_dir)
+    error = mirror_monte_carlo(size, size, run_dir)
     expected = mirror_sigma(NMOS, size.gm_over_id, size.w_um, size.w_um, size.l_um)
     assert abs(error.mean()) < 0.01
     # 40 samples know the sigma to about 11 %, so the factors of sqrt(2) are left to the closed-form tests

@@ -8,7 +8,10 @@ from ovate_cells.sizing import SizingError, size_mos
 from ovate_cells.sizing.mismatch import mirror_sigma
 from ovate_cells.sizing.ngspice import run_deck
 from ovate_cells.sizing.operating_point import simulate
-from ovate_cells.vco.tails import TABLE, _at, leakage, mismatch_split, read_sizing, split, tail_monte_carlo, worst
+from ovate_cells.sizing.core import redraw
+from ovate_cells.sizing.monte_carlo import mirror_monte_carlo
+from ovate_cells.sizing.operating_point import leakage
+from ovate_cells.vco.tails import TABLE, mismatch_split, read_sizing, split, worst
 
 
 # MISMATCH SPLIT
@@ -104,7 +107,7 @@ def test_table_without_a_main_tail(tmp_path):
 
 def test_redrawn_device_keeps_its_current():
     size = size_mos(113e-6, 3.2, 2.9, section="mos_ss", temp_c=-40.0)
-    hot = _at(size, 85.0, "mos_ff")
+    hot = redraw(size, 85.0, "mos_ff")
     assert hot.w_um == size.w_um and hot.ng == size.ng
     assert hot.ic * hot.i0_a * hot.w_um / hot.l_um == pytest.approx(size.id_a)
     assert hot.ic < size.ic
@@ -112,7 +115,7 @@ def test_redrawn_device_keeps_its_current():
 
 # SECOND SIMULATION
 def test_leakage_table_against_ngspice(run_dir):
-    size = _at(size_mos(113e-6, 3.2, 2.9, section="mos_ss", temp_c=-40.0), 85.0, "mos_ff")
+    size = redraw(size_mos(113e-6, 3.2, 2.9, section="mos_ss", temp_c=-40.0), 85.0, "mos_ff")
     assert size.ioff_a == pytest.approx(leakage(size, 0.6, run_dir), rel=0.05)
 
 
@@ -139,13 +142,13 @@ print imag(i(V{'D' if node == 'drain' else 'G'}))
 
 
 def test_drain_capacitance_against_ac(run_dir):
-    size = size_mos(113e-6, 3.2, 2.9, section="mos_ss", temp_c=-40.0)
+    size = read_sizing()["main_tail"].size
     measured, point = _ac_capacitance(size, "drain", run_dir)
     assert point.drain_cap_f == pytest.approx(measured, rel=0.15)
 
 
 def test_gate_capacitance_against_ac(run_dir):
-    size = size_mos(113e-6, 3.2, 2.9, section="mos_ss", temp_c=-40.0)
+    size = read_sizing()["main_tail"].size
     measured, point = _ac_capacitance(size, "gate", run_dir)
     assert point.gate_cap_f == pytest.approx(measured, rel=0.10)
 
@@ -153,7 +156,7 @@ def test_gate_capacitance_against_ac(run_dir):
 def test_tail_pair_against_monte_carlo(run_dir):
     devices = read_sizing()
     main, reference = devices["main_tail"].size, devices["main_ref"].size
-    samples = tail_monte_carlo(reference, main, run_dir)
+    samples = mirror_monte_carlo(reference, main, run_dir)
     expected = mirror_sigma(main.model, main.gm_over_id, reference.w_um, main.w_um, main.l_um)
     assert abs(np.mean(samples)) < 0.005
     assert samples.std(ddof=1) == pytest.approx(expected, rel=0.30)

@@ -8,6 +8,7 @@ import numpy as np
 from .core import size_mos
 from .kit import MOS_SECTIONS
 from .mismatch import mirror_sigma
+from .monte_carlo import mirror_monte_carlo
 from .npn import npn_point
 from .operating_point import simulate
 
@@ -57,12 +58,10 @@ def agreement(run_root):
 
 
 def monte_carlo(run_root, runs=40):
-    from ..vco.tails import tail_monte_carlo
-
     lines = []
     for section, temp_c in (("mos_tt", 27.0), ("mos_ss", -40.0)):
         size = size_mos(50e-6, 1.0, 1.0, section=section, temp_c=temp_c)
-        samples = tail_monte_carlo(size, size, Path(run_root) / f"mirror_{section}_{temp_c:g}", runs)
+        samples = mirror_monte_carlo(size, size, Path(run_root) / f"mirror_{section}_{temp_c:g}", runs)
         expected = mirror_sigma(size.model, size.gm_over_id, size.w_um, size.w_um, size.l_um)
         lines.append(f"1:1 mirror, 50 uA, L = 1 um, IC 1, {section} {temp_c:g} C: {runs}-sample sigma "
                      f"{samples.std(ddof=1) * 100:.3f} %, module {expected * 100:.3f} %")

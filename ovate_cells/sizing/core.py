@@ -1,6 +1,6 @@
 import csv
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import lru_cache
 from pathlib import Path
 
@@ -84,12 +84,6 @@ class MosSize:
     @property
     def fti_hz(self):
         return intrinsic_bandwidth(self.ic, self.l_um, self.tech, self.model, self.section, self.temp_c)
-
-    @property
-    def gate_cap_f(self):
-        """Intrinsic gate capacitance Cgs + Cgb in saturation, without overlap."""
-        cox = oxide_capacitance(self.model, self.section)
-        return cox * self.gate_area_um2 * 1e-12 * (gate_source_cap(self.ic) + gate_bulk_cap(self.ic, self.n))
 
     @property
     def ioff_a(self):
@@ -291,3 +285,11 @@ def size_mos(id_a, l_um, ic, model="sg13_lv_nmos", section="mos_tt", temp_c=27.0
 
     drawn_ic = id_a / (tech.i0_a * ng * split / l_um)
     return MosSize(model, section, temp_c, id_a, l_um, drawn_ic, ng, round(split, 6), tech)
+
+
+def redraw(size, temp_c, section=None):
+    """The drawn device (same fingers) at another temperature or section, carrying the same current."""
+    section = section or size.section
+    tech = technology(size.model, size.l_um, section, temp_c, size.w_finger_um)
+    ic = size.id_a / (tech.i0_a * size.w_um / size.l_um)
+    return replace(size, section=section, temp_c=temp_c, ic=ic, tech=tech)

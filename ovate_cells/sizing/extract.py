@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from ..layout.pcell_limits import FINGER_MAX_UM, FINGER_MIN_UM, L_MAX_UM, L_MIN_UM
+from .core import COLUMNS, VA_IC
 from .kit import MOS_MODELS, MOS_SECTIONS, check_model, check_section
 from .ngspice import SimulationError, read_wrdata, run_deck, write_generated_table
 from .physics import thermal_voltage
@@ -21,10 +22,7 @@ SWEEP_STOP = 1.2
 SWEEP_STEP = 0.002
 SWEEP_VDS = 0.6
 SWEEP_VDS_STEP = 0.1        # second sweep for the output conductance
-VA_IC = (0.1, 1.0, 10.0)
 TABLE = Path(__file__).parent / "tables" / "mos_i0_n.csv"
-FIELDS = ("model", "section", "temp_c", "l_um", "w_finger_um", "n", "i0_ua",
-          "va_ic0.1_v", "va_ic1_v", "va_ic10_v", "ioff_pa_sq")
 METHOD = ("two VGS sweeps from -0.3 to 1.2 V (2 mV steps) of a two-finger device at |VDS| = 0.6 and 0.7 V; "
           "n from the steepest subthreshold slope, I0 the median of ID/(IC W/L) over 0.3 < IC < 3 "
           "with IC from the EKV gm/ID relation, VA = ID/gds at IC 0.1, 1 and 10, "
@@ -131,7 +129,7 @@ def _extract_point(job):
 
 
 def write_table(rows, path=TABLE):
-    write_generated_table(path, "ovate_cells.sizing.extract", METHOD, FIELDS, rows)
+    write_generated_table(path, "ovate_cells.sizing.extract", METHOD, COLUMNS, rows)
 
 
 def summary(path=TABLE, l_um=1.0, w_finger_um=FINGER_MAX_UM):

@@ -5,6 +5,7 @@ KITS = {"ihp-sg13g2"}
 
 MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 MOS_SECTIONS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
+HBT_SECTIONS = ("hbt_typ", "hbt_bcs", "hbt_wcs")
 
 
 class KitError(ValueError):

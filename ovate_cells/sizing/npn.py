@@ -11,11 +11,11 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from .kit import kit_root, ngspice_models
+from .kit import HBT_SECTIONS, kit_root, ngspice_models
 from .ngspice import SimulationError, read_wrdata, run_deck, write_generated_table
 from .physics import thermal_voltage
 
-SECTIONS = ("hbt_typ", "hbt_bcs", "hbt_wcs")
+SECTIONS = HBT_SECTIONS
 TEMPERATURES_C = (-40.0, 27.0, 85.0)
 EMITTERS = (1, 2, 4)                        # Nx
 CURRENTS_UA = (10.0, 30.0, 100.0, 300.0, 1000.0)

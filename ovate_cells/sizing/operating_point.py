@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass
 
@@ -39,7 +40,7 @@ class OperatingPoint:
 
     @property
     def fti_hz(self):
-        return self.gm_s / (2 * 3.141592653589793 * (self.cgs_f + self.cgb_f))
+        return self.gm_s / (2 * math.pi * (self.cgs_f + self.cgb_f))
 
 
 def op_deck(size, vds_v):
@@ -87,3 +88,25 @@ def simulate(size, vds_v, run_dir):
     if abs(point.ids_a / size.id_a - 1) > 0.01:
         raise SimulationError(f"{folder}: bias found {point.ids_a:.4g} A against {size.id_a:.4g} A")
     return point
+
+
+def leakage(size, vds_v, run_dir):
+    """Drain current of a device held off (VGS = 0) at |VDS| = vds_v."""
+    sign = polarity(size.model)
+    deck = f"""* {size.model} off current
+.lib cornerMOSlv.lib {size.section}
+XM1 d 0 0 0 {size.model} w={size.w_um:.4f}u l={size.l_um:g}u ng={size.ng}
+VD d 0 {sign * vds_v}
+.option temp={size.temp_c:g} tnom=27
+.control
+set num_threads=1
+op
+print i(VD)
+.endc
+.end
+"""
+    folder = run_deck(deck, run_dir)
+    found = re.search(r"^i\(vd\)\s*=\s*(\S+)", (folder / "ngspice.log").read_text(), re.M | re.I)
+    if found is None:
+        raise SimulationError(f"{folder}/ngspice.log holds no i(VD)")
+    return abs(float(found.group(1)))

@@ -1,16 +1,14 @@
 import argparse
 import csv
 import math
-import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from ..sizing.core import SizingError, size_mos, technology
+from ..sizing.core import SizingError, redraw, size_mos
 from ..sizing.kit import MOS_MODELS, MOS_SECTIONS
-from ..sizing.extract import polarity
 from ..sizing.mismatch import mirror_sigma, resistor_sigma
-from ..sizing.ngspice import read_wrdata, run_deck
-from ..sizing.operating_point import simulate
+from ..sizing.monte_carlo import mirror_monte_carlo
+from ..sizing.operating_point import leakage, simulate
 
 TABLE = Path(__file__).resolve().parents[2] / "design" / "vco" / "sizing.csv"
 COLUMNS = ("device", "line", "model", "count", "id_ua", "l_um", "ic", "section", "temp_c", "unit_of")
@@ -157,14 +155,14 @@ def report(devices, run_root):
                      f"(rppd of at least {rref_area:.0f} um2 at 2 um width for RREF alone)")
     latch = devices["latch_tail"].size
     latch_sigma = math.hypot(tail_pair_sigma(latch, devices["latch_ref"].size), reference_sigma(devices["ix_mirror"].size))
-    samples = tail_monte_carlo(devices["main_ref"].size, devices["main_tail"].size, Path(run_root) / "monte_carlo",
+    samples = mirror_monte_carlo(devices["main_ref"].size, devices["main_tail"].size, Path(run_root) / "monte_carlo",
                                MONTE_CARLO_RUNS)
     lines.append(f"  main tail and its reference in a {MONTE_CARLO_RUNS}-sample ngspice Monte Carlo (seed 12): "
                  f"{samples.std(ddof=1) * 100:.3f} %, mean {samples.mean() * 100:+.2f} %")
     lines.append(f"  latch tail at the Ix cap: {latch_sigma * 100:.3f} % (tail, reference and Ix mirror)")
 
     main = devices["main_tail"].size
-    by_section = {section: tail_pair_sigma(_at(main, -40.0, section), _at(devices["main_ref"].size, -40.0, section))
+    by_section = {section: tail_pair_sigma(redraw(main, -40.0, section), redraw(devices["main_ref"].size, -40.0, section))
                   for section in MOS_SECTIONS}
     lines.append("  main tail and reference by section at -40 C, as drawn: "
                  + ", ".join(f"{section} {value * 100:.3f} %" for section, value in by_section.items())
@@ -183,7 +181,7 @@ def report(devices, run_root):
         for temp_c in (-40.0, 85.0):
             capacitance = 0.0
             for device in members:
-                point = simulate(_at(device.size, temp_c), 0.6, Path(run_root) / f"line_{device.name}_{temp_c:g}")
+                point = simulate(redraw(device.size, temp_c), 0.6, Path(run_root) / f"line_{device.name}_{temp_c:g}")
                 capacitance += device.count * point.gate_cap_f
                 if device is reference:
                     reference_gm = point.gm_s
@@ -199,7 +197,7 @@ def report(devices, run_root):
     lines.append("")
     lines.append("MAIN TAIL DRAIN (junction and gate-drain overlap, from the model)")
     for section, temp_c in (("mos_ss", -40.0), ("mos_ss", 85.0), ("mos_tt", 27.0)):
-        point = simulate(_at(devices["main_tail"].size, temp_c, section), 0.17,
+        point = simulate(redraw(devices["main_tail"].size, temp_c, section), 0.17,
                          Path(run_root) / f"drain_{section}_{temp_c:g}")
         lines.append(f"  {section} {temp_c:4.0f} C, VDS 0.17 V: cjd {point.cjd_f * 1e15:5.1f} fF + cgdol "
                      f"{point.cgdol_f * 1e15:5.1f} fF = {point.drain_cap_f * 1e15:5.1f} fF "
@@ -211,7 +209,7 @@ def report(devices, run_root):
     lines.append(f"OFF TAILS at {section}, {temp_c:g} C, VGS = 0")
     total_table = total_simulated = 0.0
     for device in devices.values():
-        hot = _at(device.size, temp_c, section)
+        hot = redraw(device.size, temp_c, section)
         table = device.count * hot.ioff_a
         simulated = device.count * leakage(hot, OFF_VDS_V, Path(run_root) / f"leak_{device.name}")
         total_table += table
@@ -228,80 +226,6 @@ def _rppd_area_for(sigma, width_um=2.0):
     while resistor_sigma(width_um, length) > sigma and length < 1e4:
         length *= 1.05
     return width_um * length
-
-
-def _at(size, temp_c, section=None):
-    """The drawn device (same fingers) at another temperature or section, carrying the same current."""
-    section = section or size.section
-    tech = technology(size.model, size.l_um, section, temp_c, size.w_finger_um)
-    ic = size.id_a / (tech.i0_a * size.w_um / size.l_um)
-    return replace(size, section=section, temp_c=temp_c, ic=ic, tech=tech)
-
-
-def leakage(size, vds_v, run_dir):
-    """Drain current of a device held off (VGS = 0) at |VDS| = vds_v."""
-    sign = polarity(size.model)
-    deck = f"""* {size.model} off current
-.lib cornerMOSlv.lib {size.section}
-XM1 d 0 0 0 {size.model} w={size.w_um:.4f}u l={size.l_um:g}u ng={size.ng}
-VD d 0 {sign * vds_v}
-.option temp={size.temp_c:g} tnom=27
-.control
-set num_threads=1
-op
-print i(VD)
-.endc
-.end
-"""
-    folder = run_deck(deck, run_dir)
-    found = re.search(r"^i\(vd\)\s*=\s*(\S+)", (folder / "ngspice.log").read_text(), re.M | re.I)
-    if found is None:
-        raise SizingError(f"{folder}/ngspice.log holds no i(VD)")
-    return abs(float(found.group(1)))
-
-
-def monte_carlo_deck(reference, tail, runs, seed):
-    def instance(name, drain, size):
-        return f"{name} {drain} g 0 0 {size.model} w={size.w_um:.4f}u l={size.l_um:g}u ng={size.ng}"
-    return f"""* {tail.model} tail against its reference, {runs} mismatch samples
-.lib cornerMOSlv.lib {tail.section}_mismatch
-.option temp={tail.temp_c:g} tnom=27
-Vdd vdd 0 1.2
-Iref vdd g {reference.id_a:.6e}
-{instance("XM1", "g", reference)}
-Ehold hold 0 g 0 1
-Vsense hold d 0
-{instance("XM2", "d", tail)}
-.control
-set num_threads=1
-setseed {seed}
-reset
-let ratio = vector({runs})
-let run = 0
-repeat {runs}
-  op
-  let const.ratio[const.run] = i(Vsense) / {tail.id_a:.6e}
-  let const.run = const.run + 1
-  reset
-end
-setplot const
-let sample = vector({runs})
-setscale sample
-wrdata tail.txt ratio
-.endc
-.end
-"""
-
-
-def tail_monte_carlo(reference, tail, run_dir, runs=40, seed=12):
-    """Itail / (its design current) - 1 of every sample, the tail's drain held at the reference's gate."""
-    if reference.model not in MOS_MODELS or tail.section != reference.section or tail.temp_c != reference.temp_c:
-        raise SizingError("tail and reference must share model, section and temperature")
-    folder = run_deck(monte_carlo_deck(reference, tail, runs, seed), run_dir)
-    index, (values,) = read_wrdata(folder / "tail.txt", 1)
-    if len(values) != runs or len(set(values.tolist())) != runs:
-        raise SizingError(f"{folder}/tail.txt holds {len(values)} samples, {len(set(values.tolist()))} distinct, not {runs}")
-    return values - 1.0
 
 
 def main(argv=None):

@@ -134,13 +134,13 @@ The nmos Ix mirror cannot reach 0.15 % within L = 10 µm in strong inversion (it
 
 | Line | Ratio | Gate area | Line capacitance, −40 / 85 °C | τ on the reference alone, −40 / 85 °C | Follower for 24 ns |
 |---|---|---|---|---|---|
-| main | 1:2 | 2630 µm² | 15.8 / 15.5 pF | 15 / 22 ns | 0.66 mS, 26 µA at gm/ID 25 |
+| main | 1:2 | 2632 µm² | 15.9 / 15.5 pF | 15 / 22 ns | 0.66 mS, 26 µA at gm/ID 25 |
 | latch | 1:8 | 4114 µm² | 24.8 / 24.2 pF | 56 / 82 ns | 1.03 mS, 41 µA |
-| buffer | 1:8 | 336 µm² | 2.05 / 1.99 pF | 4 / 6 ns | 0.09 mS, 3 µA |
+| buffer | 1:8 | 339 µm² | 2.06 / 2.01 pF | 4 / 6 ns | 0.09 mS, 3 µA |
 
-The line capacitance is the model's gate capacitance (cgg and both overlaps) at mos_ss. A transient of a 1 % step in the main reference current, with the four main tails on the line, settled to 63 % in 14.6 ns against the 15.3 ns above (`tests/test_vco_tails.py`, the line time-constant test), and an AC run of the main tail's drain gave 122 fF against 117 fF from the operating point. The main tail's drain carries 117 fF (41 fF junction and 76 fF gate-drain overlap at VDS = 0.17 V, mos_ss, −40 °C, and the same within 1 fF at 85 °C and at mos_tt), which lies at the low end of the 0.12 to 0.2 pF that the top of the span can carry.
+The line capacitance is the model's gate capacitance (cgg and both overlaps) at mos_ss. A transient of a 1 % step in the main reference current, with the four main tails on the line, settled to 63 % in 14.6 ns against the 15.3 ns above (`tests/test_vco_tails.py`, the line time-constant test), and an AC run of the main tail's drain gave 120 fF against 116 fF from the operating point. The main tail's drain carries 116 fF (40 fF junction and 76 fF gate-drain overlap at VDS = 0.17 V, mos_ss, −40 °C, and the same within 1 fF at 85 °C and at mos_tt), which lies at the low end of the 0.12 to 0.2 pF that the top of the span can carry.
 
-With every tail gate at 0 V at mos_ff and 85 °C, the off devices leak 23.1 µA at VDS = 0.75 V in ngspice (21.7 µA from the table at 0.6 V), 18.7 µA of it in the four latch tails and the four main tails. That is more than eleven times the 2 µA limit, and six to twelve times the estimate in the Design review (R9), so the stacked cut-off device under each tail group is required and not a refinement. Its leakage at ff_hot must be shown before the power-down budget of 0.5 µA can be believed.
+With every tail gate at 0 V at mos_ff and 85 °C, the off devices leak 22.7 µA at VDS = 0.75 V in ngspice (21.2 µA from the table at 0.6 V), 18.5 µA of it in the four latch tails and the four main tails. That is more than eleven times the 2 µA limit, and six to eleven times the estimate in the Design review (R9), so the stacked cut-off device under each tail group is required and not a refinement. Its leakage at ff_hot must be shown before the power-down budget of 0.5 µA can be believed.
 
 ## Speed
 
