@@ -4,6 +4,8 @@ from pathlib import Path
 from .cells import load_cases
 from .netlist import _environment
 
+TAIL_VDS_LOW_V = 0.17  # VCO tail node at ss and -40 C, 1.08 V less one VBE
+
 
 def mirror_bench(resolved):
     mirrors = []
@@ -19,7 +21,8 @@ def mirror_bench(resolved):
         })
     if not mirrors:
         raise ValueError("no tail mirror in the cases, so the mirror bench has nothing to measure")
-    return _environment.get_template("mirror_bench.sp.j2").render(mirrors=mirrors)
+    template = _environment.get_template("mirror_bench.sp.j2")
+    return template.render(mirrors=mirrors, tail_vds_low=f"{TAIL_VDS_LOW_V:g}")
 
 
 def main(argv=None):

@@ -1,36 +1,63 @@
 import argparse
 import json
+import sys
 import tomllib
 from pathlib import Path
 
-from .layout.pcell_limits import NPN_LE_UM, NPN_NX_MAX, NPN_NX_MIN, NPN_WE_UM
 from .netlist import render
+from .pcell_limits import NPN_LE_UM, NPN_WE_UM, npn_problems
 from .sizing import SizingError, size_mos
 
-def _require(case, keys):
-    missing = [key for key in keys if key not in case]
+TAIL_MIRROR_KEYS = {"name", "id_out_ua", "l_um", "ic", "outputs", "units_out", "units_ref"}
+TAIL_MIRROR_OPTIONAL = {"max_finger_um", "dummies_per_end"}
+HBT_PAIR_KEYS = {"name", "nx"}
+HBT_PAIR_OPTIONAL = {"le_um", "we_um"}
+
+
+# CASE CHECKS
+def _check_keys(case, required, optional):
+    if not isinstance(case, dict):
+        raise SizingError(f"{case!r} is not a table of keys")
+    missing = sorted(required - set(case))
+    unknown = sorted(set(case) - required - optional)
+    problems = []
     if missing:
-        raise SizingError(f"case '{case.get('name', '?')}' lacks {', '.join(missing)}")
+        problems.append(f"lacks {', '.join(missing)}")
+    if unknown:
+        problems.append(f"has unknown keys {', '.join(unknown)} (known are {', '.join(sorted(required | optional))})")
+    if problems:
+        raise SizingError("; ".join(problems))
+    if not isinstance(case["name"], str) or not case["name"]:
+        raise SizingError(f"name = {case['name']!r} must be a cell name")
 
 
-def _even_count(case, key):
-    count = case[key]
-    if not isinstance(count, int) or count < 2 or count % 2:
-        raise SizingError(f"case '{case['name']}': {key} = {count} must be an even whole number of at least 2")
-    return count
+def _number(case, key):
+    value = case[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise SizingError(f"{key} = {value!r} must be a positive number")
+    return float(value)
 
 
+def _whole(case, key, least, even=False):
+    value = case[key]
+    if isinstance(value, bool) or not isinstance(value, int) or value < least or (even and value % 2):
+        kind = "an even whole number" if even else "a whole number"
+        raise SizingError(f"{key} = {value!r} must be {kind} of at least {least}")
+    return value
+
+
+# PRIMITIVES
 def tail_mirror(case):
-    _require(case, ("name", "id_out_ua", "l_um", "ic", "outputs", "units_out", "units_ref"))
-    outputs = case["outputs"]
-    if not isinstance(outputs, int) or outputs < 1:
-        raise SizingError(f"case '{case['name']}': outputs = {outputs} must be a whole number of at least 1")
-    units_out = _even_count(case, "units_out")
-    units_ref = _even_count(case, "units_ref")
+    _check_keys(case, TAIL_MIRROR_KEYS, TAIL_MIRROR_OPTIONAL)
+    outputs = _whole(case, "outputs", 1)
+    units_out = _whole(case, "units_out", 2, even=True)
+    units_ref = _whole(case, "units_ref", 2, even=True)
+    dummies = _whole({"dummies_per_end": 1, **case}, "dummies_per_end", 1)
+    sizing = {"max_finger_um": _number(case, "max_finger_um")} if "max_finger_um" in case else {}
 
     # each unit carries an equal share of its device's current
-    unit = size_mos(case["id_out_ua"] * 1e-6 / units_out, case["l_um"], case["ic"],
-                    max_finger_um=case.get("max_finger_um", 10.0))
+    unit = size_mos(_number(case, "id_out_ua") * 1e-6 / units_out, _number(case, "l_um"), _number(case, "ic"),
+                    **sizing)
     units = {"IREF": units_ref}
     units.update({f"OUT{k}": units_out for k in range(1, outputs + 1)})
     return {
@@ -41,7 +68,7 @@ def tail_mirror(case):
         "w_unit_um": unit.w_um,
         "ng_unit": unit.ng,
         "units": units,
-        "dummies_per_end": 1,
+        "dummies_per_end": dummies,
         "ports": ["IREF"] + [f"OUT{k}" for k in range(1, outputs + 1)] + ["VSS"],
         "id_out_a": unit.id_a * units_out,
         "id_ref_a": unit.id_a * units_ref,
@@ -53,15 +80,15 @@ def tail_mirror(case):
 
 
 def hbt_pair(case):
-    _require(case, ("name", "nx"))
-    nx = case["nx"]
-    if not isinstance(nx, int) or not NPN_NX_MIN <= nx <= NPN_NX_MAX:
-        raise SizingError(f"case '{case['name']}': nx = {nx} is outside {NPN_NX_MIN} to {NPN_NX_MAX}, which the npn13G2 PCell draws")
+    _check_keys(case, HBT_PAIR_KEYS, HBT_PAIR_OPTIONAL)
+    problems = npn_problems(case["nx"], case.get("le_um", NPN_LE_UM), case.get("we_um", NPN_WE_UM))
+    if problems:
+        raise SizingError("; ".join(problems))
     return {
         "cell": case["name"],
         "kind": "hbt_pair",
         "model": "npn13G2",
-        "nx": nx,
+        "nx": case["nx"],
         "le_um": NPN_LE_UM,
         "we_um": NPN_WE_UM,
         "ports": ["C1", "C2", "B1", "B2", "E", "VSS"],
@@ -84,7 +111,14 @@ def load_cases(path):
         raise SizingError(f"cases file {path} names unknown primitives: {', '.join(sorted(unknown))}")
     resolved = []
     for kind, entries in cases.items():
-        resolved.extend(RESOLVERS[kind](entry) for entry in entries)
+        if not isinstance(entries, list):
+            raise SizingError(f"{path}: {kind} must be an array of tables, [[{kind}]]")
+        for index, entry in enumerate(entries, 1):
+            name = entry.get("name", "?") if isinstance(entry, dict) else "?"
+            try:
+                resolved.append(RESOLVERS[kind](entry))
+            except SizingError as error:
+                raise SizingError(f"{path}: case '{name}' ({kind} {index}): {error}") from error
     names = [params["cell"] for params in resolved]
     if len(set(names)) != len(names):
         raise SizingError(f"cases file {path} repeats a cell name")
@@ -98,17 +132,22 @@ def main(argv=None):
     parser.add_argument("--list", action="store_true", help="print the cell names and exit")
     args = parser.parse_args(argv)
 
-    resolved = load_cases(args.cases)
+    try:
+        resolved = load_cases(args.cases)
+    except SizingError as error:
+        sys.stderr.write(f"ERROR: {error}\n")
+        return 1
     if args.list:
         print(" ".join(params["cell"] for params in resolved))
-        return
+        return 0
     out = Path(args.out)
     (out / "cells").mkdir(parents=True, exist_ok=True)
     (out / "netlist").mkdir(parents=True, exist_ok=True)
     for params in resolved:
         (out / "cells" / f"{params['cell']}.json").write_text(json.dumps(params, indent=2) + "\n")
         (out / "netlist" / f"{params['cell']}.spice").write_text(render(params))
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

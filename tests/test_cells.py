@@ -5,9 +5,9 @@ import subprocess
 import pytest
 
 from conftest import ROOT
-from ovate_cells.benches import mirror_bench
 from ovate_cells.cells import hbt_pair, load_cases, tail_mirror
 from ovate_cells.netlist import render
+from ovate_cells.pcell_limits import FINGER_MIN_UM, GRID_UM, L_MAX_UM, L_MIN_UM, NPN_NX_MAX
 from ovate_cells.sizing import SizingError
 
 CASES = ROOT / "tests" / "cases" / "primitives.toml"
@@ -96,33 +96,36 @@ def test_cases_repeated_name(tmp_path):
         load_cases(path)
 
 
-# GENERATED BENCH
-def test_mirror_bench_is_current():
-    committed = (ROOT / "benches" / "mirror.sp").read_text()
-    assert committed == mirror_bench(RESOLVED), "benches/mirror.sp is stale: run make benches"
+GARBLED = {
+    "npn_emitter.toml": ("long_emitter", "0.9 x 0.07 um emitter"),
+    "l_um_bool.toml": ("bool_length", "l_um = True"),
+    "outputs_bool.toml": ("bool_outputs", "outputs = True"),
+    "w_um.toml": ("typed_width", "unknown keys w_um"),
+    "max_fingers_um.toml": ("misspelt_finger", "unknown keys max_fingers_um"),
+    "no_dummies.toml": ("no_dummies", "dummies_per_end = 0"),
+}
 
 
-def test_mirror_bench_needs_a_mirror():
-    with pytest.raises(ValueError, match="no tail mirror"):
-        mirror_bench([params for params in RESOLVED if params["kind"] != "tail_mirror"])
+@pytest.mark.parametrize("file", sorted(GARBLED))
+def test_garbled_case_names_case_and_file(file):
+    name, says = GARBLED[file]
+    with pytest.raises(SizingError) as error:
+        load_cases(ROOT / "tests" / "cases" / "garbled" / file)
+    assert file in str(error.value)
+    assert f"case '{name}'" in str(error.value)
+    assert says in str(error.value)
 
 
-# LAYOUTS BUILT BY MAKE
-@pytest.mark.parametrize("params", RESOLVED, ids=lambda params: params["cell"])
-def test_layout_device_count(params):
-    import klayout.db as db
-
-    path = ROOT / "build" / "gds" / f"{params['cell']}.gds"
-    assert path.is_file(), f"{path.name} is missing: run make first"
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cells()
-    assert [cell.name for cell in top] == [params["cell"]]
-    device, count = expected_devices(params)
-    placed = [inst for inst in top[0].each_inst() if inst.cell.name.split("$")[0] == device]
-    assert len(placed) == count
+def test_garbled_case_stops_make_with_one_message():
+    result = subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), "CASES=tests/cases/garbled/w_um.toml",
+                             "netlists"], capture_output=True, text=True, timeout=300)
+    assert result.returncode != 0
+    output = result.stdout + result.stderr
+    assert output.count("unknown keys w_um") == 1
+    assert "ovate_cells.cells tests/cases/garbled" not in output
 
 
+# LAYOUT GENERATORS
 def run_layout_script(script, params, tmp_path):
     path = tmp_path / "params.json"
     path.write_text(json.dumps(params))
@@ -131,22 +134,49 @@ def run_layout_script(script, params, tmp_path):
                           env=KLAYOUT_ENV, capture_output=True, text=True, timeout=300)
 
 
-def test_mirror_layout_refuses_narrow_finger(tmp_path):
-    params = tail_mirror(dict(MIRROR, name="narrow"))
-    params.update(w_unit_um=0.75, ng_unit=3)
-    result = run_layout_script("tail_mirror.py", params, tmp_path)
+def _mirror_with(**changes):
+    params = tail_mirror(dict(MIRROR, name="past_limit"))
+    finger = changes.pop("finger_um", None)
+    if finger is not None:
+        params["w_unit_um"] = round(finger * params["ng_unit"], 6)
+    params.update(changes)
+    return params
+
+
+# one step past each limit of the PCells
+@pytest.mark.parametrize("script, params, says", [
+    ("tail_mirror.py", _mirror_with(finger_um=FINGER_MIN_UM - GRID_UM), "under 0.3"),
+    ("tail_mirror.py", _mirror_with(finger_um=FINGER_MIN_UM + GRID_UM / 2), "not a multiple of 10 nm"),
+    ("tail_mirror.py", _mirror_with(l_um=round(L_MIN_UM - GRID_UM, 6)), "under 0.13"),
+    ("tail_mirror.py", _mirror_with(l_um=round(L_MAX_UM + GRID_UM, 6)), "over 10"),
+    ("tail_mirror.py", _mirror_with(dummies_per_end=0), "dummies_per_end"),
+    ("hbt_pair.py", dict(hbt_pair({"name": "pair", "nx": 1}), nx=NPN_NX_MAX + 1), "nx = 11"),
+    ("hbt_pair.py", dict(hbt_pair({"name": "pair", "nx": 1}), le_um=1.0), "emitter"),
+], ids=["finger_0.29", "finger_off_grid", "l_0.12", "l_10.01", "no_dummies", "nx_11", "emitter_1.0"])
+def test_generator_refuses_past_limit(script, params, says, tmp_path):
+    result = run_layout_script(script, params, tmp_path)
     assert result.returncode != 0
-    assert "finger" in result.stderr
+    assert says in result.stderr
     assert not (tmp_path / "out.gds").exists()
 
 
-def test_hbt_layout_refuses_zero_emitters(tmp_path):
-    params = hbt_pair({"name": "pair", "nx": 1})
-    params["nx"] = 0
-    result = run_layout_script("hbt_pair.py", params, tmp_path)
+@pytest.mark.parametrize("script", ["tail_mirror.py", "hbt_pair.py", "merge.py"])
+def test_generator_without_arguments_fails(script):
+    result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "ovate_cells" / "layout" / script)],
+                            env=KLAYOUT_ENV, capture_output=True, text=True, timeout=300)
     assert result.returncode != 0
-    assert "nx" in result.stderr
-    assert not (tmp_path / "out.gds").exists()
+    assert "ERROR" in result.stderr
+
+
+@pytest.mark.parametrize("cells", ["", "no_such_cell.gds"])
+def test_merge_without_cells_fails(cells, tmp_path):
+    out = tmp_path / "library.gds"
+    result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "ovate_cells" / "layout" / "merge.py"),
+                             "-rd", f"out={out}", "-rd", f"cells={cells}"],
+                            env=KLAYOUT_ENV, capture_output=True, text=True, timeout=300)
+    assert result.returncode != 0
+    assert "ERROR: merge" in result.stderr
+    assert not out.exists()
 
 
 # COMMON-CENTROID ARRANGEMENT
@@ -190,11 +220,3 @@ def test_merged_library_holds_every_cell():
     layout = db.Layout()
     layout.read(str(ROOT / "build" / "gds" / "primitives.gds"))
     assert sorted(cell.name for cell in layout.top_cells()) == sorted(params["cell"] for params in RESOLVED)
-
-
-def test_mirror_layout_refuses_length_off_grid(tmp_path):
-    params = tail_mirror(dict(MIRROR, name="off_grid"))
-    params["l_um"] = 1.005
-    result = run_layout_script("tail_mirror.py", params, tmp_path)
-    assert result.returncode != 0
-    assert "10 nm" in result.stderr

@@ -26,7 +26,7 @@ def test_ic_at_both_ends():
 
 @pytest.mark.parametrize("l_um", [0.12, 10.01])
 def test_length_outside_kit(l_um):
-    with pytest.raises(SizingError, match="outside"):
+    with pytest.raises(SizingError, match="under 0.13|over 10"):
         size_mos(10e-6, l_um, 1.0)
 
 

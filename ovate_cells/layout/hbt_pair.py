@@ -6,7 +6,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 from ovate_cells.layout import common  # noqa: E402
-from ovate_cells.layout.pcell_limits import NPN_LE_UM, NPN_NX_MAX, NPN_NX_MIN, NPN_WE_UM  # noqa: E402
+from ovate_cells.pcell_limits import NPN_LE_UM, NPN_WE_UM, npn_problems  # noqa: E402
 
 PORT_ROLES = ("C1", "C2", "B1", "B2", "E", "VSS")
 
@@ -23,13 +23,12 @@ METAL2_PIN = common.LAYERS["Metal2.pin"]
 METAL2_LABEL = common.LAYERS["Metal2.label"]
 
 # RULES (nm)
-CONT_SIZE = 160
-CONT_PITCH = 360
-VIA1_SIZE = 190
-VIA1_SPACE = 220
-VIA1_ENDCAP = 50
+CONT_SIZE = common.snap(common.VIA_RULES["Cont"]["size"])
+CONT_PITCH = CONT_SIZE + common.snap(common.VIA_RULES["Cont"]["big"][1])     # long rows use the array space
+VIA1_SIZE = common.snap(common.VIA_RULES["Via1"]["size"])
+VIA1_SPACE = common.snap(common.VIA_RULES["Via1"]["space"])
+VIA1_ENDCAP = common.snap(common.VIA_RULES["Via1"]["enc"])
 STUB_WIDTH = 2 * VIA1_SIZE + VIA1_SPACE + 2 * VIA1_ENDCAP
-GRID = 5
 
 # PCELL GEOMETRY (nm, device frame)
 # The PCell draws its own Activ/pSD ring around each device, 0.5 um wide and
@@ -49,8 +48,8 @@ def fail(message):
     common.fail("hbt_pair: " + message)
 
 
-def snap(value):
-    return int(round(value / GRID)) * GRID
+def snap(value_nm):
+    return common.snap(value_nm * 1e-3)
 
 
 def read_params(path):
@@ -66,19 +65,13 @@ def read_params(path):
     if params["model"] != "npn13G2":
         fail("model %r is not npn13G2" % params["model"])
 
-    nx = params["nx"]
-    if not isinstance(nx, int) or isinstance(nx, bool) or not NPN_NX_MIN <= nx <= NPN_NX_MAX:
-        fail("nx=%r cannot be drawn, the npn13G2 PCell takes Nx from %d to %d"
-             % (nx, NPN_NX_MIN, NPN_NX_MAX))
+    problems = npn_problems(params["nx"], params.get("le_um", NPN_LE_UM), params.get("we_um", NPN_WE_UM))
+    if problems:
+        fail("%s: %s" % (path, "; ".join(problems)))
 
     ports = params["ports"]
     if not isinstance(ports, list) or len(ports) != len(PORT_ROLES):
         fail("ports must name %s in this order" % " ".join(PORT_ROLES))
-
-    # The kit allows only the 0.9 um x 0.07 um emitter. Other sizes are drawn at that size with a warning.
-    for key, fixed in (("le_um", NPN_LE_UM), ("we_um", NPN_WE_UM)):
-        if key in params and abs(params[key] - fixed) > 1e-6:
-            sys.stderr.write("hbt_pair: %s=%g is not drawable, using %g\n" % (key, params[key], fixed))
 
     return params
 

@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
-from ovate_cells.layout.pcell_limits import FINGER_MIN_UM, L_MIN_UM, on_grid  # noqa: E402
+from ovate_cells.pcell_limits import finger_problems, length_problems  # noqa: E402
 
 DUMMY = "DUMMY"
 MODEL = "sg13_lv_nmos"
@@ -38,8 +38,8 @@ def arrangement(units, dummies_per_end):
     """
     if not isinstance(units, dict) or not units:
         raise ValueError("units must map each net to its number of units")
-    if isinstance(dummies_per_end, bool) or not isinstance(dummies_per_end, int) or dummies_per_end < 0:
-        raise ValueError(f"dummies_per_end = {dummies_per_end!r} must be a whole number of at least 0")
+    if isinstance(dummies_per_end, bool) or not isinstance(dummies_per_end, int) or dummies_per_end < 1:
+        raise ValueError(f"dummies_per_end = {dummies_per_end!r} must be a whole number of at least 1")
 
     nets = sorted(units, key=lambda net: net != "IREF")
     placed = []
@@ -84,20 +84,10 @@ def check_params(params):
     ng = params["ng_unit"]
     if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
         return problems + [f"ng_unit = {ng!r} must be a whole number of at least 1"]
-    try:
-        l_um = float(params["l_um"])
-        finger_um = float(params["w_unit_um"]) / ng
-    except (TypeError, ValueError):
+    l_um, w_um = params["l_um"], params["w_unit_um"]
+    if any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in (l_um, w_um)):
         return problems + ["l_um and w_unit_um must be numbers"]
-    if l_um < L_MIN_UM - 1e-9:
-        problems.append(f"l_um = {l_um:g} is under the {L_MIN_UM} um that the PCell draws")
-    if not on_grid(l_um):
-        problems.append(f"l_um = {l_um:g} is not a multiple of 10 nm")
-    if finger_um < FINGER_MIN_UM - 1e-9:
-        problems.append(f"finger width w_unit_um / ng_unit = {finger_um:g} um is under {FINGER_MIN_UM} um")
-    if not on_grid(finger_um):
-        problems.append(f"finger width w_unit_um / ng_unit = {finger_um:g} um is not a multiple of 10 nm")
-    return problems
+    return problems + length_problems(l_um, MODEL) + finger_problems(w_um / ng, MODEL)
 
 
 # DRAWING

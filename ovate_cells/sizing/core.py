@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..layout.pcell_limits import FINGER_MAX_UM, FINGER_MIN_UM, GRID_UM, L_MAX_UM, L_MIN_UM, on_grid
+from ..pcell_limits import FINGER_MAX_UM, FINGER_MIN_UM, GRID_UM, finger_problems, length_problems
 from .kit import check_model, check_section, kit_root
 from .oxide import oxide_capacitance
 from .physics import thermal_voltage
@@ -92,19 +92,15 @@ class MosSize:
 
 # LIMITS
 def check_length(l_um):
-    if not L_MIN_UM - 1e-9 <= l_um <= L_MAX_UM + 1e-9:
-        raise SizingError(f"L = {l_um} um is outside {L_MIN_UM} to {L_MAX_UM} um")
-    if not on_grid(l_um):
-        raise SizingError(f"L = {l_um} um is not a multiple of 10 nm")
+    problems = length_problems(l_um)
+    if problems:
+        raise SizingError("; ".join(problems))
 
 
 def check_finger(w_finger_um):
-    if w_finger_um < FINGER_MIN_UM - 1e-9:
-        raise SizingError(f"finger width {w_finger_um} um is under {FINGER_MIN_UM} um, which the PCell cannot draw")
-    if w_finger_um > FINGER_MAX_UM + 1e-9:
-        raise SizingError(f"finger width {w_finger_um} um is over {FINGER_MAX_UM} um, where the model is not valid")
-    if not on_grid(w_finger_um):
-        raise SizingError(f"finger width {w_finger_um} um is not a multiple of 10 nm, which the PCell cannot draw")
+    problems = finger_problems(w_finger_um)
+    if problems:
+        raise SizingError("; ".join(problems))
 
 
 def check_temperature(temp_c):

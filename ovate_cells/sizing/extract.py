@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..layout.pcell_limits import FINGER_MAX_UM, FINGER_MIN_UM, L_MAX_UM, L_MIN_UM
+from ..pcell_limits import FINGER_MAX_UM, FINGER_MIN_UM, L_MAX_UM, L_MIN_UM
 from .core import COLUMNS, VA_IC
 from .kit import MOS_MODELS, MOS_SECTIONS, check_model, check_section
 from .ngspice import SimulationError, read_wrdata, run_deck, write_generated_table
@@ -167,7 +167,7 @@ def main(argv=None):
     with Pool(args.jobs) as pool:
         rows = pool.map(_extract_point, jobs, chunksize=4)
     for row in rows:
-        if float(row["w_finger_um"]) == FINGER_WIDTHS_UM[-1] and float(row["l_um"]) in (0.13, 1.0, 10.0):
+        if float(row["w_finger_um"]) == FINGER_WIDTHS_UM[-1] and float(row["l_um"]) in (L_MIN_UM, 1.0, L_MAX_UM):
             print(f"{row['model']} {row['section']} {row['temp_c']:>3} C  L = {row['l_um']:>4} um  "
                   f"n = {row['n']}  I0 = {row['i0_ua']} uA  VA(IC 1) = {row['va_ic1_v']} V")
     write_table(rows, Path(args.table))
