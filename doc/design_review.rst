@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work the VCO plan was taken apart against the product brief and the locked limits alone. Concrete cases were worked through it with figures read from the kit's model files, and only faults with a failing case were kept. The plan was changed for every finding below, and no limit was eased.
+Before any design work the VCO plan was taken apart against the product brief and the locked limits alone. Concrete cases were worked through it with figures read from the kit's model files, and only faults with a failing case were kept. No limit was eased. The plan now takes the fix of every finding below. S1 and S2 were the last to go in. The start-up row as the longest settling over the cold start and every restart now stands in ovate-cells architecture, section Views, benches and sign-off, and the mismatch row's point at VCTRL = 0.2 V with the subtraction in its section Budgets.
 
 Most of the tests that cover these findings belong to the VCO schematic and its benches, which are not built yet. Each such finding says so in its last column, and the whole set stands on the pending list as ``ovate:review:tests`` until every test exists.
 
@@ -81,7 +81,7 @@ First review
 Second review
 -------------
 
-A second reading of the plan and the specification found two more cases. Nothing was simulated for them, because the blocks they concern are not built yet. Both hold for the plan as written.
+A second reading of the plan and the specification found two more cases. Nothing was simulated for them, because the blocks they concern are not built yet. Both held for the plan as it was written then, and the plan has since taken both fixes.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +146,7 @@ S3 to S6 and S9 to S12 came from readers who had only the requirements and the p
      - A diode-connected reference sits at VDS = VGS and the tails do not, so the tails ran 10 to 13 % short at ss_cold and up to 21 % over at ff_hot, and the supply reached 2.44 mA at ff_cold.
      - high
      - Every tail reference is a replica whose drain sits at the tail's drain voltage.
-     - Supply and tuning benches, and the mirror bench's low-VDS figure (M2). Not built yet.
+     - The mirror bench's low-VDS row (M2) shows the loss of a plain mirror, 15.3 % at ss_cold on commit 04568a5. The supply and tuning benches with the replica references are not built yet.
    * - S9
      - A follower from the replica's collector to the line leaves no window that works at both ff_hot and ss_cold.
      - high
@@ -190,8 +190,8 @@ The first cells were measured with our own decks beside the project's runs, and 
    * - M2
      - The mirror bench holds every output at the reference's VDS, so it reads 0.03 to 0.05 % and never sees the tail's drain near 0.17 V. With the outputs at 0.30 V the output current fell 3.7 % at ss and −40 °C.
      - medium
-     - The mirror bench also prints the error with the outputs at the tail's lowest working drain voltage, as a row of its own.
-     - Not built yet, on the pending list as ``ovate:review:mirror_low_vds``.
+     - The mirror bench also prints the error with the outputs at the tail's lowest working drain voltage, 0.17 V, held to 5 % in a row of its own.
+     - ``spec.mirror_low_vds`` in ``signoff/primitives.toml``, and ``tests/test_mirror_bench.py`` for the bench's worst-of selection. On commit 04568a5 the row fails with 15.3 % (tail_mirror_s) and 12.5 % (tail_mirror_t) at ss_cold, and stands on the pending list as a finding for the VCO's replica references (S8).
    * - M3
      - The extraction sweep started at VGS = 0, but at mos_ff and 85 °C the steepest subthreshold slope lies below 0 V, so n read 0.3 to 0.9 % high.
      - low

@@ -19,7 +19,7 @@ Each sign-off run ends in one verdict line:
 | SIGNOFF OPEN | every check that failed stands on `signoff/pending`. The run exits 0. |
 | SIGNOFF FAIL | a check failed that is not on the pending list, or a met row was missed again |
 
-A check that has nothing to judge reports N/A with its reason (no LEF handed over, no goal listed) and counts as passed. While `signoff/pending` holds rows for the VCO and the primitives, `make test` ends SIGNOFF OPEN. The lock check compares `signoff/*.limits.toml` with the locked specification only where the shared lock folder sits beside the checkout.
+A check that has nothing to judge reports N/A with its reason (no LEF handed over, no goal listed) and counts as passed. While `signoff/pending` holds rows for the VCO and the primitives, `make test` ends SIGNOFF OPEN. The lock check compares `signoff/*.limits.toml` with the locked specification only where the shared lock folder sits beside the checkout, and reports N/A elsewhere.
 
 The sizing studies have targets of their own, outside CI: `make sizing-tables` rewrites the committed corner tables, `make exploration` repeats the reference paper's exploration and writes its plot under build/, `make vco-sizing` prints the VCO's tail sizes and their mismatch split, and `make bench-sizing` times the sizing against ngspice. `make views` copies the built schematics and the mirror bench over the committed ones, which signoff's rebuilt check compares. The Sizing note in doc/ describes the studies.
 

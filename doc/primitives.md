@@ -18,6 +18,8 @@ The gates are contacted above the row to a Metal1 bus. Each drain goes down on M
 | OUT1 to OUT4 | output drains |
 | VSS | sources, bulk, dummies and the substrate ring |
 
+The sizes and areas below come from `make` on commit 04568a5.
+
 | Cell | ID per output | L | IC | Unit W (fingers) | Area |
 |---|---|---|---|---|---|
 | tail_mirror_s | 50 µA | 1.0 µm | 1.50 | 21.81 µm (3) | 1173 µm² |
@@ -25,7 +27,20 @@ The gates are contacted above the row to a Metal1 bus. Each drain goes down on M
 
 tail_mirror_t is the main tail at mid-tuning (Im = Itot/2 with Itot = 380 µA), with 275 µm² of gate per output. The VCO's own tails are sized against the 0.8 % mismatch budget in the Sizing note (The VCO's first sizing).
 
-The mirror bench (`benches/mirror.sp`, typed out by `python -m ovate_cells.benches`) feeds each reference from an ideal current source and holds every output at the reference's voltage. It prints the largest error of an output current against the drawn ratio. In `make test` on commit 3af05a5, `signoff run signoff/primitives.toml` on the extracted netlists with wire resistance gave a worst error of 0.053 % (spec.mirror_ratio in its report), against the specification's 1 %. Mismatch is not part of this row.
+The mirror bench (`benches/mirror.sp`, typed out by `python -m ovate_cells.benches`) feeds each reference from an ideal current source and prints two figures for each mirror, each the largest error of an output current against the drawn ratio. The first holds every output at the reference's own voltage, so it shows the wire drops only. The second holds a second copy's outputs at 0.17 V, the VCO tail's lowest working drain voltage at ss_cold. Its limit of 5 % is our own row, taken from the VCO's swing margin, because a tail that runs 5 % short takes 5 % off the ring swing.
+
+`signoff run signoff/primitives.toml` on commit 04568a5 gave these figures on the extracted netlists with wire resistance (spec/values.csv of that run). Mismatch is not part of either row.
+
+| Cell | Corner | Equal VDS (limit 1 %) | Outputs at 0.17 V (limit 5 %) |
+|---|---|---|---|
+| tail_mirror_s | tt | 0.043 % | 9.01 % |
+| tail_mirror_s | ss_cold | 0.053 % | 15.30 % |
+| tail_mirror_s | ff_hot | 0.036 % | 3.67 % |
+| tail_mirror_t | tt | 0.037 % | 7.44 % |
+| tail_mirror_t | ss_cold | 0.038 % | 12.45 % |
+| tail_mirror_t | ff_hot | 0.038 % | 3.48 % |
+
+The low-VDS row fails. The reference sits at its own VGS, well above 0.17 V, so the outputs lose current through their output conductance, and most at ss_cold, where VGS is highest. We keep the row failing on the pending list as a finding for the VCO, whose tail references are replicas with their drains at the tail's voltage (Design review, S8 and M2).
 
 ## HBT pair
 
@@ -47,4 +62,6 @@ The PCell draws only the 0.9 × 0.07 µm emitter and Nx from 1 to 10. The LVS co
 
 ## Sign-off
 
-`signoff run signoff/primitives.toml` runs the kit's DRC, LVS with device sizes, extraction (with wire resistance on the mirrors), the mirror bench at tt, ss_cold and ff_hot, and the rebuilt check of the committed schematics in `design/primitives`. It ended SIGNOFF PASS in `make test` on commit 3af05a5. Antenna and density rules are not run by it.
+`signoff run signoff/primitives.toml` runs the kit's DRC, LVS with device sizes, extraction (with wire resistance on the mirrors), the mirror bench at tt, ss_cold and ff_hot, and the rebuilt check of the committed schematics in `design/primitives` and of `benches/mirror.sp`. On commit 04568a5 every check passed except the low-VDS mirror row, which stands on the pending list, so `make test` ends SIGNOFF OPEN for the primitives. Antenna and density rules are not run by it.
+
+The limits of what the PCells draw (L from 0.13 to 10 µm, fingers from 0.3 to 10 µm on a 10 nm grid, npn13G2 with Nx from 1 to 10 and the 0.9 × 0.07 µm emitter) are kept in one table, `ovate_cells/pcell_limits.py`. The sizing core, the case reader and both generators check against it, and `tests/test_cells.py` runs each generator one grid step past every limit. A case with an unknown key, a value of the wrong type or no dummies stops `make` with one message naming the case and the file.
