@@ -1,8 +1,11 @@
 .DEFAULT_GOAL := all
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+VENV_HDL21 := .venv-hdl21
+PYTHON_HDL21 := $(VENV_HDL21)/bin/python
+PYTHON311 ?= $(shell command -v python3.11 || command -v python3)
 KLAYOUT ?= klayout
-CASES ?= tests/cases/primitives.toml
+CASES ?= tests/cases/primitives
 
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -14,7 +17,8 @@ $(shell mkdir -p $(HOME))
 endif
 
 SOURCES := $(shell find ovate_cells -name '*.py' -o -name '*.j2' -o -name '*.csv')
-LAYOUT_COMMON := ovate_cells/layout/common.py ovate_cells/pcell_limits.py
+CASE_FILES := $(wildcard $(CASES) $(CASES)/*.toml)
+LAYOUT_COMMON := ovate_cells/layout/common.py ovate_cells/kit.py
 
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -22,43 +26,60 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -e '.[test]'
 	@touch $@
 
+# The Hdl21 generators and ihp-hdl21 live in a venv of their own, on Python 3.11.
+$(VENV_HDL21)/.installed: requirements-hdl21.txt
+	@$(PYTHON311) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' || \
+		{ echo "ERROR: $(VENV_HDL21) needs Python 3.11, and $(PYTHON311) is not" >&2; exit 1; }
+	$(PYTHON311) -m venv $(VENV_HDL21)
+	$(PYTHON_HDL21) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements-hdl21.txt
+	@touch $@
+
 # CELL LIST
 # Make reads the cell names from the cases before it plans the layouts. A case that cannot be read stops
 # make here, with its error printed once.
 CELLS_MAKEFILE := build/cells/$(subst /,_,$(CASES)).mk
 
-ifeq ($(filter clean,$(MAKECMDGOALS)),)
+ifeq ($(filter clean distclean,$(MAKECMDGOALS)),)
 include $(CELLS_MAKEFILE)
 endif
 
-$(CELLS_MAKEFILE): $(CASES) ovate_cells/cells.py ovate_cells/pcell_limits.py $(VENV)/.installed
+$(CELLS_MAKEFILE): $(CASE_FILES) $(SOURCES) $(VENV)/.installed
 	@mkdir -p $(dir $@)
-	@cells=$$($(PYTHON) -m ovate_cells.cells --list $(CASES)) && echo "CELLS := $$cells" > $@
+	@all=$$($(PYTHON) -m ovate_cells.cells.cases --list all $(CASES)) && \
+		drawn=$$($(PYTHON) -m ovate_cells.cells.cases --list layouts $(CASES)) && \
+		printf 'CELLS_ALL := %s\nCELLS := %s\n' "$$all" "$$drawn" > $@
 
 .PHONY: all netlists layouts views test pytest signoff signoff-primitives signoff-vco sizing-tables exploration \
-	bench-sizing vco-sizing clean
+	bench-sizing vco-sizing clean distclean
 
 all: netlists layouts build/gds/primitives.gds
 
 # NETLISTS, PARAMETERS AND BENCHES
-build/cells/.stamp: $(CASES) $(SOURCES) $(VENV)/.installed
-	$(PYTHON) -m ovate_cells.cells $(CASES) --out build
+# Each cell names its generator. The main venv writes the parameters and the Jinja2 schematics, and
+# .venv-hdl21 writes the Hdl21 ones.
+build/cells/.stamp: $(CASE_FILES) $(SOURCES) requirements-hdl21.txt $(VENV)/.installed $(VENV_HDL21)/.installed
+	rm -rf build/cells/*.json build/netlist
+	$(PYTHON) -m ovate_cells.cells.cases $(CASES) --out build
+	$(PYTHON_HDL21) -m ovate_cells.hdl21 --out build/netlist $(CELLS_ALL:%=build/cells/%.json)
 	@touch $@
 
-build/benches/mirror.sp: $(CASES) $(SOURCES) $(VENV)/.installed
-	@mkdir -p build/benches
-	$(PYTHON) -m ovate_cells.benches $(CASES) --out $@
+build/benches/.stamp: $(CASE_FILES) $(SOURCES) $(VENV)/.installed
+	rm -rf build/benches
+	$(PYTHON) -m ovate_cells.benches $(CASES) --out build/benches
+	@touch $@
 
-netlists: build/cells/.stamp build/benches/mirror.sp
+netlists: build/cells/.stamp build/benches/.stamp
 
 # LAYOUTS
-build/gds/tail_mirror_%.gds: build/cells/.stamp ovate_cells/layout/tail_mirror.py $(LAYOUT_COMMON)
+build/gds/tail_mirror_%.gds: build/cells/.stamp ovate_cells/cells/tail_mirror/layout.py $(LAYOUT_COMMON)
 	@mkdir -p build/gds
-	$(KLAYOUT) -zz -r ovate_cells/layout/tail_mirror.py -rd params=build/cells/tail_mirror_$*.json -rd out=$@
+	@mkdir -p build/tmp/$(@F)
+	TMPDIR=build/tmp/$(@F) $(KLAYOUT) -zz -r ovate_cells/cells/tail_mirror/layout.py -rd params=build/cells/tail_mirror_$*.json -rd out=$@
 
-build/gds/hbt_pair_%.gds: build/cells/.stamp ovate_cells/layout/hbt_pair.py $(LAYOUT_COMMON)
+build/gds/hbt_pair_%.gds: build/cells/.stamp ovate_cells/cells/hbt_pair/layout.py $(LAYOUT_COMMON)
 	@mkdir -p build/gds
-	$(KLAYOUT) -zz -r ovate_cells/layout/hbt_pair.py -rd params=build/cells/hbt_pair_$*.json -rd out=$@
+	@mkdir -p build/tmp/$(@F)
+	TMPDIR=build/tmp/$(@F) $(KLAYOUT) -zz -r ovate_cells/cells/hbt_pair/layout.py -rd params=build/cells/hbt_pair_$*.json -rd out=$@
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
@@ -85,7 +106,7 @@ vco-sizing: $(VENV)/.installed
 views: netlists
 	rm -f design/primitives/*.spice
 	cp build/netlist/*.spice design/primitives/
-	cp build/benches/mirror.sp benches/mirror.sp
+	cp build/benches/*.sp benches/
 
 # TESTS AND SIGN-OFF
 test: all pytest signoff
@@ -103,3 +124,6 @@ signoff-vco: all
 
 clean:
 	rm -rf build
+
+distclean: clean
+	rm -rf $(VENV) $(VENV_HDL21)

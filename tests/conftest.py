@@ -10,3 +10,28 @@ os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 @pytest.fixture
 def run_dir(tmp_path):
     return tmp_path / "run"
+
+
+# HDL21 SCHEMATICS
+PYTHON_HDL21 = ROOT / ".venv-hdl21" / "bin" / "python"
+
+
+def hdl21_netlists(resolved, out):
+    """Hdl21 schematics of resolved cells, written by .venv-hdl21 into out, as {cell: text}."""
+    import json
+    import subprocess
+
+    if not PYTHON_HDL21.is_file():
+        pytest.fail(f"{PYTHON_HDL21} is missing: 'make' creates .venv-hdl21 before the tests run")
+    out = Path(out)
+    (out / "cells").mkdir(parents=True, exist_ok=True)
+    files = []
+    for params in resolved:
+        file = out / "cells" / f"{params['cell']}.json"
+        file.write_text(json.dumps({**params, "generator": "hdl21"}))
+        files.append(str(file))
+    result = subprocess.run([str(PYTHON_HDL21), "-m", "ovate_cells.hdl21", "--out", str(out / "netlist"), *files],
+                            cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        pytest.fail(f"ovate_cells.hdl21 failed:\n{result.stderr}")
+    return {params["cell"]: (out / "netlist" / f"{params['cell']}.spice").read_text() for params in resolved}

@@ -5,13 +5,16 @@ import subprocess
 import pytest
 
 from conftest import ROOT
-from ovate_cells.cells import hbt_pair, load_cases, tail_mirror
-from ovate_cells.netlist import render
-from ovate_cells.pcell_limits import FINGER_MIN_UM, GRID_UM, L_MAX_UM, L_MIN_UM, NPN_NX_MAX
+from ovate_cells.cells.cases import has_layout, load_cases, render
+from ovate_cells.cells.hbt_pair.params import resolve as hbt_pair
+from ovate_cells.cells.tail_mirror.params import resolve as tail_mirror
+from ovate_cells.kit import FINGER_MIN_UM, GRID_UM, L_MAX_UM, L_MIN_UM, NPN_NX_MAX
 from ovate_cells.sizing import SizingError
 
-CASES = ROOT / "tests" / "cases" / "primitives.toml"
+CASES = ROOT / "tests" / "cases" / "primitives"
 RESOLVED = load_cases(CASES)
+CENTRAL = [params for params in RESOLVED if params["kind"] in ("tail_mirror", "hbt_pair")]
+DRAWN = [params["cell"] for params in RESOLVED if has_layout(params["kind"])]
 KLAYOUT_ENV = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
 MIRROR = {"name": "bad_mirror", "id_out_ua": 50, "l_um": 1.0, "ic": 1.5, "outputs": 4, "units_out": 2, "units_ref": 2}
 
@@ -23,7 +26,7 @@ def expected_devices(params):
 
 
 # NETLISTS
-@pytest.mark.parametrize("params", RESOLVED, ids=lambda params: params["cell"])
+@pytest.mark.parametrize("params", CENTRAL, ids=lambda params: params["cell"])
 def test_netlist_device_count(params):
     netlist = render(params)
     prefix = "XM" if params["kind"] == "tail_mirror" else "XQ"
@@ -92,8 +95,26 @@ def test_cases_unknown_primitive(tmp_path):
 def test_cases_repeated_name(tmp_path):
     path = tmp_path / "repeated.toml"
     path.write_text("[[hbt_pair]]\nname = \"p\"\nnx = 1\n[[hbt_pair]]\nname = \"p\"\nnx = 2\n")
-    with pytest.raises(SizingError, match="repeats"):
+    with pytest.raises(SizingError, match="repeat the cell name p$"):
         load_cases(path)
+
+
+def test_cases_repeated_name_across_files(tmp_path):
+    (tmp_path / "a.toml").write_text("[[hbt_pair]]\nname = \"p\"\nnx = 1\n")
+    (tmp_path / "b.toml").write_text("[[hbt_pair]]\nname = \"p\"\nnx = 2\n")
+    with pytest.raises(SizingError, match="repeat the cell name p$"):
+        load_cases(tmp_path)
+
+
+def test_cases_folder_empty(tmp_path):
+    with pytest.raises(SizingError, match="holds no .toml file"):
+        load_cases(tmp_path)
+
+
+def test_cases_folder_reads_every_file(tmp_path):
+    (tmp_path / "a.toml").write_text("[[hbt_pair]]\nname = \"p\"\nnx = 1\n")
+    (tmp_path / "b.toml").write_text("[[hbt_pair]]\nname = \"q\"\nnx = 2\n")
+    assert [params["cell"] for params in load_cases(tmp_path)] == ["p", "q"]
 
 
 GARBLED = {
@@ -122,14 +143,19 @@ def test_garbled_case_stops_make_with_one_message():
     assert result.returncode != 0
     output = result.stdout + result.stderr
     assert output.count("unknown keys w_um") == 1
-    assert "ovate_cells.cells tests/cases/garbled" not in output
+    assert "ovate_cells.cells.cases" not in output
 
 
 # LAYOUT GENERATORS
+SCRIPTS = {"tail_mirror.py": ROOT / "ovate_cells" / "cells" / "tail_mirror" / "layout.py",
+           "hbt_pair.py": ROOT / "ovate_cells" / "cells" / "hbt_pair" / "layout.py",
+           "merge.py": ROOT / "ovate_cells" / "layout" / "merge.py"}
+
+
 def run_layout_script(script, params, tmp_path):
     path = tmp_path / "params.json"
     path.write_text(json.dumps(params))
-    return subprocess.run(["klayout", "-zz", "-r", str(ROOT / "ovate_cells" / "layout" / script),
+    return subprocess.run(["klayout", "-zz", "-r", str(SCRIPTS[script]),
                            "-rd", f"params={path}", "-rd", f"out={tmp_path / 'out.gds'}"],
                           env=KLAYOUT_ENV, capture_output=True, text=True, timeout=300)
 
@@ -162,7 +188,7 @@ def test_generator_refuses_past_limit(script, params, says, tmp_path):
 
 @pytest.mark.parametrize("script", ["tail_mirror.py", "hbt_pair.py", "merge.py"])
 def test_generator_without_arguments_fails(script):
-    result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "ovate_cells" / "layout" / script)],
+    result = subprocess.run(["klayout", "-zz", "-r", str(SCRIPTS[script])],
                             env=KLAYOUT_ENV, capture_output=True, text=True, timeout=300)
     assert result.returncode != 0
     assert "ERROR" in result.stderr
@@ -171,7 +197,7 @@ def test_generator_without_arguments_fails(script):
 @pytest.mark.parametrize("cells", ["", "no_such_cell.gds"])
 def test_merge_without_cells_fails(cells, tmp_path):
     out = tmp_path / "library.gds"
-    result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "ovate_cells" / "layout" / "merge.py"),
+    result = subprocess.run(["klayout", "-zz", "-r", str(SCRIPTS["merge.py"]),
                              "-rd", f"out={out}", "-rd", f"cells={cells}"],
                             env=KLAYOUT_ENV, capture_output=True, text=True, timeout=300)
     assert result.returncode != 0
@@ -187,7 +213,7 @@ def test_merge_without_cells_fails(cells, tmp_path):
     {"OUT1": 6, "IREF": 2},
 ])
 def test_arrangement_centroids_coincide(units):
-    from ovate_cells.layout.tail_mirror import DUMMY, arrangement
+    from ovate_cells.cells.tail_mirror.layout import DUMMY, arrangement
 
     slots = arrangement(units, 1)
     assert slots[0] == slots[-1] == DUMMY
@@ -201,7 +227,7 @@ def test_arrangement_centroids_coincide(units):
 
 @pytest.mark.parametrize("units", [{}, {"IREF": 3}, {"IREF": 2, "OUT1": 0}, {"IREF": 2, "VSS": 2}])
 def test_arrangement_refuses(units):
-    from ovate_cells.layout.tail_mirror import arrangement
+    from ovate_cells.cells.tail_mirror.layout import arrangement
 
     with pytest.raises(ValueError):
         arrangement(units, 1)
@@ -219,4 +245,4 @@ def test_merged_library_holds_every_cell():
 
     layout = db.Layout()
     layout.read(str(ROOT / "build" / "gds" / "primitives.gds"))
-    assert sorted(cell.name for cell in layout.top_cells()) == sorted(params["cell"] for params in RESOLVED)
+    assert sorted(cell.name for cell in layout.top_cells()) == sorted(DRAWN)

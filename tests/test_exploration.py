@@ -5,7 +5,7 @@ import pytest
 
 from ovate_cells.sizing import SimulationError, size_mos
 from ovate_cells.sizing.exploration import TARGETS, best_length, explore, figures
-from ovate_cells.sizing.kit import KitError, ngspice_models
+from ovate_cells.kit import KitError, ngspice_models
 from ovate_cells.sizing.oxide import oxide_capacitance
 from ovate_cells.sizing import monte_carlo, operating_point
 

@@ -3,8 +3,9 @@ import re
 import pytest
 
 from conftest import ROOT
-from ovate_cells.benches import TAIL_VDS_LOW_V, mirror_bench
-from ovate_cells.cells import load_cases
+from ovate_cells.cells.cases import load_cases
+from ovate_cells.cells.tail_mirror.bench import TAIL_VDS_LOW_V
+from ovate_cells.cells.tail_mirror.bench import deck as mirror_bench
 from ovate_cells.sizing.ngspice import SimulationError, run_deck
 
 FIGURE = re.compile(r"^(ratio_error\w*) = (\S+)$", re.M)
@@ -99,7 +100,7 @@ def test_mirror_bench_needs_a_mirror():
 
 
 def test_low_drain_voltage_named_once():
-    deck = mirror_bench(load_cases(ROOT / "tests" / "cases" / "primitives.toml"))
+    deck = mirror_bench(load_cases(ROOT / "tests" / "cases" / "primitives"))
     value = f"{TAIL_VDS_LOW_V:g}"
     assert value == "0.17"
     assert len(re.findall(rf"(?<![\w.]){re.escape(value)}(?![\w.])", deck)) == 1

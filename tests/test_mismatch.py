@@ -4,7 +4,7 @@ import shutil
 import pytest
 
 from ovate_cells.sizing import KitError, SimulationError, SizingError, size_mos
-from ovate_cells.sizing.kit import ngspice_models
+from ovate_cells.kit import ngspice_models
 from ovate_cells.sizing.mismatch import (MOS_FILE, RESISTOR_FILE, device_current_sigma, mirror_sigma,
                                          mos_mismatch, pair_sigma_v, resistor_mismatch, resistor_sigma,
                                          sigma_beta, sigma_vt)

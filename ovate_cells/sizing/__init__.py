@@ -1,6 +1,6 @@
 from .core import (MosSize, SizingError, Technology, check_finger, check_length, early_voltage, gm_over_id,
                    intrinsic_bandwidth, size_mos, technology, vdsat)
-from .kit import KitError
+from ..kit import KitError
 from .mismatch import device_current_sigma, mirror_sigma, pair_sigma_v, resistor_sigma, sigma_beta, sigma_vt
 from .ngspice import SimulationError
 from .npn import NpnError, NpnPoint, npn_gm, npn_point

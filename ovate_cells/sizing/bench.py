@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .core import size_mos
-from .kit import MOS_SECTIONS
+from ..kit import MOS_SECTIONS
 from .mismatch import mirror_sigma
 from .monte_carlo import mirror_monte_carlo
 from .npn import npn_point

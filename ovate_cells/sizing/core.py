@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from ..pcell_limits import FINGER_MAX_UM, FINGER_MIN_UM, GRID_UM, finger_problems, length_problems
-from .kit import check_model, check_section, kit_root
+from ..kit import FINGER_MAX_UM, FINGER_MIN_UM, GRID_UM, finger_problems, length_problems
+from ..kit import check_model, check_section, kit_root
 from .oxide import oxide_capacitance
 from .physics import thermal_voltage
 

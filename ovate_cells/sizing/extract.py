@@ -7,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from ..pcell_limits import FINGER_MAX_UM, FINGER_MIN_UM, L_MAX_UM, L_MIN_UM
+from ..kit import FINGER_MAX_UM, FINGER_MIN_UM, L_MAX_UM, L_MIN_UM
 from .core import COLUMNS, VA_IC
-from .kit import MOS_MODELS, MOS_SECTIONS, check_model, check_section
+from ..kit import MOS_MODELS, MOS_SECTIONS, check_model, check_section
 from .ngspice import SimulationError, read_wrdata, run_deck, write_generated_table
 from .physics import thermal_voltage
 

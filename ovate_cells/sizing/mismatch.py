@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 
 from .core import SizingError
-from .kit import KitError, check_model, ngspice_models
+from ..kit import KitError, check_model, ngspice_models
 
 MOS_FILE = "sg13g2_moslv_mismatch.lib"
 RESISTOR_FILE = "resistors_mod_mismatch.lib"

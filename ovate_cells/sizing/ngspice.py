@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .kit import kit_root, spiceinit
+from ..kit import kit_root, spiceinit
 
 
 class SimulationError(RuntimeError):

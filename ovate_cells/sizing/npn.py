@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from .kit import HBT_SECTIONS, kit_root, ngspice_models
+from ..kit import HBT_SECTIONS, kit_root, ngspice_models
 from .ngspice import SimulationError, read_wrdata, run_deck, write_generated_table
 from .physics import thermal_voltage
 

@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass
 
 from .extract import SWEEP_START, SWEEP_STEP, polarity
-from .kit import MOS_MODELS
+from ..kit import MOS_MODELS
 from .ngspice import SimulationError, run_deck
 
 OP_VARIABLES = ("ids", "gm", "gds", "vth", "vdss", "cgs", "cgb", "cgg", "cgsol", "cgdol", "cjd")

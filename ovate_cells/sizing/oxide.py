@@ -1,7 +1,7 @@
 import re
 from functools import lru_cache
 
-from .kit import KitError, check_model, check_section, ngspice_models
+from ..kit import KitError, check_model, check_section, ngspice_models
 
 EPSILON_0 = 8.8541878128e-12
 NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"

@@ -5,7 +5,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from ..sizing.core import SizingError, redraw, size_mos
-from ..sizing.kit import MOS_MODELS, MOS_SECTIONS
+from ..kit import MOS_MODELS, MOS_SECTIONS
 from ..sizing.mismatch import mirror_sigma, resistor_sigma
 from ..sizing.monte_carlo import mirror_monte_carlo
 from ..sizing.operating_point import leakage, simulate

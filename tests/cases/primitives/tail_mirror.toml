@@ -1,5 +1,3 @@
-# Sizes every primitive generator is swept over. Widths come from the sizing core.
-
 [[tail_mirror]]
 name = "tail_mirror_s"
 id_out_ua = 50
@@ -17,11 +15,3 @@ ic = 2.0
 outputs = 4
 units_out = 2
 units_ref = 2
-
-[[hbt_pair]]
-name = "hbt_pair_nx1"       # latch pair
-nx = 1
-
-[[hbt_pair]]
-name = "hbt_pair_nx2"       # main pair
-nx = 2

@@ -4,9 +4,9 @@ import sys
 
 import pya
 
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))))
 from ovate_cells.layout import common  # noqa: E402
-from ovate_cells.pcell_limits import NPN_LE_UM, NPN_WE_UM, npn_problems  # noqa: E402
+from ovate_cells.kit import NPN_LE_UM, NPN_WE_UM, npn_problems  # noqa: E402
 
 PORT_ROLES = ("C1", "C2", "B1", "B2", "E", "VSS")
 

@@ -2,8 +2,8 @@ import json
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
-from ovate_cells.pcell_limits import finger_problems, length_problems  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))))
+from ovate_cells.kit import finger_problems, length_problems  # noqa: E402
 
 DUMMY = "DUMMY"
 MODEL = "sg13_lv_nmos"

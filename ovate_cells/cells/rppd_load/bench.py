@@ -1,0 +1,21 @@
+import re
+
+from ..cases import template
+
+NAME = "rppd_load"
+LOAD_DROP_V = 0.32          # ring swing, 340 uA in 0.94 kohm
+
+
+def deck(resolved):
+    pairs = []
+    for params in resolved:
+        if params["kind"] != "rppd_load":
+            continue
+        if not re.fullmatch(r"[a-z]\w*", params["cell"]):
+            raise ValueError(f"cell name {params['cell']!r} cannot name an ngspice vector")
+        pairs.append({"cell": params["cell"], "loads": params["loads"],
+                      "units": f"{params['series']} series x {params['parallel']} parallel",
+                      "unit": f"{params['unit_w_um']:g} x {params['unit_l_um']:g} um"})
+    if not pairs:
+        raise ValueError("no rppd load pair in the cases, so the rppd_load bench has nothing to measure")
+    return template("rppd_load/bench.sp.j2").render(pairs=pairs, load_drop=f"{LOAD_DROP_V:g}")

@@ -9,7 +9,7 @@ make          # builds every netlist, bench and layout from source into build/
 make test     # runs pytest and both sign-off runs (signoff/primitives.toml, signoff/vco.toml)
 ```
 
-On a fresh clone these two commands do all the set-up. The first call creates the Python environment in `.venv` from `pyproject.toml` and installs the project with its test packages into it, and any later change to `pyproject.toml` installs it again. HOME may be empty. `.ci/run` checks the system packages and tools, runs `make test` and prints `signoff/pending`.
+On a fresh clone these two commands do all the set-up. The first call creates two Python environments: `.venv` from `pyproject.toml`, with the project and its test packages, and `.venv-hdl21` on Python 3.11 from `requirements-hdl21.txt`, with the pinned Hdl21 packages. A later change to either file installs that environment again, and `make distclean` removes both. HOME may be empty. `.ci/run` checks the system packages and tools, runs `make test` and prints `signoff/pending`.
 
 Each sign-off run ends in one verdict line:
 
@@ -21,7 +21,7 @@ Each sign-off run ends in one verdict line:
 
 A check that has nothing to judge reports N/A with its reason (no LEF handed over, no goal listed) and counts as passed. While `signoff/pending` holds rows for the VCO and the primitives, `make test` ends SIGNOFF OPEN. The lock check compares `signoff/*.limits.toml` with the locked specification only where the shared lock folder sits beside the checkout, and reports N/A elsewhere.
 
-The sizing studies have targets of their own, outside CI: `make sizing-tables` rewrites the committed corner tables, `make exploration` repeats the reference paper's exploration and writes its plot under build/, `make vco-sizing` prints the VCO's tail sizes and their mismatch split, and `make bench-sizing` times the sizing against ngspice. `make views` copies the built schematics and the mirror bench over the committed ones, which signoff's rebuilt check compares. The Sizing note in doc/ describes the studies.
+The sizing studies have targets of their own, outside CI: `make sizing-tables` rewrites the committed corner tables, `make exploration` repeats the reference paper's exploration and writes its plot under build/, `make vco-sizing` prints the VCO's tail sizes and their mismatch split, and `make bench-sizing` times the sizing against ngspice. `make views` copies the built schematics and benches over the committed ones, which signoff's rebuilt check compares. The Sizing note in doc/ describes the studies.
 
 ## Tools
 
@@ -32,9 +32,21 @@ The sizing studies have targets of their own, outside CI: `make sizing-tables` r
 | KLayout (`klayout -zz -r`) | layout generators that place the kit's SG13_dev PCells |
 | Magic, Netgen | extraction and LVS, called by `signoff` |
 | IHP SG13G2 under `$PDK_ROOT` | models, PCells and rule decks (`PDK_ROOT` defaults to /opt/pdk) |
-| Python 3.11 with numpy, scipy, matplotlib, Jinja2, pytest and the klayout module | sizing module, netlist generators, tests |
+| Python 3.11 with numpy, scipy, matplotlib, Jinja2, pytest and the klayout module (`.venv`) | sizing module, case reader, Jinja2 schematics, benches, tests |
+| Python 3.11 with hdl21 7.0.0, vlsir 7.0.0, vlsirtools 7.0.0 and ihp-hdl21 7.0.0 (`.venv-hdl21`) | Hdl21 schematics |
 
-The netlists are Jinja2 templates for now. Hdl21 with ihp-hdl21 is planned in its own environment and stands on the pending list.
+The registry serves all four Hdl21 packages at the versions pinned in `requirements-hdl21.txt`, so none was replaced. The main package imports without Hdl21. Each cell names its generator in its `params.py`, and the main environment never falls back from Hdl21 to Jinja2 on its own: `python -m ovate_cells.hdl21` run without Hdl21 stops with an error that names `.venv-hdl21`.
+
+| Cell kind | Schematic from | Jinja2 template | Layout |
+|---|---|---|---|
+| tail_mirror | Hdl21 | yes, held to the Hdl21 netlist by `tests/test_generators.py` | klayout.db |
+| hbt_pair | Hdl21 | yes, held to the Hdl21 netlist by `tests/test_generators.py` | klayout.db |
+| cascode_mirror | Hdl21 | no | not yet |
+| mos_pair | Hdl21 | no | not yet |
+| mim_array | Hdl21 | no | not yet |
+| rppd_load | Hdl21 | no | not yet |
+
+ihp-hdl21's NPN13G2 carries no emitter size, and the model's default emitter (0.96 × 0.12 µm) is not the one the PCell draws (0.9 × 0.07 µm), so `ovate_cells/hdl21.py` declares npn13G2 with le and we. The MOS, rppd and cap_cmim devices are ihp-hdl21's own.
 
 ## Layout of the repository
 
@@ -43,11 +55,12 @@ The netlists are Jinja2 templates for now. Hdl21 with ihp-hdl21 is planned in it
 | `ovate_cells/sizing` | corner tables from ngspice sweeps (`make sizing-tables`), W from ID, L and IC, gm/ID, VDSAT, gain and fTi, Pelgrom mismatch, npn13G2, the reference paper's exploration |
 | `ovate_cells/vco` | the VCO's tail sizing (`make vco-sizing`) |
 | `design/vco` | the VCO's sizing table |
-| `ovate_cells/netlist` | Jinja2 schematic templates |
-| `ovate_cells/layout` | one klayout.db generator per primitive, and the merge script |
-| `ovate_cells/pcell_limits.py` | the one table of what the kit's PCells draw and its models cover |
-| `ovate_cells/cells.py` | turns `tests/cases/primitives.toml` into layout parameters and schematics |
-| `benches` | plain ngspice decks that `signoff` runs on the extracted netlists, typed out by `python -m ovate_cells.benches` |
+| `ovate_cells/cells/<kind>` | one folder per primitive: `params.py` (case to parameters, with W from the sizing module), `schematic.py` (Hdl21), `schematic.spice.j2` (Jinja2, where kept), `layout.py` (klayout.db), `bench.py` and `bench.sp.j2` (its bench) |
+| `ovate_cells/cells/cases.py` | reads `tests/cases/primitives/*.toml` and writes each cell's parameters and Jinja2 schematic |
+| `ovate_cells/hdl21.py` | the kit's devices in Hdl21 and the writer of the Hdl21 schematics, run in `.venv-hdl21` |
+| `ovate_cells/layout` | layout helpers shared by the generators, and the merge script |
+| `ovate_cells/kit.py` | the kit's names and sections, and the one table of what its PCells draw and its models cover |
+| `benches` | plain ngspice decks that `signoff` runs, typed out by `python -m ovate_cells.benches` |
 | `signoff` | sign-off configurations, the locked limits and the pending list |
 | `doc` | design review and notes |
 | `tests` | pytest; `cases/` for our own inputs, `fixtures/` for files from elsewhere, `faults/` for planted bugs |
