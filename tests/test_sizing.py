@@ -56,6 +56,14 @@ def test_widest_finger_asked_for_is_too_wide():
         size_mos(10e-6, 1.0, 1.0, max_finger_um=10.01)
 
 
+@pytest.mark.parametrize("id_ua", [1, 2, 5, 59])
+def test_fingers_capped_at_the_narrowest(id_ua):
+    size = size_mos(id_ua * 1e-6, 1.0, 1.0, max_finger_um=0.3)
+    assert size.w_finger_um == pytest.approx(0.3)
+    assert size.ic == pytest.approx(1.0, rel=0.15)
+    assert abs(size.w_um - id_ua * 1e-6 * 1.0 / (size.i0_a * 1.0)) < 0.3
+
+
 def test_sizing_below_smallest_finger():
     # 0.2 uA at IC = 10 and L = 0.13 um wants a width far under 0.3 um
     with pytest.raises(SizingError, match="under 0.3"):

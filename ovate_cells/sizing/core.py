@@ -277,6 +277,13 @@ def size_mos(id_a, l_um, ic, model="sg13_lv_nmos", section="mos_tt", temp_c=27.0
         tech = technology(model, l_um, section, temp_c, min(max(split, FINGER_MIN_UM), max_finger_um), table)
     else:
         raise SizingError(f"finger split for {id_a:g} A at L = {l_um} um, IC = {ic} does not settle")
+
+    # Fingers capped near the narrowest the PCell draws can round under it. Fewer fingers of the narrowest
+    # width are drawn then, and the drawn IC below carries the difference.
+    if split < FINGER_MIN_UM - GRID_UM / 2 and ng > fingers_multiple:
+        ng = fingers_multiple * max(1, round(w_um / FINGER_MIN_UM / fingers_multiple))
+        split = min(max(round(w_um / ng / GRID_UM) * GRID_UM, FINGER_MIN_UM), max_finger_um)
+        tech = technology(model, l_um, section, temp_c, split, table)
     check_finger(split)
 
     drawn_ic = id_a / (tech.i0_a * ng * split / l_um)
