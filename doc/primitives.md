@@ -1,6 +1,21 @@
 # Primitives
 
-The first two primitives are the cells at the centre of the VCO: the NMOS tail mirror and the npn13G2 differential pair. Each has a Jinja2 schematic template in `ovate_cells/netlist/templates` and a klayout.db generator in `ovate_cells/layout` that places SG13_dev PCells. The sizes are listed in `tests/cases/primitives.toml`, and `make` builds every one of them into `build/`.
+The primitives are the cells the VCO is built from. Each kind has a folder in `ovate_cells/cells` that holds its case reader (`params.py`), its Hdl21 schematic (`schematic.py`), its bench, and, where one is drawn, its klayout.db generator (`layout.py`) that places SG13_dev PCells. The sizes are listed in `tests/cases/primitives`, one file per kind, and `make` builds every one of them into `build/`.
+
+| Kind | Cells | Layout |
+|---|---|---|
+| tail_mirror | tail_mirror_s, tail_mirror_t | common-centroid row |
+| hbt_pair | hbt_pair_nx1, hbt_pair_nx2 | mirrored about one axis |
+| cascode_mirror | cascode_mirror_itot, cascode_mirror_ix, cascode_mirror_s | not yet |
+| mos_pair | mos_pair_vtoi, mos_pair_p25, mos_pair_n40 | not yet |
+| mim_array | mim_node, mim_wide | not yet |
+| rppd_load | rppd_ring, rppd_buffer, rppd_wide | not yet |
+
+## Schematics
+
+Every schematic is written by Hdl21 with ihp-hdl21's devices, in `.venv-hdl21`, and is a plain subcircuit that ngspice and signoff's LVS read. The tail mirror and the HBT pair also keep their Jinja2 templates, and `tests/test_generators.py` holds each template's netlist to the Hdl21 one, device by device, with nets and parameters compared as parsed values. ihp-hdl21's npn13G2 has no emitter size, so `ovate_cells/hdl21.py` declares its own with le and we, and writes the 0.9 × 0.07 µm emitter that the PCell draws.
+
+A cell with no layout yet is listed in `signoff/primitives.toml` with `layout = ""`. signoff notes it and leaves it out of DRC, LVS and extraction, and its bench runs on the schematic with `signoff sim signoff/primitives.toml BENCH --schematic`. Each such cell stands on the pending list until its layout exists.
 
 ## Sizing
 
@@ -42,6 +57,62 @@ The mirror bench (`benches/mirror.sp`, typed out by `python -m ovate_cells.bench
 
 The low-VDS row fails. The reference sits at its own VGS, well above 0.17 V, so the outputs lose current through their output conductance, and most at ss_cold, where VGS is highest. We keep the row failing on the pending list as a finding for the VCO, whose tail references are replicas with their drains at the tail's voltage (Design review, S8 and M2).
 
+## Cascoded mirror
+
+The cascoded mirror is built like the tail mirror from equal units, with a cascode unit stacked on every mirror unit and dummies of both sizes. It comes in sg13_lv_nmos and, for the V-to-I, sg13_lv_pmos. The cascode gates are biased in one of two ways, chosen per case. With `stacked_diode` the reference's cascode is diode-connected on top of the reference. With `lv_branch` a separate diode-connected device, fed from its own input ICASC, sets the cascode gates so that the mirror units sit just above VDSAT. The bias device has the cascode's L, and its IC is chosen so that its channel potential exceeds the cascode's by VDSAT/UT of the mirror unit.
+
+| Port | Description |
+|---|---|
+| IREF | reference input |
+| ICASC | cascode bias input (`lv_branch` only) |
+| OUT1, OUT2 | outputs |
+| VSS or VDD | rail of the mirror (nmos or pmos) |
+
+| Cell | Model | ID per output | Mirror unit (L, IC) | Cascode unit (L, IC) | Bias | Sized at |
+|---|---|---|---|---|---|---|
+| cascode_mirror_itot | pmos | 153 µA | 43.85 µm, 3.2 µm, IC 40 | 87.3 µm, 0.5 µm, IC 3 | lv_branch | mos_ss, −40 °C |
+| cascode_mirror_ix | nmos | 96.5 µA | 17.52 µm, 10 µm, IC 40 | 14.3 µm, 0.5 µm, IC 3 | lv_branch | mos_ss, −40 °C |
+| cascode_mirror_s | nmos | 20 µA (1:2) | 6.47 µm, 2 µm, IC 2 | 3.36 µm, 1 µm, IC 2 | stacked_diode | mos_tt, 27 °C |
+
+cascode_mirror_itot and cascode_mirror_ix are the V-to-I's Itot and Ix mirrors from the VCO's sizing table. A stacked-diode bias would need about VGS + VDSAT, near 1.1 V at ss and −40 °C, from a 1.08 V supply, so both take the low-voltage branch. At that corner the Itot mirror's ICASC node sits only 0.12 V above ground, which the circuit that feeds it must allow for.
+
+The bench (`benches/cascode_mirror.sp`) feeds each reference its design current and holds the outputs at two voltages from the rail, the lowest that keeps the cascode saturated plus 0.1 V, and 0.1 V from the far supply. It prints the largest current error against the drawn ratio and the smallest output resistance (from the real part of a 1 Hz AC run) at each voltage, over all cells. `signoff sim signoff/primitives.toml cascode_mirror --schematic` on commit 51ca0e5 gave:
+
+| Corner | Error, low | Error, high | Rout, low | Rout, high |
+|---|---|---|---|---|
+| tt | 0.125 % | 0.725 % | 1.42 MΩ | 2.27 MΩ |
+| ss_cold | 0.415 % | 0.297 % | 1.58 MΩ | 2.17 MΩ |
+| ff_hot | 0.174 % | 1.14 % | 1.11 MΩ | 2.31 MΩ |
+
+The smallest output resistance is the Ix mirror's, whose 0.5 µm cascode has a low Early voltage. The largest error is the small stacked-diode mirror's at the high point. `tests/test_cascode_mirror.py` compares the Itot mirror's output resistance with (gm + gmb + gds,c + gds,m)/(gds,c·gds,m) from the operating point (10.4 against 10.5 MΩ) and with n·gm·ro² from the sizing module, which reads 0.28 to 0.81 of the bench because the table's VA is taken at a higher VDS than the units see.
+
+## MOS pair
+
+The MOS pair is two sg13_lv_nmos or sg13_lv_pmos devices, each built from equal units in a row that reads D1 D2 D2 D1 and repeats, with dummies at both ends. The dummies have every terminal on B, so they are off for either polarity, and B is a port so that a pmos pair can sit in its own well.
+
+| Port | Description |
+|---|---|
+| D1, D2 | drains |
+| G1, G2 | gates |
+| S | joined sources |
+| B | bulk, dummies |
+
+| Cell | Model | ID per side | L | IC | W per side (units) | Sized at |
+|---|---|---|---|---|---|---|
+| mos_pair_vtoi | nmos | 10 µA | 2 µm | 10 | 3.18 µm (2) | mos_ss, −40 °C |
+| mos_pair_p25 | pmos | 25 µA | 1 µm | 1 | 123.5 µm (4) | mos_tt, 27 °C |
+| mos_pair_n40 | nmos | 40 µA | 0.5 µm | 3 | 9.72 µm (2) | mos_tt, 27 °C |
+
+mos_pair_vtoi is the V-to-I's input pair, in strong inversion so that its input range is wide. The bench (`benches/mos_pair.sp`) biases each pair from an ideal tail current, holds both drains at the far rail, sweeps the differential gate voltage over ±200 mV in 1 mV steps and finds where the drain currents are equal. It prints that offset for each cell and the largest magnitude as `offset_mv`. With mismatch off it reads under 3e-5 mV at every corner. With 40 fixed-seed samples at tt, the same bench and a second Monte Carlo in one ngspice run (`python -m ovate_cells.cells.mos_pair.monte_carlo tests/cases/primitives/mos_pair.toml --netlists build/netlist`, seed 12) gave, on commit 51ca0e5:
+
+| Cell | signoff sim --samples 40 | One-run Monte Carlo | Pelgrom, sizing module |
+|---|---|---|---|
+| mos_pair_vtoi | 1.74 mV | 1.77 mV | 2.22 mV |
+| mos_pair_p25 | 0.285 mV | 0.257 mV | 0.316 mV |
+| mos_pair_n40 | 2.27 mV | 2.57 mV | 2.55 mV |
+
+A 40-sample sigma has a spread of about 11 % of its own, and the vtoi sample at seed 12 reads about two of those low. A 400-sample run read 1.05 (vtoi), 0.91 (p25) and 1.03 (n40) of the Pelgrom figure. The pmos pair stays low because the kit draws the dL and dW terms for each unit separately, while `pair_sigma_v` treats a side as one device of the whole width. The test holds each pair within √2 of the Pelgrom figure and the three pooled within 2^0.25, which catches a factor of √2 in the module.
+
 ## HBT pair
 
 The pair is two npn13G2 devices with the emitters joined, mirrored about the vertical axis. The two PCells' own substrate rings share their inner side, and that side carries contacts, so the pair is closed by a ptap ring in the shape of an eight. The emitters are joined by a Metal2 bar across the axis. Each collector leaves upward and each base downward on its own Metal2 stub.
@@ -60,8 +131,56 @@ The pair is two npn13G2 devices with the emitters joined, mirrored about the ver
 
 The PCell draws only the 0.9 × 0.07 µm emitter and Nx from 1 to 10. The LVS compares Nx, not the emitter size.
 
+The HBT pair bench (`benches/hbt_pair.sp`) holds both collectors at the supply, feeds the emitters 150 µA and sweeps the base-to-base voltage until the collector currents split 1:2. For matched emitters that step is UT·ln 2. `signoff sim signoff/primitives.toml hbt_pair --schematic` on commit 51ca0e5 gave:
+
+| Corner | UT·ln 2 | hbt_pair_nx1 | hbt_pair_nx2 |
+|---|---|---|---|
+| tt | 17.93 mV | 19.87 mV | 19.09 mV |
+| ss_cold | 13.93 mV | 16.06 mV | 15.06 mV |
+| ff_hot | 21.39 mV | 23.29 mV | 22.68 mV |
+
+The step reads 6 to 16 % above UT·ln 2, from the model's emission coefficient (1.018), the emitter and base resistances and the onset of high injection at 100 µA in one emitter. `tests/test_hbt_pair_bench.py` adds those terms to a hand calculation and agrees with the bench within 0.5 % at tt, and holds every corner within 20 % of UT·ln 2, which a factor of 2 or a swapped sense would leave.
+
+## MIM array
+
+The MIM array is N equal cap_cmim units between TOP (the top plate, PLUS) and BOT, with dummy units that have both plates on BOT. The count must be even, because the units are placed in two equal rows.
+
+| Cell | Unit | Units | Dummies | Stands for |
+|---|---|---|---|---|
+| mim_node | 1.65 × 1.65 µm | 4 | 2 | the MIM on each ring node (15 to 19 fF) |
+| mim_wide | 5 × 4 µm | 8 | 4 | a larger array with rectangular units |
+
+The bench (`benches/mim_array.sp`) drives TOP with 1 V AC at 1 MHz on a DC level of the supply and prints C = −Im(I)/(2πf) for each array. The hand figure is area × cap_carea + perimeter × CJSW per unit, both read from the kit's model files by `ovate_cells.sizing.passives`. `signoff sim signoff/primitives.toml mim_array --schematic` on commit 51ca0e5 gave:
+
+| Cell | tt (cap_typ) | Hand | ss_cold (cap_wcs) | Hand | ff_hot (cap_bcs) | Hand |
+|---|---|---|---|---|---|---|
+| mim_node | 17.391 fF | 17.391 fF | 19.02 fF | 19.02 fF | 15.76 fF | 15.76 fF |
+| mim_wide | 245.76 fF | 245.76 fF | 269.7 fF | 269.8 fF | 221.8 fF | 221.8 fF |
+
+The perimeter term is 6 % of mim_node, so the test's 0.5 % band would catch it missing.
+
+## rppd load
+
+The rppd load is a matched pair of loads from VDD to OUT1 and OUT2, each built from equal straight rppd units in series and parallel, with the bodies on VSS and dummy units with every terminal on VSS at both ends.
+
+| Cell | Unit | Series × parallel | Stands for |
+|---|---|---|---|
+| rppd_ring | 1 × 1.555 µm | 2 × 1 | the ring load, near 0.94 kΩ per side at 340 µA |
+| rppd_buffer | 1 × 2.415 µm | 2 × 1 | the buffer load, 1.38 kΩ per side |
+| rppd_wide | 2 × 4 µm | 3 × 2 | a wider unit in series and parallel |
+
+The bench (`benches/rppd_load.sp`) holds each output 0.32 V below VDD and prints R = ΔV/I for each load. The hand figure is rsh_rppd × L/(W + 0.012 µm) + 2 × rzspec/W per unit. The width offset is twice the kit's 0.006 µm, because the subcircuit widens W by that much and the r3_cmc model widens it again by its own xw. `signoff sim signoff/primitives.toml rppd_load --schematic` on commit 51ca0e5 gave:
+
+| Cell | tt | Hand at res_typ, 27 °C | ss_cold | ff_hot |
+|---|---|---|---|---|
+| rppd_ring | 939.0 Ω | 939.0 Ω | 1019.4 Ω | 859.5 Ω |
+| rppd_buffer | 1380.9 Ω | 1380.9 Ω | 1500.8 Ω | 1261.6 Ω |
+| rppd_wide | 827.9 Ω | 827.8 Ω | 900.5 Ω | 755.2 Ω |
+
+Both outputs of every load read the same to the printed digit, as the schematic has no mismatch. The end term is 15 % of the ring load, so the test's 0.5 % band would catch it missing, and a swapped series and parallel count moves rppd_wide by a factor of 2.25.
+
 ## Sign-off
 
-`signoff run signoff/primitives.toml` runs the kit's DRC, LVS with device sizes, extraction (with wire resistance on the mirrors), the mirror bench at tt, ss_cold and ff_hot, and the rebuilt check of the committed schematics in `design/primitives` and of `benches/mirror.sp`. On commit 04568a5 every check passed except the low-VDS mirror row, which stands on the pending list, so `make test` ends SIGNOFF OPEN for the primitives. Antenna and density rules are not run by it.
+`signoff run signoff/primitives.toml` runs the kit's DRC, LVS with device sizes and extraction (with wire resistance on the mirrors) on the drawn cells, the mirror bench at tt, ss_cold and ff_hot, and the rebuilt check of the committed schematics in `design/primitives` and of the benches in `benches`. The other benches have no row in the specification, so signoff lists them as not run and they are run with `signoff sim` as above. On commit 51ca0e5 every check passed except the low-VDS mirror row, which stands on the pending list, so `make test` ends SIGNOFF OPEN for the primitives. Antenna and density rules are not run by it.
 
-The limits of what the PCells draw (L from 0.13 to 10 µm, fingers from 0.3 to 10 µm on a 10 nm grid, npn13G2 with Nx from 1 to 10 and the 0.9 × 0.07 µm emitter) are kept in one table, `ovate_cells/pcell_limits.py`. The sizing core, the case reader and both generators check against it, and `tests/test_cells.py` runs each generator one grid step past every limit. A case with an unknown key, a value of the wrong type or no dummies stops `make` with one message naming the case and the file.
+The limits of what the PCells draw (L from 0.13 to 10 µm, fingers from 0.3 to 10 µm on a 10 nm grid, npn13G2 with Nx from 1 to 10 and the 0.9 × 0.07 µm emitter, rppd W and L from 0.5 µm and cap_cmim W and L from 1.14 µm on the 5 nm grid) are kept in one table in `ovate_cells/kit.py`. The sizing core, the case readers and the layout generators check against it, and the tests run each case reader one step past every limit. A case with an unknown key, a value of the wrong type or no dummies stops `make` with one message naming the case and the file.

@@ -11,7 +11,7 @@ Every MOS in ovate-cells is sized from its drain current, channel length and inv
 
 Each MOS row comes from two VGS sweeps of a two-finger device, from −0.3 to 1.2 V in 2 mV steps, at |VDS| = 0.6 and 0.7 V. n is taken from the steepest subthreshold slope, IC at each bias from the EKV relation gm/ID·n·UT = 2/(1 + sqrt(1 + 4·IC)), and I0 as the median of ID/(IC·W/L) between IC = 0.3 and 3. VA = ID/gds is read at IC 0.1, 1 and 10 from the two sweeps, and the off current per square at VGS = 0. The sweep starts below 0 V, because the steepest slope lies there at fast and hot corners. Started at 0 V, the same nmos at L = 1 µm read n 0.86 % high and I0 2.9 % high at mos_ff and 85 °C (a one-off run of `extract()` with the start moved to 0 V).
 
-The module reads the table and never runs ngspice on a query. It interpolates bilinearly in log L and log finger width, then linearly in temperature (the off current in log). L, finger width, temperature and IC outside 0.13 to 10 µm, 0.3 to 10 µm, −40 to 85 °C and 0.01 to 100 are errors. Because I0 depends on the finger width, `size_mos` repeats the split until the finger count settles. At L = 1 µm, mos_tt and 27 °C, the nmos I0 is 0.682 µA on 0.3 µm fingers and 0.774 µA on 10 µm fingers, and the pmos I0 moves the other way, from 0.256 to 0.202 µA.
+The module reads the table and never runs ngspice on a query. It interpolates bilinearly in log L and log finger width, then linearly in temperature (the off current in log). L, finger width, temperature and IC outside 0.13 to 10 µm, 0.3 to 10 µm, −40 to 85 °C and 0.01 to 100 are errors. Because I0 depends on the finger width, `size_mos` repeats the split until the finger count settles. Where the fingers are capped at the narrowest width the PCell draws (`max_finger_um = 0.3`), the split can round under it. The device is then drawn with the nearest whole number of 0.3 µm fingers, and its drawn IC, which `size_mos` reports, carries the difference (IC 0.98 for 1 µA asked at IC 1 and L = 1 µm). At L = 1 µm, mos_tt and 27 °C, the nmos I0 is 0.682 µA on 0.3 µm fingers and 0.774 µA on 10 µm fingers, and the pmos I0 moves the other way, from 0.256 to 0.202 µA.
 
 The sg13_lv_nmos and sg13_lv_pmos figures at L = 1 µm and 10 µm fingers are listed below, from `python -m ovate_cells.sizing.extract --summary 1.0`.
 
