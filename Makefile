@@ -18,7 +18,7 @@ endif
 
 SOURCES := $(shell find ovate_cells -name '*.py' -o -name '*.j2' -o -name '*.csv')
 CASE_FILES := $(wildcard $(CASES) $(CASES)/*.toml)
-LAYOUT_COMMON := ovate_cells/layout/common.py ovate_cells/kit.py
+LAYOUT_COMMON := ovate_cells/layout/common.py ovate_cells/layout/rings.py ovate_cells/kit.py
 
 # PYTHON ENVIRONMENT
 $(VENV)/.installed: pyproject.toml
@@ -47,7 +47,8 @@ $(CELLS_MAKEFILE): $(CASE_FILES) $(SOURCES) $(VENV)/.installed
 	@mkdir -p $(dir $@)
 	@all=$$($(PYTHON) -m ovate_cells.cells.cases --list all $(CASES)) && \
 		drawn=$$($(PYTHON) -m ovate_cells.cells.cases --list layouts $(CASES)) && \
-		printf 'CELLS_ALL := %s\nCELLS := %s\n' "$$all" "$$drawn" > $@
+		rules=$$($(PYTHON) -m ovate_cells.cells.cases --list rules $(CASES)) && \
+		printf 'CELLS_ALL := %s\nCELLS := %s\n%s\n' "$$all" "$$drawn" "$$rules" > $@
 
 .PHONY: all netlists layouts views test pytest signoff signoff-primitives signoff-vco sizing-tables exploration \
 	bench-sizing vco-sizing clean distclean
@@ -71,15 +72,11 @@ build/benches/.stamp: $(CASE_FILES) $(SOURCES) $(VENV)/.installed
 netlists: build/cells/.stamp build/benches/.stamp
 
 # LAYOUTS
-build/gds/tail_mirror_%.gds: build/cells/.stamp ovate_cells/cells/tail_mirror/layout.py $(LAYOUT_COMMON)
-	@mkdir -p build/gds
-	@mkdir -p build/tmp/$(@F)
-	TMPDIR=build/tmp/$(@F) $(KLAYOUT) -zz -r ovate_cells/cells/tail_mirror/layout.py -rd params=build/cells/tail_mirror_$*.json -rd out=$@
-
-build/gds/hbt_pair_%.gds: build/cells/.stamp ovate_cells/cells/hbt_pair/layout.py $(LAYOUT_COMMON)
-	@mkdir -p build/gds
-	@mkdir -p build/tmp/$(@F)
-	TMPDIR=build/tmp/$(@F) $(KLAYOUT) -zz -r ovate_cells/cells/hbt_pair/layout.py -rd params=build/cells/hbt_pair_$*.json -rd out=$@
+# The cell list names each cell's layout script as a prerequisite. The kit's PCell library writes its
+# preprocessed modules into the temp folder and deletes them, so each run gets a folder of its own.
+build/gds/%.gds: build/cells/.stamp $(LAYOUT_COMMON)
+	@mkdir -p build/gds build/tmp/$*
+	TMPDIR=build/tmp/$* $(KLAYOUT) -zz -r $(filter %/layout.py,$^) -rd params=build/cells/$*.json -rd out=$@
 
 layouts: $(CELLS:%=build/gds/%.gds)
 

@@ -236,8 +236,10 @@ def test_arrangement_refuses(units):
 def test_signoff_lists_every_case():
     import tomllib
 
+    # A ring alone holds no device, which signoff's LVS refuses, so the rings are signed off inside the cells.
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
-    assert sorted(cell["name"] for cell in config["cell"]) == sorted(params["cell"] for params in RESOLVED)
+    assert sorted(cell["name"] for cell in config["cell"]) == sorted(params["cell"] for params in RESOLVED
+                                                                     if params["kind"] != "guard_ring")
 
 
 def test_merged_library_holds_every_cell():

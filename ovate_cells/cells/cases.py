@@ -105,7 +105,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="write parameters and Jinja2 schematics for every case")
     parser.add_argument("cases", nargs="?", default=DEFAULT_CASES)
     parser.add_argument("--out", default="build")
-    parser.add_argument("--list", choices=("all", "layouts"), help="print the cell names and exit")
+    parser.add_argument("--list", choices=("all", "layouts", "rules"),
+                        help="print the cell names, or make's layout script of every drawn cell, and exit")
     args = parser.parse_args(argv)
 
     try:
@@ -113,6 +114,11 @@ def main(argv=None):
     except CaseError as error:
         sys.stderr.write(f"ERROR: {error}\n")
         return 1
+    if args.list == "rules":
+        for params in resolved:
+            if has_layout(params["kind"]):
+                print(f"build/gds/{params['cell']}.gds: ovate_cells/cells/{params['kind']}/layout.py")
+        return 0
     if args.list:
         print(" ".join(params["cell"] for params in resolved
                        if args.list == "all" or has_layout(params["kind"])))

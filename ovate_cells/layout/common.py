@@ -96,35 +96,6 @@ def via_array(cell, via, x0, y0, x1, y1, enc=None):
     return nx * ny
 
 
-def ptap_row(cell, x0, y0, x1, y1, contacts=True):
-    """Substrate tie over the box: Activ, pSD (0.03 um larger), Cont rows, Metal1."""
-    rect(cell, "Activ", x0, y0, x1, y1)
-    rect(cell, "pSD", min(x0, x1) - 0.03, min(y0, y1) - 0.03, max(x0, x1) + 0.03, max(y0, y1) + 0.03)
-    rect(cell, "Metal1", x0, y0, x1, y1)
-    if contacts:
-        via_array(cell, "Cont", x0, y0, x1, y1)
-
-
-def ptap_ring(cell, x0, y0, x1, y1, width=0.62):
-    """A closed ptap ring whose outer edge is the box; returns the inner box (um)."""
-    import pya
-    x0, x1 = min(x0, x1), max(x0, x1)
-    y0, y1 = min(y0, y1), max(y0, y1)
-    w = width
-    outer = pya.Region(pya.Box(snap(x0), snap(y0), snap(x1), snap(y1)))
-    inner = pya.Region(pya.Box(snap(x0 + w), snap(y0 + w), snap(x1 - w), snap(y1 - w)))
-    ring = outer - inner
-    cell.shapes(layer(cell, "Activ")).insert(ring)
-    cell.shapes(layer(cell, "Metal1")).insert(ring)
-    cell.shapes(layer(cell, "pSD")).insert(ring.sized(30))
-    # contacts: horizontal sides over the full width, vertical sides between them
-    via_array(cell, "Cont", x0, y0, x1, y0 + w)
-    via_array(cell, "Cont", x0, y1 - w, x1, y1)
-    via_array(cell, "Cont", x0, y0 + w, x0 + w, y1 - w)
-    via_array(cell, "Cont", x1 - w, y0 + w, x1, y1 - w)
-    return (x0 + w, y0 + w, x1 - w, y1 - w)
-
-
 def label(cell, metal, text, x, y, size=0.2):
     """Port text on the label layer (x/25) of `metal` ("Metal1", "Metal2", "Metal3")."""
     import pya

@@ -5,16 +5,12 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))))
-from ovate_cells.layout import common  # noqa: E402
+from ovate_cells.layout import common, rings  # noqa: E402
 from ovate_cells.kit import NPN_LE_UM, NPN_WE_UM, npn_problems  # noqa: E402
 
 PORT_ROLES = ("C1", "C2", "B1", "B2", "E", "VSS")
 
 # LAYERS
-ACTIV = common.LAYERS["Activ"]
-PSD = common.LAYERS["pSD"]
-CONT = common.LAYERS["Cont"]
-METAL1 = common.LAYERS["Metal1"]
 METAL1_PIN = common.LAYERS["Metal1.pin"]
 METAL1_LABEL = common.LAYERS["Metal1.label"]
 VIA1 = common.LAYERS["Via1"]
@@ -23,8 +19,6 @@ METAL2_PIN = common.LAYERS["Metal2.pin"]
 METAL2_LABEL = common.LAYERS["Metal2.label"]
 
 # RULES (nm)
-CONT_SIZE = common.snap(common.VIA_RULES["Cont"]["size"])
-CONT_PITCH = CONT_SIZE + common.snap(common.VIA_RULES["Cont"]["big"][1])     # long rows use the array space
 VIA1_SIZE = common.snap(common.VIA_RULES["Via1"]["size"])
 VIA1_SPACE = common.snap(common.VIA_RULES["Via1"]["space"])
 VIA1_ENDCAP = common.snap(common.VIA_RULES["Via1"]["enc"])
@@ -38,7 +32,6 @@ RING_WIDTH = 500
 RING_OUTER_X = 3150
 RING_OUTER_BOTTOM = -3130
 RING_OUTER_TOP = 3580
-PSD_MARGIN = 200
 PSD_OUTER_BOTTOM = -3330
 PSD_OUTER_TOP = 3780
 FINGER_STEP = 1850
@@ -92,18 +85,6 @@ def via1_pair(shapes, center_x, bottom, top):
         shapes.insert(pya.Box(x, y, x + VIA1_SIZE, y + VIA1_SIZE))
 
 
-def contact_row(shapes, start, stop, fixed, horizontal):
-    count = (stop - start - CONT_SIZE) // CONT_PITCH + 1
-    first = snap(start + (stop - start - (count - 1) * CONT_PITCH - CONT_SIZE) / 2)
-    for index in range(count):
-        low = first + index * CONT_PITCH
-        half = CONT_SIZE // 2
-        if horizontal:
-            shapes.insert(pya.Box(low, fixed - half, low + CONT_SIZE, fixed + half))
-        else:
-            shapes.insert(pya.Box(fixed - half, low, fixed + half, low + CONT_SIZE))
-
-
 def label(shapes, text, x, y):
     shapes.insert(pya.Text(text, pya.Trans(pya.Trans.R0, x, y)))
 
@@ -136,10 +117,6 @@ def build(params):
     for trans in placements.values():
         top.insert(pya.CellInstArray(device.cell_index(), trans))
 
-    activ = top.shapes(layout.layer(*ACTIV))
-    psd = top.shapes(layout.layer(*PSD))
-    cont = top.shapes(layout.layer(*CONT))
-    metal1 = top.shapes(layout.layer(*METAL1))
     via1 = top.shapes(layout.layer(*VIA1))
     metal2 = top.shapes(layout.layer(*METAL2))
     metal1_label = top.shapes(layout.layer(*METAL1_LABEL))
@@ -148,22 +125,12 @@ def build(params):
     outer_x = offset + span + RING_OUTER_X
 
     # SUBSTRATE RING
-    inner = RING_WIDTH // 2
-    ring_rows = (RING_OUTER_BOTTOM + inner, RING_OUTER_TOP - inner)
-    ring_columns = (-outer_x + inner, 0, outer_x - inner)
-    for y in ring_rows:
-        box = pya.Box(-outer_x, y - inner, outer_x, y + inner)
-        activ.insert(box)
-        psd.insert(box.enlarged(PSD_MARGIN, PSD_MARGIN))
-        metal1.insert(box)
-        contact_row(cont, -outer_x + inner - CONT_SIZE // 2, outer_x - inner + CONT_SIZE // 2, y, True)
-    for x in ring_columns:
-        box = pya.Box(x - inner, RING_OUTER_BOTTOM, x + inner, RING_OUTER_TOP)
-        activ.insert(box)
-        psd.insert(box.enlarged(PSD_MARGIN, PSD_MARGIN))
-        metal1.insert(box)
-        contact_row(cont, ring_rows[0] + CONT_PITCH, ring_rows[1] - CONT_PITCH, x, False)
-    label(metal1_label, names["VSS"], 0, ring_rows[0])
+    # one hole for each device, the bar between them on the axis
+    bottom, top_edge = (RING_OUTER_BOTTOM + RING_WIDTH) / 1000, (RING_OUTER_TOP - RING_WIDTH) / 1000
+    holes = [(-(outer_x - RING_WIDTH) / 1000, bottom, -RING_WIDTH / 2000, top_edge),
+             (RING_WIDTH / 2000, bottom, (outer_x - RING_WIDTH) / 1000, top_edge)]
+    rings.ptap_ring(top, holes, RING_WIDTH / 1000)
+    label(metal1_label, names["VSS"], 0, RING_OUTER_BOTTOM + RING_WIDTH // 2)
 
     # EMITTER BAR
     emitter = pins["E"].transformed(placements["2"])

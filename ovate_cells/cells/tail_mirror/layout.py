@@ -109,6 +109,8 @@ def unit_geometry(cell, common):
 def build(params, common):
     import pya
 
+    from ovate_cells.layout import rings
+
     l_um = float(params["l_um"])
     w_um = float(params["w_unit_um"])
     ng = params["ng_unit"]
@@ -188,7 +190,7 @@ def build(params, common):
     common.rect(top, "Metal1", gate_left, height + GATE_BUS[0], gate_right, height + GATE_BUS[1])
 
     # VSS ring and rail
-    common.ptap_ring(top, *ring_outer, width=RING_WIDTH)
+    rings.ptap_ring(top, [ring_inner], RING_WIDTH)
     common.rect(top, "Metal1", ring_inner[0], ring_inner[1], ring_inner[2], RAIL_TOP)
     common.label(top, "Metal1", "VSS", ring_outer[0] + RING_WIDTH / 2, ring_outer[1] + RING_WIDTH / 2)
 
