@@ -50,10 +50,10 @@ $(CELLS_MAKEFILE): $(CASE_FILES) $(SOURCES) $(VENV)/.installed
 		rules=$$($(PYTHON) -m ovate_cells.cells.cases --list rules $(CASES)) && \
 		printf 'CELLS_ALL := %s\nCELLS := %s\n%s\n' "$$all" "$$drawn" "$$rules" > $@
 
-.PHONY: all netlists layouts views test pytest signoff signoff-primitives signoff-vco sizing-tables exploration \
+.PHONY: all netlists layouts checks pictures views test pytest signoff signoff-primitives signoff-vco sizing-tables exploration \
 	bench-sizing vco-sizing clean distclean
 
-all: netlists layouts build/gds/primitives.gds
+all: netlists layouts build/gds/primitives.gds checks
 
 # NETLISTS, PARAMETERS AND BENCHES
 # Each cell names its generator. The main venv writes the parameters and the Jinja2 schematics, and
@@ -82,6 +82,21 @@ layouts: $(CELLS:%=build/gds/%.gds)
 
 build/gds/primitives.gds: $(CELLS:%=build/gds/%.gds) ovate_cells/layout/merge.py
 	$(KLAYOUT) -zz -r ovate_cells/layout/merge.py -rd out=$@ -rd cells="$(CELLS:%=build/gds/%.gds)"
+
+# LAYOUT CHECK
+# centroids, dummies and guard rings, read back from every GDS
+build/checks/%.txt: build/gds/%.gds ovate_cells/checks/layout.py $(VENV)/.installed
+	@mkdir -p build/checks
+	$(PYTHON) -m ovate_cells.checks.layout $< build/cells/$*.json > $@.part || { cat $@.part; rm -f $@.part; exit 1; }
+	@mv $@.part $@
+
+checks: $(CELLS:%=build/checks/%.txt)
+
+# LAYOUT PICTURES
+pictures: $(CELLS:%=doc/pictures/%.png)
+
+doc/pictures/%.png: build/gds/%.gds ovate_cells/layout/picture.py
+	$(KLAYOUT) -zz -r ovate_cells/layout/picture.py -rd gds=$< -rd png=$@
 
 # GENERATED SOURCES
 sizing-tables: $(VENV)/.installed

@@ -21,7 +21,7 @@ MIRROR = {"name": "bad_mirror", "id_out_ua": 50, "l_um": 1.0, "ic": 1.5, "output
 
 def expected_devices(params):
     if params["kind"] == "tail_mirror":
-        return "nmos", sum(params["units"].values()) + 2 * params["dummies_per_end"]
+        return "nmos", sum(params["units"].values()) + params["dummies"]
     return "npn13G2", 2
 
 

@@ -91,7 +91,7 @@ def test_comparison_sees_a_parameter(from_hdl21):
 
 def test_comparison_sees_a_missing_dummy(from_hdl21):
     params = next(params for params in BOTH if params["kind"] == "tail_mirror")
-    fewer = render(dict(params, dummies_per_end=params["dummies_per_end"] - 1 or 0))
+    fewer = render(dict(params, dummies=params["dummies"] - 1))
     assert elements(fewer) != elements(from_hdl21[params["cell"]])
 
 

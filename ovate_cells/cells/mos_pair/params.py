@@ -2,11 +2,11 @@ from ...kit import MOS_MODELS, MOS_SECTIONS, finger_problems, length_problems
 from ...sizing import SizingError, size_mos
 from ...sizing.core import check_temperature
 from ..common import CaseError, check_keys, choice, number, problems_to_error, whole
+from .layout import PATTERNS, PORTS, arrangement
 
 GENERATOR = "hdl21"
 KEYS = {"model", "id_ua", "l_um", "ic", "units"}
-OPTIONAL = {"max_finger_um", "dummies_per_end", "section", "temp_c"}
-PORTS = ["D1", "D2", "G1", "G2", "S", "B"]
+OPTIONAL = {"max_finger_um", "dummies_per_end", "pattern", "section", "temp_c"}
 
 
 def temperature(case):
@@ -20,12 +20,6 @@ def temperature(case):
     return float(value)
 
 
-def row(units, dummies):
-    """Devices from left to right, D1 D2 D2 D1 repeated so both sides share one centroid."""
-    middle = ["D1", "D2", "D2", "D1"] * (units // 2)
-    return ["DUMMY"] * dummies + middle + ["DUMMY"] * dummies
-
-
 def resolve(case):
     check_keys(case, KEYS, OPTIONAL)
     model = choice(case, "model", list(MOS_MODELS))
@@ -34,8 +28,13 @@ def resolve(case):
     id_a = number(case, "id_ua") / 1e6
     l_um = number(case, "l_um")
     ic = number(case, "ic")
-    units = whole(case, "units", 2, even=True)
+    units = whole(case, "units", 2)
     dummies = whole({"dummies_per_end": 1, **case}, "dummies_per_end", 1)
+    pattern = choice(case, "pattern", PATTERNS, default="ABBA")
+    try:
+        row = arrangement(units, dummies, pattern)
+    except ValueError as error:
+        raise CaseError(str(error)) from error
     problems_to_error([f"l_um: {problem}" for problem in length_problems(l_um, model)])
     sizing = {}
     if "max_finger_um" in case:
@@ -62,7 +61,8 @@ def resolve(case):
         "units": units,
         "w_side_um": round(unit.w_um * units, 6),
         "dummies_per_end": dummies,
-        "row": row(units, dummies),
+        "pattern": pattern,
+        "row": row,
         "ports": PORTS,
         "id_a": id_a,
         "ic": round(unit.ic, 4),

@@ -10,7 +10,7 @@ def build(params):
         for k in range(1, count + 1):
             device = mos(*unit)(d=nets[drain], g=nets["IREF"], s=nets["VSS"], b=nets["VSS"])
             cell.add(device, name=f"M{drain}_{k}")
-    for k in range(1, 2 * params["dummies_per_end"] + 1):
+    for k in range(1, params["dummies"] + 1):
         device = mos(*unit)(d=nets["VSS"], g=nets["VSS"], s=nets["VSS"], b=nets["VSS"])
         cell.add(device, name=f"MDUMMY_{k}")
     return cell

@@ -9,12 +9,13 @@ section = "mos_ss"
 temp_c = -40
 
 [[mos_pair]]
-name = "mos_pair_p25"
+name = "mos_pair_p25"       # ABAB row, D1 D2 D1 D2 D2 D1 D2 D1
 model = "sg13_lv_pmos"
 id_ua = 25
 l_um = 1.0
 ic = 1.0
 units = 4
+pattern = "ABAB"
 
 [[mos_pair]]
 name = "mos_pair_n40"       # short L, several fingers a unit, two dummies each end

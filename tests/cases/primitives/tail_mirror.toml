@@ -15,3 +15,28 @@ ic = 2.0
 outputs = 4
 units_out = 2
 units_ref = 2
+
+# VCO tails from design/vco/sizing.csv, sized at mos_ss and -40 C
+[[tail_mirror]]
+name = "tail_mirror_main"   # reference half a tail
+id_out_ua = 113
+l_um = 3.2
+ic = 2.9
+section = "mos_ss"
+temp_c = -40
+outputs = 4
+units_out = 10
+units_ref = 5
+rows = 5
+
+[[tail_mirror]]
+name = "tail_mirror_latch"  # reference one eighth of a tail
+id_out_ua = 193
+l_um = 3.2
+ic = 2.9
+section = "mos_ss"
+temp_c = -40
+outputs = 4
+units_out = 16
+units_ref = 2
+rows = 6
