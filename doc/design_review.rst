@@ -206,4 +206,4 @@ The first cells were measured with our own decks beside the project's runs, and 
      - Drawn in one row, tail_mirror_t is 260 × 17 µm, while the block targets about 110 × 110 µm.
      - medium
      - The VCO's tails are drawn as two-dimensional common-centroid arrays.
-     - Not built yet, on the pending list as ``ovate:layout:tail_array_2d``.
+     - Drawn (tail_mirror_main 97 × 90 µm, tail_mirror_latch 113 × 106 µm, both through signoff on commit 089c4b9), but together 1.7 times the 110 × 110 µm floorplan, so the row stays on the pending list as ``ovate:layout:tail_array_2d`` for the VCO study to move the sizing point or the floorplan.

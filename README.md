@@ -5,7 +5,7 @@ ovate-cells is a Python library of IHP SG13G2 layout primitives, and the PLL blo
 ## Commands
 
 ```
-make          # builds every netlist, bench and layout from source into build/
+make          # builds every netlist, bench and layout from source into build/, and runs the layout check on each
 make test     # runs pytest and both sign-off runs (signoff/primitives.toml, signoff/vco.toml)
 ```
 
@@ -21,7 +21,7 @@ Each sign-off run ends in one verdict line:
 
 A check that has nothing to judge reports N/A with its reason (no LEF handed over, no goal listed) and counts as passed. While `signoff/pending` holds rows for the VCO and the primitives, `make test` ends SIGNOFF OPEN. The lock check compares `signoff/*.limits.toml` with the locked specification only where the shared lock folder sits beside the checkout, and reports N/A elsewhere.
 
-The sizing studies have targets of their own, outside CI: `make sizing-tables` rewrites the committed corner tables, `make exploration` repeats the reference paper's exploration and writes its plot under build/, `make vco-sizing` prints the VCO's tail sizes and their mismatch split, and `make bench-sizing` times the sizing against ngspice. `make views` copies the built schematics and benches over the committed ones, which signoff's rebuilt check compares. The Sizing note in doc/ describes the studies.
+The sizing studies have targets of their own, outside CI: `make sizing-tables` rewrites the committed corner tables, `make exploration` repeats the reference paper's exploration and writes its plot under build/, `make vco-sizing` prints the VCO's tail sizes and their mismatch split, and `make bench-sizing` times the sizing against ngspice. `make views` copies the built schematics and benches over the committed ones, which signoff's rebuilt check compares, and `make pictures` draws every built layout into `doc/pictures`. The Sizing note in doc/ describes the studies.
 
 ## Tools
 
@@ -41,10 +41,11 @@ The registry serves all four Hdl21 packages at the versions pinned in `requireme
 |---|---|---|---|
 | tail_mirror | Hdl21 | yes, held to the Hdl21 netlist by `tests/test_generators.py` | klayout.db |
 | hbt_pair | Hdl21 | yes, held to the Hdl21 netlist by `tests/test_generators.py` | klayout.db |
-| cascode_mirror | Hdl21 | no | not yet |
-| mos_pair | Hdl21 | no | not yet |
+| cascode_mirror | Hdl21 | no | klayout.db |
+| mos_pair | Hdl21 | no | klayout.db |
 | mim_array | Hdl21 | no | not yet |
 | rppd_load | Hdl21 | no | not yet |
+| guard_ring | Hdl21 (a port only) | no | klayout.db |
 
 ihp-hdl21's NPN13G2 carries no emitter size, and the model's default emitter (0.96 × 0.12 µm) is not the one the PCell draws (0.9 × 0.07 µm), so `ovate_cells/hdl21.py` declares npn13G2 with le and we. The MOS, rppd and cap_cmim devices are ihp-hdl21's own.
 
@@ -58,7 +59,8 @@ ihp-hdl21's NPN13G2 carries no emitter size, and the model's default emitter (0.
 | `ovate_cells/cells/<kind>` | one folder per primitive: `params.py` (case to parameters, with W from the sizing module), `schematic.py` (Hdl21), `schematic.spice.j2` (Jinja2, where kept), `layout.py` (klayout.db), `bench.py` and `bench.sp.j2` (its bench) |
 | `ovate_cells/cells/cases.py` | reads `tests/cases/primitives/*.toml` and writes each cell's parameters and Jinja2 schematic |
 | `ovate_cells/hdl21.py` | the kit's devices in Hdl21 and the writer of the Hdl21 schematics, run in `.venv-hdl21` |
-| `ovate_cells/layout` | layout helpers shared by the generators, and the merge script |
+| `ovate_cells/layout` | layout helpers shared by the generators, the guard rings (`rings.py`), the merge script and the picture script |
+| `ovate_cells/checks` | the layout check (centroids, dummies, guard rings), run by make on every GDS |
 | `ovate_cells/kit.py` | the kit's names and sections, and the one table of what its PCells draw and its models cover |
 | `benches` | plain ngspice decks that `signoff` runs, typed out by `python -m ovate_cells.benches` |
 | `signoff` | sign-off configurations, the locked limits and the pending list |

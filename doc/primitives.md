@@ -4,18 +4,25 @@ The primitives are the cells the VCO is built from. Each kind has a folder in `o
 
 | Kind | Cells | Layout |
 |---|---|---|
-| tail_mirror | tail_mirror_s, tail_mirror_t | common-centroid row |
+| tail_mirror | tail_mirror_s, tail_mirror_t, tail_mirror_main, tail_mirror_latch | common-centroid row or array |
 | hbt_pair | hbt_pair_nx1, hbt_pair_nx2 | mirrored about one axis |
-| cascode_mirror | cascode_mirror_itot, cascode_mirror_ix, cascode_mirror_s | not yet |
-| mos_pair | mos_pair_vtoi, mos_pair_p25, mos_pair_n40 | not yet |
+| cascode_mirror | cascode_mirror_itot, cascode_mirror_ix, cascode_mirror_s | common-centroid mirror row with the cascode row above |
+| mos_pair | mos_pair_vtoi, mos_pair_p25, mos_pair_n40 | interdigitated row, ABBA or ABAB |
 | mim_array | mim_node, mim_wide | not yet |
 | rppd_load | rppd_ring, rppd_buffer, rppd_wide | not yet |
+| guard_ring | guard_ring_ptap, guard_ring_ntap | substrate or n-well ring |
+
+Every drawn cell is read back by the layout check (Layout check, below), and `make pictures` draws each one into `doc/pictures`.
 
 ## Schematics
 
 Every schematic is written by Hdl21 with ihp-hdl21's devices, in `.venv-hdl21`, and is a plain subcircuit that ngspice and signoff's LVS read. The tail mirror and the HBT pair also keep their Jinja2 templates, and `tests/test_generators.py` holds each template's netlist to the Hdl21 one, device by device, with nets and parameters compared as parsed values. ihp-hdl21's npn13G2 has no emitter size, so `ovate_cells/hdl21.py` declares its own with le and we, and writes the 0.9 × 0.07 µm emitter that the PCell draws.
 
-A cell with no layout yet is listed in `signoff/primitives.toml` with `layout = ""`. signoff notes it and leaves it out of DRC, LVS and extraction, and its bench runs on the schematic with `signoff sim signoff/primitives.toml BENCH --schematic`. Each such cell stands on the pending list until its layout exists.
+A cell with no layout yet (the MIM arrays and rppd loads) is listed in `signoff/primitives.toml` with `layout = ""`. signoff notes it and leaves it out of DRC, LVS and extraction, and its bench runs on the schematic with `signoff sim signoff/primitives.toml BENCH --schematic`. Each such cell stands on the pending list until its layout exists.
+
+## Guard rings
+
+Every drawn cell closes its devices with a ring from `ovate_cells/layout/rings.py`. A substrate ring is Activ in pSD on VSS, and an n-well ring is Activ in NWell on the well's net, with the NWell over the ring and everything inside it. Both carry Metal1 over the whole ring and one row of contacts along its whole path. The narrowest ring (0.30 µm), the contact pitch and the pSD and NWell enclosures are read from the kit's own rule table, so a ring never holds a typed rule value. A ring encloses one box, or a row of boxes one ring width apart, which gives the HBT pair its eight. guard_ring_ptap (20 × 10 µm inside) and guard_ring_ntap (12 × 8 µm inside, 0.62 µm wide) are the ring drawn alone. A ring holds no device, which signoff's LVS refuses, so the rings are signed off inside the cells that use them and the standalone rings are checked by the layout check and `tests/test_guard_ring.py`.
 
 ## Sizing
 
@@ -57,6 +64,32 @@ The mirror bench (`benches/mirror.sp`, typed out by `python -m ovate_cells.bench
 
 The low-VDS row fails. The reference sits at its own VGS, well above 0.17 V, so the outputs lose current through their output conductance, and most at ss_cold, where VGS is highest. We keep the row failing on the pending list as a finding for the VCO, whose tail references are replicas with their drains at the tail's voltage (Design review, S8 and M2).
 
+### Two-dimensional arrays
+
+With `rows` above 1 the units are placed in an array. The row sequence is folded into the rows line by line, which maps every slot onto its image through the centre of the array, so every device's centroid lies at the centre in x and in y, and a device with an odd count takes the centre slot. A ring of dummy units closes the array (a dummy at both ends of every row and a full row of dummies above and below). Each row has its own gate bar and bus, the drains reach Metal3 tracks laid over the row's units, and side buses on Metal2 take every net to the port tracks below the ring. Every row's VSS rail is a substrate tie, because the first array failed LU.b with the ring alone, which left the middle more than 20 µm from a tie.
+
+The VCO's tails are drawn from the sizing table at mos_ss and −40 °C (Sizing note, The VCO's first sizing).
+
+| Cell | ID per output | Units per output / reference | Unit W (fingers), L | Array | Size | Area |
+|---|---|---|---|---|---|---|
+| tail_mirror_main | 113 µA, reference 56.5 µA | 10 / 5 | 18.28 µm (2 × 9.14), 3.2 µm | 5 × 9 active, 7 × 11 with dummies | 97.06 × 89.89 µm | 8725 µm² |
+| tail_mirror_latch | 193 µA, reference 24.1 µA | 16 / 2 | 19.48 µm (2 × 9.74), 3.2 µm | 6 × 11 active, 8 × 13 with dummies | 113.18 × 106.45 µm | 12048 µm² |
+
+Together the two arrays take 20,773 µm², 1.7 times the 110 × 110 µm floorplan the plan gives the whole VCO, and their gate area alone is 56 % of it. No drawing style closes that gap, because the active units without dummies already take about 10,800 µm². The VCO study must move the tails' sizing point (a higher IC at the mismatch point, or a smaller main reference ratio) or the floorplan, and the row stands on the pending list. The fold spreads each output's units unevenly over the columns (in tail_mirror_main OUT4 has 6 of its 10 units in the two edge columns), so a linear gradient cancels for every output but a bowl-shaped one does not cancel equally.
+
+`signoff run signoff/primitives.toml` on commit 089c4b9 gave, on the extracted netlists with wire resistance:
+
+| Cell | Corner | Equal VDS (limit 1 %) | Outputs at 0.17 V (limit 5 %) |
+|---|---|---|---|
+| tail_mirror_main | tt | 0.019 % | 5.56 % |
+| tail_mirror_main | ss_cold | 0.020 % | 9.15 % |
+| tail_mirror_main | ff_hot | 0.022 % | 3.02 % |
+| tail_mirror_latch | tt | 0.049 % | 5.45 % |
+| tail_mirror_latch | ss_cold | 0.073 % | 9.01 % |
+| tail_mirror_latch | ff_hot | 0.023 % | 2.95 % |
+
+![tail_mirror_main](pictures/tail_mirror_main.png)
+
 ## Cascoded mirror
 
 The cascoded mirror is built like the tail mirror from equal units, with a cascode unit stacked on every mirror unit and dummies of both sizes. It comes in sg13_lv_nmos and, for the V-to-I, sg13_lv_pmos. The cascode gates are biased in one of two ways, chosen per case. With `stacked_diode` the reference's cascode is diode-connected on top of the reference. With `lv_branch` a separate diode-connected device, fed from its own input ICASC, sets the cascode gates so that the mirror units sit just above VDSAT. The bias device has the cascode's L, and its IC is chosen so that its channel potential exceeds the cascode's by VDSAT/UT of the mirror unit.
@@ -86,6 +119,18 @@ The bench (`benches/cascode_mirror.sp`) feeds each reference its design current 
 
 The smallest output resistance is the Ix mirror's, whose 0.5 µm cascode has a low Early voltage. The largest error is the small stacked-diode mirror's at the high point. `tests/test_cascode_mirror.py` compares the Itot mirror's output resistance with (gm + gmb + gds,c + gds,m)/(gds,c·gds,m) from the operating point (10.4 against 10.5 MΩ) and with n·gm·ro² from the sizing module, which reads 0.28 to 0.81 of the bench because the table's VA is taken at a higher VDS than the units see.
 
+The mirror units sit in one common-centroid row with dummies at both ends, and the cascode units in a row above in the same order and at the same pitch, so each cascode unit stands over its mirror unit and each device's centroid coincides in both rows. Each column joins its mirror drain and cascode source on a Metal2 bar between the rows. The two gate lines have a bus each. With `stacked_diode` vias on the IREF columns tie the mirror gates to the reference's middle node and the cascode gates to IREF. With `lv_branch` the bias device sits in a compartment of its own to the right of the array, which keeps the array symmetric. The nmos cells sit in a substrate ring, and cascode_mirror_itot in an n-well ring on VDD with one pSD box over each row, because separate pSD boxes broke pSD.b on a short-L trial.
+
+| Cell | Row | Size | Area |
+|---|---|---|---|
+| cascode_mirror_itot | DUMMY OUT2 OUT1 IREF IREF OUT1 OUT2 DUMMY | 159.32 × 33.19 µm | 5288 µm² |
+| cascode_mirror_ix | as itot | 181.78 × 30.42 µm | 5530 µm² |
+| cascode_mirror_s | DUMMY OUT2 OUT1 IREF OUT2 OUT1 OUT1 OUT2 IREF OUT1 OUT2 DUMMY | 46.06 × 23.14 µm | 1066 µm² |
+
+In cascode_mirror_ix the 2.06 µm cascode unit stands in a 21 µm column, because the long mirror unit (L = 10 µm) sets the width. No ptap ring is drawn outside the pmos cell's well, since the cell has no VSS port.
+
+![cascode_mirror_s](pictures/cascode_mirror_s.png)
+
 ## MOS pair
 
 The MOS pair is two sg13_lv_nmos or sg13_lv_pmos devices, each built from equal units in a row that reads D1 D2 D2 D1 and repeats, with dummies at both ends. The dummies have every terminal on B, so they are off for either polarity, and B is a port so that a pmos pair can sit in its own well.
@@ -112,6 +157,16 @@ mos_pair_vtoi is the V-to-I's input pair, in strong inversion so that its input 
 | mos_pair_n40 | 2.27 mV | 2.57 mV | 2.55 mV |
 
 A 40-sample sigma has a spread of about 11 % of its own, and the vtoi sample at seed 12 reads about two of those low. A 400-sample run read 1.05 (vtoi), 0.91 (p25) and 1.03 (n40) of the Pelgrom figure. The pmos pair stays low because the kit draws the dL and dW terms for each unit separately, while `pair_sigma_v` treats a side as one device of the whole width. The test holds each pair within √2 of the Pelgrom figure and the three pooled within 2^0.25, which catches a factor of √2 in the module.
+
+Each unit is one PCell, and the row reads DUMMY, then the pattern, then DUMMY. ABBA repeats D1 D2 D2 D1. ABAB alternates over the left half and is mirrored into the right half, so both sides keep one centroid, which needs an even number of units a side and differs from ABBA only from four units a side. The sources run down to an S rail on Metal1. Each side's gates go on Metal2 straps to a Metal3 bus of their own above the ring, and the drains to D1 and D2 tracks below it. Both drain tracks span the same x and every strap runs to the far track, so the two sides carry the same Metal2 and Metal3. The nmos pairs sit in a substrate ring and the pmos pair in an n-well ring on B, with one pSD box over the row.
+
+| Cell | Row | Size | Area |
+|---|---|---|---|
+| mos_pair_vtoi | DUMMY D1 D2 D2 D1 DUMMY | 23.98 × 11.05 µm | 265 µm² |
+| mos_pair_p25 | DUMMY D1 D2 D1 D2 D2 D1 D2 D1 DUMMY (ABAB) | 70.52 × 17.18 µm | 1212 µm² |
+| mos_pair_n40 | two dummies, D1 D2 D2 D1, two dummies | 33.42 × 11.08 µm | 370 µm² |
+
+![mos_pair_p25](pictures/mos_pair_p25.png)
 
 ## HBT pair
 
@@ -179,8 +234,20 @@ The bench (`benches/rppd_load.sp`) holds each output 0.32 V below VDD and prints
 
 Both outputs of every load read the same to the printed digit, as the schematic has no mismatch. The end term is 15 % of the ring load, so the test's 0.5 % band would catch it missing, and a swapped series and parallel count moves rppd_wide by a factor of 2.25.
 
+## Layout check
+
+`python -m ovate_cells.checks.layout CELL.gds CELL.json`, run by `make` on every built GDS, reads only the GDS and the cell's parameter file and prints one line for each check with the figure it measured. It extracts the transistors (Activ under GatPoly, nmos outside pSD and NWell, pmos in both) and their nets through Cont, Metal1, Via1, Metal2, Via2 and Metal3 with KLayout, and names every net from the port labels. A device is named by the labelled net on one side of its channel, and a device whose drain has no label (a cascode's middle node) takes the name reached through the device above it. It then checks:
+
+- centroids: every device of a matched group (the mirror's IREF and outputs, the pair's D1 and D2, the cascoded mirror's units by output and level) has its gate-area centroid within one 5 nm grid step of every other in x and y;
+- dummies: the devices with source, gate and drain on one net are dummies, and the outermost device at both ends of every row is one, as is every device of the top and bottom rows of an array;
+- rings: the tie Activ of every ring is one polygon with one hole for each enclosed region (two for the HBT pair's eight), its Metal1 has the same holes, every other Activ lies in a hole, and no stretch of the ring is longer than two contact pitches (0.68 µm) without a contact.
+
+It exits 1 when a check fails and 2 when it cannot run (a missing or garbled GDS or parameter file, no kind, a wrong cell name, the kit's rules unreadable). Three deliberate test bugs in `tests/faults` (a ring with a 0.5 µm cut, the last active unit of tail_mirror_s moved one pitch, its rightmost dummy left out) are applied to a copy of the generators by `tests/test_layout_check.py`, and the check fails on each and passes on the unpatched copy. The test also compares the check's centroid of a 2 × 2 ABBA placement with one computed from the coordinates written in it.
+
+The check misses a cut through an inner bar of a MOS cell's ring that merges two holes while every device stays enclosed, because it fixes the hole count only for the HBT pair and the standalone rings.
+
 ## Sign-off
 
-`signoff run signoff/primitives.toml` runs the kit's DRC, LVS with device sizes and extraction (with wire resistance on the mirrors) on the drawn cells, the mirror bench at tt, ss_cold and ff_hot, and the rebuilt check of the committed schematics in `design/primitives` and of the benches in `benches`. The other benches have no row in the specification, so signoff lists them as not run and they are run with `signoff sim` as above. On commit 51ca0e5 every check passed except the low-VDS mirror row, which stands on the pending list, so `make test` ends SIGNOFF OPEN for the primitives. Antenna and density rules are not run by it.
+`signoff run signoff/primitives.toml` runs the kit's DRC, LVS with device sizes and extraction (with wire resistance on the tail mirrors) on the twelve drawn cells, the mirror bench at tt, ss_cold and ff_hot, and the rebuilt check of the committed schematics in `design/primitives` and of the benches in `benches`. The other benches have no row in the specification, so signoff lists them as not run and they are run with `signoff sim` as above. On commit 089c4b9 every check passed except the low-VDS mirror row, which stands on the pending list, so `make test` ends SIGNOFF OPEN for the primitives. Antenna and density rules are not run by it.
 
 The limits of what the PCells draw (L from 0.13 to 10 µm, fingers from 0.3 to 10 µm on a 10 nm grid, npn13G2 with Nx from 1 to 10 and the 0.9 × 0.07 µm emitter, rppd W and L from 0.5 µm and cap_cmim W and L from 1.14 µm on the 5 nm grid) are kept in one table in `ovate_cells/kit.py`. The sizing core, the case readers and the layout generators check against it, and the tests run each case reader one step past every limit. A case with an unknown key, a value of the wrong type or no dummies stops `make` with one message naming the case and the file.
