@@ -1,4 +1,5 @@
 import argparse
+import importlib
 import json
 import sys
 from dataclasses import dataclass
@@ -20,6 +21,9 @@ KINDS = {
     "mos_pair": {"matched": ("D1", "D2"), "holes": None},
     "hbt_pair": {"matched": None, "holes": 2},
     "guard_ring": {"matched": None, "holes": 1},
+    # passive arrays have checks of their own; a MIM array on the top metals needs no ring
+    "mim_array": {"matched": None, "holes": None, "check": "ovate_cells.checks.mim_array", "ring": False},
+    "rppd_load": {"matched": None, "holes": None, "check": "ovate_cells.checks.rppd_load"},
 }
 
 
@@ -503,7 +507,14 @@ def check(gds_path, params_path):
         raise CheckError(f"rows = {rows!r} in the parameters is not a whole number of at least 1")
 
     results = []
-    if matched is not None:
+    own = KINDS[params["kind"]].get("check")
+    if own:
+        try:
+            module = importlib.import_module(own)
+        except ImportError as error:
+            raise CheckError(f"the {params['kind']} check {own} cannot be loaded: {error}") from error
+        results += module.results(layout, top, params)
+    elif matched is not None:
         devices = extract(layout, top)
         if not devices:
             raise CheckError(f"{gds_path} holds no MOS device for a {params['kind']} cell")
@@ -512,7 +523,8 @@ def check(gds_path, params_path):
         results += centroid_results(devices, matched)
         barriers = ties(layout, top)
         results += dummy_results(devices, matched, rows, barriers["ptap"] + barriers["ntap"])
-    results += ring_results(layout, top, params)
+    if KINDS[params["kind"]].get("ring", True):
+        results += ring_results(layout, top, params)
     return results
 
 
