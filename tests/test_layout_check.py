@@ -430,7 +430,7 @@ def test_cli_fails_on_a_failed_check(tmp_path):
     ("missing_params", "parameter file"),
     ("garbled_params", "cannot read the parameter file"),
     ("no_kind", "names no kind"),
-    ("unknown_kind", "no layout check is defined for kind 'mim_array'"),
+    ("unknown_kind", "no layout check is defined for kind 'nokit_array'"),
     ("wrong_cell", "holds no cell other"),
     ("no_units", "no 'units' map"),
     ("bad_rows", "rows = 'two'"),
@@ -447,7 +447,7 @@ def test_cli_refuses_bad_input(fault, message, tmp_path):
     elif fault == "garbled_params":
         json_file.write_text('{"kind": "tail_mirror", ')
     else:
-        changes = {"no_kind": {"kind": None}, "unknown_kind": {"kind": "mim_array"}, "wrong_cell": {"cell": "other"},
+        changes = {"no_kind": {"kind": None}, "unknown_kind": {"kind": "nokit_array"}, "wrong_cell": {"cell": "other"},
                    "no_units": {"units": None}, "bad_rows": {"rows": "two"}}[fault]
         params.update(changes)
         json_file.write_text(json.dumps({key: value for key, value in params.items() if value is not None}))
