@@ -83,14 +83,25 @@ layouts: $(CELLS:%=build/gds/%.gds)
 build/gds/primitives.gds: $(CELLS:%=build/gds/%.gds) ovate_cells/layout/merge.py
 	$(KLAYOUT) -zz -r ovate_cells/layout/merge.py -rd out=$@ -rd cells="$(CELLS:%=build/gds/%.gds)"
 
-# LAYOUT CHECK
-# centroids, dummies and guard rings, read back from every GDS
-build/checks/%.txt: build/gds/%.gds ovate_cells/checks/layout.py $(VENV)/.installed
+# LAYOUT CHECK AND OWN MEASUREMENTS
+# Centroids, dummies and guard rings, then LU.b and wide-metal spacing measured by our own scripts, on every
+# GDS. The two measurements stand beside the kit's DRC and never decide the sign-off.
+build/checks/%.layout.txt: build/gds/%.gds ovate_cells/checks/layout.py $(VENV)/.installed
 	@mkdir -p build/checks
 	$(PYTHON) -m ovate_cells.checks.layout $< build/cells/$*.json > $@.part || { cat $@.part; rm -f $@.part; exit 1; }
 	@mv $@.part $@
 
-checks: $(CELLS:%=build/checks/%.txt)
+build/checks/%.lu_b.txt: build/gds/%.gds ovate_cells/checks/lu_b.py $(VENV)/.installed
+	@mkdir -p build/checks
+	$(PYTHON) -m ovate_cells.checks.lu_b $< > $@.part || { cat $@.part; rm -f $@.part; exit 1; }
+	@mv $@.part $@
+
+build/checks/%.wide_metal.txt: build/gds/%.gds ovate_cells/checks/wide_metal.py $(VENV)/.installed
+	@mkdir -p build/checks
+	$(PYTHON) -m ovate_cells.checks.wide_metal $< > $@.part || { cat $@.part; rm -f $@.part; exit 1; }
+	@mv $@.part $@
+
+checks: $(foreach check,layout lu_b wide_metal,$(CELLS:%=build/checks/%.$(check).txt))
 
 # LAYOUT PICTURES
 pictures: $(CELLS:%=doc/pictures/%.png)

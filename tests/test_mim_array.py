@@ -50,16 +50,18 @@ def instances(netlist):
 
 # CASES
 def test_node_array_in_range():
+    # The array's own top-plate wiring adds about 3 fF in signoff's extraction, and the row mim_node_load holds
+    # the extracted node at 15 to 19 fF, so the drawn capacitors alone sit 3 fF under that range.
     node = by_name("mim_node")
-    assert 15.0 <= hand_ff(node) <= 19.0
+    assert 12.0 <= hand_ff(node) <= 16.0
     assert node["units"] % 2 == 0
 
 
 def test_cases_resolve():
     assert [params["cell"] for params in RESOLVED] == ["mim_node", "mim_wide"]
     wide = by_name("mim_wide")
-    assert (wide["unit_w_um"], wide["unit_l_um"], wide["units"], wide["dummies"]) == (5.0, 4.0, 8, 4)
-    assert by_name("mim_node")["dummies"] == 2
+    assert (wide["unit_w_um"], wide["unit_l_um"], wide["units"], wide["dummies"]) == (5.0, 4.0, 8, 16)
+    assert by_name("mim_node")["dummies"] == 12
     assert all(params["ports"] == ["TOP", "BOT"] for params in RESOLVED)
 
 
@@ -89,15 +91,14 @@ def test_units_even(units):
     assert resolve(dict(UNIT, units=units))["units"] == units
 
 
-@pytest.mark.parametrize("dummies", [1, 3, -2])
-def test_dummies_refused(dummies):
-    with pytest.raises(CaseError, match=r"dummies = .* must be an even whole number of at least 0"):
-        resolve(dict(UNIT, dummies=dummies))
+def test_dummies_not_a_key():
+    with pytest.raises(CaseError, match="unknown keys dummies"):
+        resolve(dict(UNIT, dummies=4))
 
 
-@pytest.mark.parametrize("dummies", [0, 2, 4])
-def test_dummies_even(dummies):
-    assert resolve(dict(UNIT, dummies=dummies))["dummies"] == dummies
+@pytest.mark.parametrize("units, dummies", [(2, 10), (4, 12), (8, 16)])
+def test_dummies_ring_the_block(units, dummies):
+    assert resolve(dict(UNIT, units=units))["dummies"] == dummies
 
 
 def test_unknown_key():

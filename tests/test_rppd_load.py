@@ -288,3 +288,45 @@ def test_nan_stops_the_run(netlists, run_dir, meter, load):
 def test_missing_cell(netlists, run_dir):
     with pytest.raises(SimulationError):
         run_deck(schematic_deck(rppd_bench(RESOLVED), [netlists["rppd_ring"], netlists["rppd_wide"]]), run_dir)
+
+
+# AGAINST THE HAND FIGURE
+ERROR = re.compile(r"^rppd_error_pct = (\S+)$", re.M)
+
+
+def stub(params, errors):
+    hand = hand_ohm(params)
+    lines = [f".subckt {params['cell']} VDD OUT1 OUT2 VSS"]
+    for load, error in zip(("OUT1", "OUT2"), errors):
+        lines.append(f"R{load} VDD {load} {hand * (1 + error):.9g}")
+    return "\n".join(lines + [f".ends {params['cell']}"])
+
+
+def worst_error(run_dir):
+    found = ERROR.findall((run_dir / "ngspice.log").read_text())
+    assert len(found) == 1
+    return float(found[0])
+
+
+def test_schematic_meets_the_hand_figure(netlists, run_dir):
+    run_bench(RESOLVED, netlists, run_dir)
+    assert worst_error(run_dir) < 0.01
+
+
+@pytest.mark.parametrize("errors, worst", [
+    (((0.02, -0.005), (0.0, 0.0)), 2.0),
+    (((-0.005, 0.02), (0.0, 0.0)), 2.0),
+    (((0.0, 0.0), (0.005, -0.03)), 3.0),
+    (((0.0, 0.0), (-0.03, 0.005)), 3.0),
+], ids=["out1_high", "out2_high", "second_low", "second_low_first_load"])
+def test_worst_error_in_both_orders(errors, worst, run_dir):
+    resolved = [by_name("rppd_ring"), by_name("rppd_wide")]
+    deck = schematic_deck(rppd_bench(resolved), [stub(params, error) for params, error in zip(resolved, errors)])
+    run_deck(deck, run_dir)
+    assert worst_error(run_dir) == pytest.approx(worst, rel=1e-4)
+
+
+def test_hand_figure_in_the_deck():
+    deck = rppd_bench(RESOLVED)
+    hands = [float(value) for value in re.findall(r"^let hand = (\S+)$", deck, re.M)]
+    assert hands == pytest.approx([hand_ohm(params) for params in RESOLVED], rel=1e-5)

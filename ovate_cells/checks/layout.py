@@ -548,4 +548,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run the imported module's main, so that a kind's own check raises the same CheckError that main catches.
+    from ovate_cells.checks.layout import main as checked_main
+    sys.exit(checked_main())

@@ -22,6 +22,13 @@ LAYERS = {
     "Via2": (29, 0),
     "NWell": (31, 0),
     "Substrate": (40, 0),
+    "Metal5": (67, 0),
+    "Metal5.label": (67, 25),
+    "MIM": (36, 0),
+    "Vmim": (129, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.label": (126, 25),
 }
 
 # via/contact: size, space, space in arrays larger than n x n (n, space), enclosure used here

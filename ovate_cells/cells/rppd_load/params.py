@@ -24,6 +24,9 @@ def resolve(case):
 
     series = whole(case, "series", 1)
     parallel = whole(case, "parallel", 1)
+    if series * parallel % 2:
+        raise CaseError(f"series x parallel = {series} x {parallel} = {series * parallel} units a load is odd, "
+                        "and the row puts both loads on one centroid only with an even count")
     dummies = whole({"dummies": DUMMIES, **case}, "dummies", 2, even=True)
     return {
         "cell": case["name"],

@@ -5,7 +5,7 @@ ovate-cells is a Python library of IHP SG13G2 layout primitives, and the PLL blo
 ## Commands
 
 ```
-make          # builds every netlist, bench and layout from source into build/, and runs the layout check on each
+make          # builds every netlist, bench and layout from source into build/, and runs the layout check and our own measurements on each
 make test     # runs pytest and both sign-off runs (signoff/primitives.toml, signoff/vco.toml)
 ```
 
@@ -43,8 +43,8 @@ The registry serves all four Hdl21 packages at the versions pinned in `requireme
 | hbt_pair | Hdl21 | yes, held to the Hdl21 netlist by `tests/test_generators.py` | klayout.db |
 | cascode_mirror | Hdl21 | no | klayout.db |
 | mos_pair | Hdl21 | no | klayout.db |
-| mim_array | Hdl21 | no | not yet |
-| rppd_load | Hdl21 | no | not yet |
+| mim_array | Hdl21 | no | klayout.db |
+| rppd_load | Hdl21 | no | klayout.db |
 | guard_ring | Hdl21 (a port only) | no | klayout.db |
 
 ihp-hdl21's NPN13G2 carries no emitter size, and the model's default emitter (0.96 × 0.12 µm) is not the one the PCell draws (0.9 × 0.07 µm), so `ovate_cells/hdl21.py` declares npn13G2 with le and we. The MOS, rppd and cap_cmim devices are ihp-hdl21's own.
@@ -60,7 +60,7 @@ ihp-hdl21's NPN13G2 carries no emitter size, and the model's default emitter (0.
 | `ovate_cells/cells/cases.py` | reads `tests/cases/primitives/*.toml` and writes each cell's parameters and Jinja2 schematic |
 | `ovate_cells/hdl21.py` | the kit's devices in Hdl21 and the writer of the Hdl21 schematics, run in `.venv-hdl21` |
 | `ovate_cells/layout` | layout helpers shared by the generators, the guard rings (`rings.py`), the merge script and the picture script |
-| `ovate_cells/checks` | the layout check (centroids, dummies, guard rings), run by make on every GDS |
+| `ovate_cells/checks` | the layout check (centroids, dummies, guard rings) and our own LU.b and wide-metal spacing measurements, run by make on every GDS beside the kit's DRC |
 | `ovate_cells/kit.py` | the kit's names and sections, and the one table of what its PCells draw and its models cover |
 | `benches` | plain ngspice decks that `signoff` runs, typed out by `python -m ovate_cells.benches` |
 | `signoff` | sign-off configurations, the locked limits and the pending list |
