@@ -8,8 +8,8 @@ The primitives are the cells the VCO is built from. Each kind has a folder in `o
 | hbt_pair | hbt_pair_nx1, hbt_pair_nx2 | mirrored about one axis |
 | cascode_mirror | cascode_mirror_itot, cascode_mirror_ix, cascode_mirror_s | common-centroid mirror row with the cascode row above |
 | mos_pair | mos_pair_vtoi, mos_pair_p25, mos_pair_n40 | interdigitated row, ABBA or ABAB |
-| mim_array | mim_node, mim_wide | not yet |
-| rppd_load | rppd_ring, rppd_buffer, rppd_wide | not yet |
+| mim_array | mim_node, mim_wide | common-centroid block with a ring of dummies |
+| rppd_load | rppd_ring, rppd_buffer, rppd_wide | interleaved row with dummies |
 | guard_ring | guard_ring_ptap, guard_ring_ntap | substrate or n-well ring |
 
 Every drawn cell is read back by the layout check (Layout check, below), and `make pictures` draws each one into `doc/pictures`.
@@ -18,7 +18,7 @@ Every drawn cell is read back by the layout check (Layout check, below), and `ma
 
 Every schematic is written by Hdl21 with ihp-hdl21's devices, in `.venv-hdl21`, and is a plain subcircuit that ngspice and signoff's LVS read. The tail mirror and the HBT pair also keep their Jinja2 templates, and `tests/test_generators.py` holds each template's netlist to the Hdl21 one, device by device, with nets and parameters compared as parsed values. ihp-hdl21's npn13G2 has no emitter size, so `ovate_cells/hdl21.py` declares its own with le and we, and writes the 0.9 × 0.07 µm emitter that the PCell draws.
 
-A cell with no layout yet (the MIM arrays and rppd loads) is listed in `signoff/primitives.toml` with `layout = ""`. signoff notes it and leaves it out of DRC, LVS and extraction, and its bench runs on the schematic with `signoff sim signoff/primitives.toml BENCH --schematic`. Each such cell stands on the pending list until its layout exists.
+Every cell is drawn. The benches that no row of the specification uses run with `signoff sim signoff/primitives.toml BENCH`, on the schematic with `--schematic` and on the extracted netlists without it.
 
 ## Guard rings
 
@@ -198,41 +198,49 @@ The step reads 6 to 16 % above UT·ln 2, from the model's emission coefficient (
 
 ## MIM array
 
-The MIM array is N equal cap_cmim units between TOP (the top plate, PLUS) and BOT, with dummy units that have both plates on BOT. The count must be even, because the units are placed in two equal rows.
+The MIM array is N equal cap_cmim units between TOP (the top plate, PLUS) and BOT. The active units fill a block of two rows, so their centroid is the array's centre, and a ring of dummy units with both plates on BOT closes the block. The bottom plates sit on one Metal5 sheet under the whole array. The top plates reach TOP through a TopMetal1 comb: a pad on every active unit and a spine between the two rows, symmetric about both axes, so every unit meets the spine along one whole edge. The dummies' top plates share one TopMetal1 frame, tied to the Metal5 sheet by TopVia1 between neighbouring dummies. Every dimension comes from the kit's rule table, and a unit under 1.14 µm or outside 1.3 to 5625 µm² (MIM.f, MIM.g) is refused with the case's name.
 
-| Cell | Unit | Units | Dummies | Stands for |
-|---|---|---|---|---|
-| mim_node | 1.65 × 1.65 µm | 4 | 2 | the MIM on each ring node (15 to 19 fF) |
-| mim_wide | 5 × 4 µm | 8 | 4 | a larger array with rectangular units |
-
-The bench (`benches/mim_array.sp`) drives TOP with 1 V AC at 1 MHz on a DC level of the supply and prints C = −Im(I)/(2πf) for each array. The hand figure is area × cap_carea + perimeter × CJSW per unit, both read from the kit's model files by `ovate_cells.sizing.passives`. `signoff sim signoff/primitives.toml mim_array --schematic` on commit 51ca0e5 gave:
-
-| Cell | tt (cap_typ) | Hand | ss_cold (cap_wcs) | Hand | ff_hot (cap_bcs) | Hand |
+| Cell | Unit | Active units | Dummies | Size | Area | Stands for |
 |---|---|---|---|---|---|---|
-| mim_node | 17.391 fF | 17.391 fF | 19.02 fF | 19.02 fF | 15.76 fF | 15.76 fF |
-| mim_wide | 245.76 fF | 245.76 fF | 269.7 fF | 269.8 fF | 221.8 fF | 221.8 fF |
+| mim_node | 1.5 × 1.5 µm | 4 (2 × 2) | 12 | 12.54 × 12.54 µm | 157 µm² | the MIM on each ring node |
+| mim_wide | 5 × 4 µm | 8 (2 × 4) | 16 | 39.60 × 22.12 µm | 876 µm² | a larger array with rectangular units |
 
-The perimeter term is 6 % of mim_node, so the test's 0.5 % band would catch it missing.
+The TOP port sits inside the BOT frame, so a parent cell reaches it from TopMetal2 through TopVia2 on the 2.84 µm spine.
+
+The bench (`benches/mim_array.sp`) drives TOP with 1 V AC at 1 MHz on a DC level of the supply and prints C = −Im(I)/(2πf) for each array. The hand figure is area × cap_carea + perimeter × CJSW per unit, both read from the kit's model files by `ovate_cells.sizing.passives`. `signoff sim signoff/primitives.toml mim_array --schematic` and, on the extracted netlists, `signoff run signoff/primitives.toml`, both on commit 1468c47, gave:
+
+| Cell | Corner | Schematic | Hand | Extracted |
+|---|---|---|---|---|
+| mim_node | tt (cap_typ) | 14.46 fF | 14.46 fF | 17.46 fF |
+| mim_node | ss_cold (cap_wcs) | 15.81 fF | 15.81 fF | 18.81 fF |
+| mim_node | ff_hot (cap_bcs) | 13.11 fF | 13.11 fF | 16.12 fF |
+| mim_wide | tt (cap_typ) | 245.76 fF | 245.76 fF | 257.56 fF |
+
+The first drawing of mim_node used 1.65 µm units (17.39 fF drawn), and its extraction added 2.94 fF between the plates: the TopMetal1 pad must reach past the small MIM's edges (TM1.a), and the thick TopMetal1 couples to the dummy frame beside it. That put the node at 20.3 fF, over the 15 to 19 fF the VCO's chosen point carries, so the unit was cut to 1.5 µm. Our own row mim_node_load holds the extracted node in that range at every corner. The perimeter term is 6 % of the drawn mim_node, so the test's 0.5 % band would catch it missing.
+
+![mim_node](pictures/mim_node.png)
 
 ## rppd load
 
-The rppd load is a matched pair of loads from VDD to OUT1 and OUT2, each built from equal straight rppd units in series and parallel, with the bodies on VSS and dummy units with every terminal on VSS at both ends.
+The rppd load is a matched pair of loads from VDD to OUT1 and OUT2, each built from equal straight rppd units (b = 0, the PCell's own ps) in series and parallel, with the bodies on VSS. The units of the two loads are interleaved in one row, ABAB over the left half and mirrored into the right half, so both loads keep one centroid (with two units a load the row reads ABBA). Dummy units with every terminal on VSS close both ends, and a substrate ring surrounds the row. Metal1 stubs as wide as the unit pitch allows take each unit's ends to Metal2 tracks for VDD, the inner series nodes and the outputs, which span the whole cell so both loads see the same wire. A load with an odd unit count, or a unit under 0.5 µm, is refused with the case's name.
 
-| Cell | Unit | Series × parallel | Stands for |
-|---|---|---|---|
-| rppd_ring | 1 × 1.555 µm | 2 × 1 | the ring load, near 0.94 kΩ per side at 340 µA |
-| rppd_buffer | 1 × 2.415 µm | 2 × 1 | the buffer load, 1.38 kΩ per side |
-| rppd_wide | 2 × 4 µm | 3 × 2 | a wider unit in series and parallel |
+| Cell | Unit | Series × parallel | Row | Size | Area | Stands for |
+|---|---|---|---|---|---|---|
+| rppd_ring | 1 × 1.555 µm | 2 × 1 | DUMMY A B B A DUMMY | 10.90 × 9.91 µm | 108 µm² | the ring load, near 0.94 kΩ per side at 340 µA |
+| rppd_buffer | 1 × 2.415 µm | 2 × 1 | DUMMY A B B A DUMMY | 10.90 × 10.77 µm | 117 µm² | the buffer load, 1.38 kΩ per side |
+| rppd_wide | 2 × 4 µm | 3 × 2 | two dummies, ABABAB BABABA, two dummies | 40.90 × 15.01 µm | 614 µm² | a wider unit in series and parallel |
 
-The bench (`benches/rppd_load.sp`) holds each output 0.32 V below VDD and prints R = ΔV/I for each load. The hand figure is rsh_rppd × L/(W + 0.012 µm) + 2 × rzspec/W per unit. The width offset is twice the kit's 0.006 µm, because the subcircuit widens W by that much and the r3_cmc model widens it again by its own xw. `signoff sim signoff/primitives.toml rppd_load --schematic` on commit 51ca0e5 gave:
+The bench (`benches/rppd_load.sp`) holds each output 0.32 V below VDD, prints R = ΔV/I for each load and, as `rppd_error_pct`, the largest difference from the hand figure. The hand figure is rsh_rppd × L/(W + 0.012 µm) + 2 × rzspec/W per unit, at res_typ and 27 °C. The width offset is twice the kit's 0.006 µm, because the subcircuit widens W by that much and the r3_cmc model widens it again by its own xw. `signoff sim signoff/primitives.toml rppd_load --schematic` on commit 51ca0e5 and `signoff run signoff/primitives.toml` on commit 1468c47 (extracted, with wire resistance) gave:
 
-| Cell | tt | Hand at res_typ, 27 °C | ss_cold | ff_hot |
-|---|---|---|---|---|
-| rppd_ring | 939.0 Ω | 939.0 Ω | 1019.4 Ω | 859.5 Ω |
-| rppd_buffer | 1380.9 Ω | 1380.9 Ω | 1500.8 Ω | 1261.6 Ω |
-| rppd_wide | 827.9 Ω | 827.8 Ω | 900.5 Ω | 755.2 Ω |
+| Cell | Hand at res_typ, 27 °C | Schematic, tt | Extracted, tt (OUT1, OUT2) | Schematic, ss_cold | Schematic, ff_hot |
+|---|---|---|---|---|---|
+| rppd_ring | 939.0 Ω | 939.0 Ω | 946.8, 946.6 Ω | 1019.4 Ω | 859.5 Ω |
+| rppd_buffer | 1380.9 Ω | 1380.9 Ω | 1388.7, 1388.5 Ω | 1500.8 Ω | 1261.6 Ω |
+| rppd_wide | 827.8 Ω | 827.9 Ω | 832.4, 832.4 Ω | 900.5 Ω | 755.2 Ω |
 
-Both outputs of every load read the same to the printed digit, as the schematic has no mismatch. The end term is 15 % of the ring load, so the test's 0.5 % band would catch it missing, and a swapped series and parallel count moves rppd_wide by a factor of 2.25.
+Our own row rppd_hand holds the extracted loads within 1 % of the hand figure at tt, where the hand figure is taken. The worst is rppd_ring at 0.83 %. The first drawing read 1.36 %, because the extraction counts every Via1 cut at 9 Ω and the stubs carried 2 × 2 cuts. Wider stubs and 3 × 3 cuts on the VDD and inner tracks brought it to 0.83 % (the outputs keep 0.7 µm tracks, which hold their wire capacitance to 4.5 and 5.7 fF). Of the 7.8 Ω that remain on the ring's OUT1, 4.5 Ω is Via1, 0.6 Ω metal and 2.7 Ω the PCell's contact heads. The model already leaves rqrc/W of each head to the extraction (postsim = 1), so only about 0.7 Ω per end, 0.29 % of the ring load, is counted twice. The end term is 15 % of the ring load, so the test's 0.5 % band on the schematic would catch it missing, and a swapped series and parallel count moves rppd_wide by a factor of 2.25.
+
+![rppd_wide](pictures/rppd_wide.png)
 
 ## Layout check
 
@@ -246,8 +254,49 @@ It exits 1 when a check fails and 2 when it cannot run (a missing or garbled GDS
 
 The check misses a cut through an inner bar of a MOS cell's ring that merges two holes while every device stays enclosed, because it fixes the hole count only for the HBT pair and the standalone rings.
 
+The passive arrays have checks of their own. In a MIM array each unit is a MIM shape, an active unit is one whose top plate reaches TOP, and the check holds the active units' centroid at the array's centre within one grid step and a dummy in every place of the outer ring. In an rppd load each unit is a resistor body, named by the load its ends reach (an inner series node takes the name of the labelled net it leads to), and the check holds both loads' centroids within one grid step, their unit counts equal and a dummy at both ends of the row, with the ring around every body.
+
+## Own measurements
+
+Two rules of the kit are measured by our own KLayout scripts on every GDS that `make` builds, beside the kit's DRC that signoff runs. They never decide the sign-off. Both read their limits and layer numbers from the kit's DRC rule table and layer definitions, and print the figure they found and where.
+
+- `python -m ovate_cells.checks.lu_b CELL.gds` measures LU.b: every point of N+ Activ in the p-well (Activ without pSD, outside NWell, as the kit's deck derives it, because nSD is rarely drawn) must lie within 20 µm of a substrate tie (pSD Activ contacted to Metal1). It prints the largest distance over every point of the area, at most 0.5 nm under the true figure. The kit's deck fails only an N+ shape with no part within reach, so ours is the stricter of the two, and four planted cases that ours fails pass the kit's deck.
+- `python -m ovate_cells.checks.wide_metal CELL.gds` measures the wide-metal spacing rules M1.e and M1.f, Mn.e and Mn.f on Metal2 to Metal5, and TM2.bR. It prints the smallest space beside a wide line over a long enough parallel run, per rule.
+
+The planted cases are small layouts described in `tests/cases/measure` that the tests draw: an N+ area 20.5 µm from its tie fails and one at 19.5 µm passes, a Metal2 line 0.4 µm wide at 0.23 µm over a 1.1 µm run fails and at 0.24 µm passes, a 10.1 µm Metal3 pair at 0.59 µm fails, and a TopMetal2 pair at 4.9 µm over 51 µm fails. Each printed distance is compared with the one the test computes from the coordinates it wrote.
+
+The kit's deck does not flag a wide line that faces another wide line. Its rules take the space from all metal to the wide part, and the wide shape's own copy in the metal layer shields every wide-against-wide pair. Run alone on our planted cases, the deck (`klayout -b -r ihp-sg13g2.drc` with the metal tables) missed two 0.4 µm Metal2 lines 0.23 µm apart, a 10.1 µm Metal3 pair 0.59 µm apart and a 5.1 µm TopMetal2 pair 4.9 µm apart, and caught each rule for a wide line beside a narrow one. Our script measures both. On the built cells the two agree, and the closest wide-against-wide pairs are 0.3 µm apart on Metal2 (the drain straps of the pairs and mirrors), against 0.24 µm.
+
+On commit {C} the largest LU.b distance is 10.16 µm (cascode_mirror_ix), and the smallest wide-metal spaces are 0.22 µm on Metal1 (the rppd stubs, at the limit of 0.22 µm), 0.30 µm on Metal2 and 0.40 µm on Metal3. No cell has a wide line on Metal4, Metal5 or TopMetal2.
+
+## Cells
+
+Every size of every primitive passes the kit's DRC and LVS with sizes through `signoff run signoff/primitives.toml`, and the layout check and both measurements pass on all of them. The areas are the signoff report's CELL.area_um2 on commit {C}.
+
+| Cell | Kind | Size | Area |
+|---|---|---|---|
+| tail_mirror_s | tail_mirror | 50 µA outputs, L 1 µm, IC 1.5, one row | 1173 µm² |
+| tail_mirror_t | tail_mirror | 190 µA outputs, L 1.5 µm, IC 2, one row | 4704 µm² |
+| tail_mirror_main | tail_mirror | the VCO's main tails, 4 × 113 µA, L 3.2 µm, array | 8725 µm² |
+| tail_mirror_latch | tail_mirror | the VCO's latch tails, 4 × 193 µA, L 3.2 µm, array | 12048 µm² |
+| cascode_mirror_itot | cascode_mirror | pmos, 2 × 153 µA, lv_branch | 5288 µm² |
+| cascode_mirror_ix | cascode_mirror | nmos, 2 × 96.5 µA, lv_branch | 5530 µm² |
+| cascode_mirror_s | cascode_mirror | nmos, 1:2 from 10 µA, stacked_diode | 1066 µm² |
+| mos_pair_vtoi | mos_pair | nmos, 10 µA a side, ABBA | 265 µm² |
+| mos_pair_p25 | mos_pair | pmos, 25 µA a side, ABAB | 1212 µm² |
+| mos_pair_n40 | mos_pair | nmos, 40 µA a side, ABBA | 370 µm² |
+| hbt_pair_nx1 | hbt_pair | Nx 1 | 88.9 µm² |
+| hbt_pair_nx2 | hbt_pair | Nx 2 | 115.2 µm² |
+| mim_node | mim_array | 4 × 1.5 × 1.5 µm | 157 µm² |
+| mim_wide | mim_array | 8 × 5 × 4 µm | 876 µm² |
+| rppd_ring | rppd_load | 2 × 1 × 1.555 µm a load | 108 µm² |
+| rppd_buffer | rppd_load | 2 × 1 × 2.415 µm a load | 117 µm² |
+| rppd_wide | rppd_load | 3 × 2 × 2 × 4 µm a load | 614 µm² |
+
+guard_ring_ptap (220 µm²) and guard_ring_ntap (133 µm²) are drawn and checked by the layout check and both measurements, and are not in signoff's list (Guard rings).
+
 ## Sign-off
 
-`signoff run signoff/primitives.toml` runs the kit's DRC, LVS with device sizes and extraction (with wire resistance on the tail mirrors) on the twelve drawn cells, the mirror bench at tt, ss_cold and ff_hot, and the rebuilt check of the committed schematics in `design/primitives` and of the benches in `benches`. The other benches have no row in the specification, so signoff lists them as not run and they are run with `signoff sim` as above. On commit 089c4b9 every check passed except the low-VDS mirror row, which stands on the pending list, so `make test` ends SIGNOFF OPEN for the primitives. Antenna and density rules are not run by it.
+`signoff run signoff/primitives.toml` runs the kit's DRC, LVS with device sizes and extraction (with wire resistance on the tail mirrors and the rppd loads) on the seventeen drawn cells, the mirror bench at tt, ss_cold and ff_hot, and the rebuilt check of the committed schematics in `design/primitives` and of the benches in `benches`. The rppd bench holds our own row rppd_hand and the MIM bench our own row mim_node_load. The cascoded mirror, MOS pair and HBT pair benches have no row, so signoff lists them as not run and they are run with `signoff sim` as above. On commit 1468c47 every check passed except the low-VDS mirror row, which stands on the pending list, so `make test` ends SIGNOFF OPEN for the primitives. Antenna and density rules are not run by it.
 
 The limits of what the PCells draw (L from 0.13 to 10 µm, fingers from 0.3 to 10 µm on a 10 nm grid, npn13G2 with Nx from 1 to 10 and the 0.9 × 0.07 µm emitter, rppd W and L from 0.5 µm and cap_cmim W and L from 1.14 µm on the 5 nm grid) are kept in one table in `ovate_cells/kit.py`. The sizing core, the case readers and the layout generators check against it, and the tests run each case reader one step past every limit. A case with an unknown key, a value of the wrong type or no dummies stops `make` with one message naming the case and the file.
