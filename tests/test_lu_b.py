@@ -11,11 +11,12 @@ import pytest
 
 from conftest import ROOT
 from ovate_cells.checks import lu_b
+from ovate_cells.checks.common import RULE_DECKS
 from ovate_cells.layout.common import LAYERS
 
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "measure" / "lu_b.toml").read_text())["case"]
 BY_NAME = {case["name"]: case for case in CASES}
-KIT_DECKS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", *lu_b.DECKS)
+KIT_DECKS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", *RULE_DECKS)
 CONTACT = 0.16
 CONTACT_ENCLOSURE = 0.07
 STEP = 0.01                 # um, the grid of the case coordinates
@@ -218,7 +219,7 @@ def test_unknown_layer_map(tmp_path, capsys):
 # THE KIT'S TABLES
 def fake_kit(root, rules=None, drop_layer=None, table_text=None):
     """A copy of the kit's layer definitions and rule table under root/ihp-sg13g2, changed as asked."""
-    decks = root.joinpath("ihp-sg13g2", *lu_b.DECKS)
+    decks = root.joinpath("ihp-sg13g2", *RULE_DECKS)
     decks.mkdir(parents=True)
     definitions = open(os.path.join(KIT_DECKS, "layers_def.drc")).read()
     if drop_layer:

@@ -10,6 +10,7 @@ import pytest
 
 from conftest import ROOT
 from ovate_cells.checks import wide_metal
+from ovate_cells.checks.common import LAYER_MAP, rule_decks
 
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "measure" / "wide_metal.toml").read_text())["case"]
 KIT_DECK = "libs.tech/klayout/tech/drc/ihp-sg13g2.drc"
@@ -199,15 +200,15 @@ def test_layers_and_rules_come_from_the_kit():
 
 # INPUTS THAT CANNOT BE MEASURED
 def fake_kit(tmp_path, edit_rules=None, edit_layers=None):
-    source = wide_metal.rule_decks("ihp-sg13g2")
+    source = rule_decks("ihp-sg13g2")
     decks = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks"
     decks.mkdir(parents=True)
     table = json.loads((source / wide_metal.RULE_TABLE).read_text())
     if edit_rules:
         edit_rules(table["drc_rules"])
     (decks / wide_metal.RULE_TABLE).write_text(json.dumps(table))
-    text = (source / wide_metal.LAYER_MAP).read_text()
-    (decks / wide_metal.LAYER_MAP).write_text(edit_layers(text) if edit_layers else text)
+    text = (source / LAYER_MAP).read_text()
+    (decks / LAYER_MAP).write_text(edit_layers(text) if edit_layers else text)
     return tmp_path / "pdk"
 
 

@@ -5,6 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from ovate_cells.checks.common import CheckError, read_gds
 from ovate_cells.layout.common import GRID, LAYERS
 
 TOLERANCE_NM = GRID * 1000      # one grid step
@@ -25,10 +26,6 @@ KINDS = {
     "mim_array": {"matched": None, "holes": None, "check": "ovate_cells.checks.mim_array", "ring": False},
     "rppd_load": {"matched": None, "holes": None, "check": "ovate_cells.checks.rppd_load"},
 }
-
-
-class CheckError(Exception):
-    """A check that cannot run."""
 
 
 @dataclass
@@ -64,8 +61,6 @@ class Device:
 
 # INPUTS
 def load(gds_path, params_path):
-    import klayout.db as db
-
     params_path = Path(params_path)
     if not params_path.is_file():
         raise CheckError(f"parameter file {params_path} is missing")
@@ -81,25 +76,7 @@ def load(gds_path, params_path):
         raise CheckError(f"{params_path}: no layout check is defined for kind {params['kind']!r} "
                          f"(known are {', '.join(sorted(KINDS))})")
 
-    gds_path = Path(gds_path)
-    if not gds_path.is_file():
-        raise CheckError(f"GDS file {gds_path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise CheckError(f"cannot read the GDS file {gds_path}: {error}") from error
-
-    name = params.get("cell")
-    if name:
-        top = layout.cell(name)
-        if top is None:
-            raise CheckError(f"{gds_path} holds no cell {name}")
-    else:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise CheckError(f"{gds_path} holds {len(tops)} top cells and {params_path} names none")
-        top = tops[0]
+    layout, top = read_gds(gds_path, params.get("cell"))
     top.flatten(-1, True)
     return layout, top, params
 

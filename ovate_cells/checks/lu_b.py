@@ -1,16 +1,12 @@
 import argparse
 import json
 import math
-import re
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
-from ovate_cells import kit
-from ovate_cells.checks.layout import CheckError
+from ovate_cells.checks.common import CheckError, drc_layers, read_gds, rule_decks
 
 RULE = "LU_b"
-DECKS = ("libs.tech", "klayout", "tech", "drc", "rule_decks")
 LAYER_NAMES = ("activ_drw", "psd_drw", "nsd_block", "nwell_drw", "pwell_block", "digisub_drw", "cont_drw",
                "metal1_drw")
 TOLERANCE_UM = 0.0005       # the printed distance is at most this far below the true largest
@@ -44,21 +40,8 @@ class Measure:
 # KIT
 def kit_rules(name):
     """Layer numbers from the kit's layers_def.drc and the LU.b limit (um) from its default rule table."""
-    try:
-        decks = kit.kit_root(name).joinpath(*DECKS)
-    except kit.KitError as error:
-        raise CheckError(f"no layer map {name!r}: {error}") from error
-
-    definitions = decks / "layers_def.drc"
-    try:
-        text = definitions.read_text()
-    except OSError as error:
-        raise CheckError(f"cannot read the kit's layer definitions {definitions}: {error}") from error
-    found = dict((layer, (int(number), int(datatype))) for layer, number, datatype
-                 in re.findall(r"^\s*(\w+)\s*=\s*get_polygons\(\s*(\d+)\s*,\s*(\d+)\s*\)", text, re.MULTILINE))
-    missing = [layer for layer in LAYER_NAMES if layer not in found]
-    if missing:
-        raise CheckError(f"{definitions} defines no {', '.join(missing)}")
+    decks = rule_decks(name)
+    layers = drc_layers(name, LAYER_NAMES)
 
     tables = sorted(decks.glob("*_tech_default.json"))
     if len(tables) != 1:
@@ -69,25 +52,12 @@ def kit_rules(name):
         raise CheckError(f"cannot read {RULE} from {tables[0]}: {error!r}") from error
     if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not limit > 0:
         raise CheckError(f"{RULE} = {limit!r} in {tables[0]} is not a distance in um")
-    return {layer: found[layer] for layer in LAYER_NAMES}, float(limit)
+    return layers, float(limit)
 
 
 # INPUTS
 def load(gds_path):
-    import klayout.db as db
-
-    gds_path = Path(gds_path)
-    if not gds_path.is_file():
-        raise CheckError(f"GDS file {gds_path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise CheckError(f"cannot read the GDS file {gds_path}: {error}") from error
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{gds_path} holds {len(tops)} top cells, expected 1")
-    return layout, tops[0]
+    return read_gds(gds_path)
 
 
 def derive(layout, top, layers):

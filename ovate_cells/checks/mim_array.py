@@ -2,7 +2,8 @@ from dataclasses import dataclass
 
 from ovate_cells.layout.common import LAYERS
 
-from .layout import TOLERANCE_NM, CheckError, Result, um
+from .common import CheckError
+from .layout import TOLERANCE_NM, Result, um
 
 CONDUCTORS = ("MIM", "Vmim", "TopMetal1", "TopVia1", "Metal5")
 TEXTS = {"TopMetal1": "TopMetal1.label", "Metal5": "Metal5.label"}

@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
-from ovate_cells.checks.layout import PIN_TEXT, TOLERANCE_NM, CheckError, Result, centroid, ties, um
+from ovate_cells.checks.common import CheckError
+from ovate_cells.checks.layout import PIN_TEXT, TOLERANCE_NM, Result, centroid, ties, um
 from ovate_cells.layout.common import LAYERS
 
 DUMMY = "DUMMY"

@@ -1,17 +1,13 @@
 import argparse
 import bisect
 import json
-import re
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
-from ovate_cells import kit
-from ovate_cells.checks.layout import CheckError, Result
+from ovate_cells.checks.common import CheckError, drc_layers, read_gds, rule_decks
+from ovate_cells.checks.layout import Result
 
-RULE_DECKS = ("libs.tech", "klayout", "tech", "drc", "rule_decks")
 RULE_TABLE = "sg13g2_tech_default.json"
-LAYER_MAP = "layers_def.drc"
 SEARCH = 2.0                # the smallest space is looked for out to this multiple of the limit
 
 # layer, its name in the kit's layer map, rule key in the kit's table, layer that takes shapes out of the wide part
@@ -54,14 +50,6 @@ class Gap:
 
 
 # KIT TABLES
-def rule_decks(kit_name):
-    try:
-        root = kit.kit_root(kit_name)
-    except kit.KitError as error:
-        raise CheckError(f"no layer map for --layers {kit_name}: {error}") from error
-    return root.joinpath(*RULE_DECKS)
-
-
 def kit_rules(kit_name="ihp-sg13g2"):
     path = rule_decks(kit_name) / RULE_TABLE
     try:
@@ -88,43 +76,12 @@ def kit_rules(kit_name="ihp-sg13g2"):
 
 def kit_layers(kit_name="ihp-sg13g2"):
     """Layer and datatype of each layer the rules read, from the kit's own DRC layer map."""
-    path = rule_decks(kit_name) / LAYER_MAP
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CheckError(f"cannot read the kit's layer map {path}: {error}") from error
-    found = {name: (int(number), int(datatype)) for name, number, datatype
-             in re.findall(r"^\s*(\w+)\s*=\s*get_polygons\(\s*(\d+)\s*,\s*(\d+)\s*\)", text, re.MULTILINE)}
-    wanted = sorted({rule[1] for rule in RULES} | {rule[3] for rule in RULES if rule[3]})
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        raise CheckError(f"the kit's layer map {path} defines no {', '.join(missing)}")
-    return {name: found[name] for name in wanted}
+    return drc_layers(kit_name, sorted({rule[1] for rule in RULES} | {rule[3] for rule in RULES if rule[3]}))
 
 
 # INPUTS
 def load(gds_path, cell=None):
-    import klayout.db as db
-
-    gds_path = Path(gds_path)
-    if not gds_path.is_file():
-        raise CheckError(f"GDS file {gds_path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise CheckError(f"cannot read the GDS file {gds_path}: {error}") from error
-
-    if cell:
-        top = layout.cell(cell)
-        if top is None:
-            raise CheckError(f"{gds_path} holds no cell {cell}")
-        return layout, top
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(top.name for top in tops) or "none"
-        raise CheckError(f"{gds_path} holds {len(tops)} top cells ({names}); name one with --cell")
-    return layout, tops[0]
+    return read_gds(gds_path, cell)
 
 
 def shapes(layout, top, number_datatype):

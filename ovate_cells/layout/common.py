@@ -1,3 +1,4 @@
+import json
 import os
 import sys
 
@@ -44,6 +45,51 @@ def fail(msg):
     sys.stderr.write("ERROR: %s\n" % msg)
     sys.stderr.flush()
     sys.exit(1)
+
+
+# GENERATOR SCRIPTS
+TECH_JSON = ("ihp-sg13g2", "libs.tech", "klayout", "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
+
+
+def kit_rules(kind, names):
+    """Values of the kit's PCell rule table by name, as the table gives them."""
+    path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), *TECH_JSON)
+    try:
+        with open(path) as handle:
+            tech = json.load(handle)["techParams"]
+        return {name: float(tech[name]) for name in names}
+    except (OSError, ValueError, KeyError) as error:
+        fail(f"{kind}: cannot read the kit's rules from {path}: {error}")
+
+
+def script_arguments(kind, scope):
+    """The -rd params and out values of a generator run under klayout -zz -r."""
+    if "params" not in scope or "out" not in scope:
+        fail(f"{kind}: give -rd params=CELL.json -rd out=CELL.gds")
+    return scope["params"], scope["out"]
+
+
+def read_params(kind, path, check_params):
+    """A cell's parameter map, stopping with the file and the case named if it cannot be drawn."""
+    try:
+        with open(path) as handle:
+            params = json.load(handle)
+    except (OSError, ValueError) as error:
+        fail(f"{kind}: cannot read {path}: {error}")
+    if not isinstance(params, dict):
+        fail(f"{kind}: {path} does not hold a parameter map")
+    problems = check_params(params)
+    if problems:
+        fail(f"{kind}: {path}: case '{params.get('cell', '?')}': {'; '.join(problems)}")
+    return params
+
+
+def write_layout(layout, top, out_path, summary):
+    """Write the GDS and print the cell's arrangement, size and area."""
+    os.makedirs(os.path.dirname(os.path.abspath(out_path)), exist_ok=True)
+    layout.write(out_path)
+    box = top.dbbox()
+    print(f"{top.name}: {summary}; {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.1f} um2")
 
 
 def snap(v):
@@ -148,3 +194,18 @@ def um_str(v):
     """A PCell length string: 12.0 -> '12u', 0.5 -> '0.5u'."""
     s = ("%.4f" % v).rstrip("0").rstrip(".")
     return s + "u"
+
+
+def mos_unit_geometry(cell):
+    """Activ box, Metal1 strip centres and GatPoly fingers of a MOS PCell, in um."""
+    import pya
+
+    def boxes(name):
+        region = pya.Region(cell.begin_shapes_rec(layer(cell, name))).merged()
+        return sorted((polygon.bbox().to_dtype(cell.layout().dbu) for polygon in region.each()),
+                      key=lambda box: box.left)
+
+    activ = boxes("Activ")
+    strips = [(box.left + box.right) / 2 for box in boxes("Metal1")]
+    fingers = [(box.left, box.right) for box in boxes("GatPoly")]
+    return activ, strips, fingers

@@ -1,11 +1,7 @@
-import json
-import os
-
 from . import common
 
-TECH_JSON = ("ihp-sg13g2", "libs.tech", "klayout", "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
 KINDS = ("ptap", "ntap")
-RULE_NAMES = ("Cnt_a", "Cnt_b", "Cnt_c", "M1_a", "pSD_c1", "NW_e")
+RULE_NAMES = ("Cnt_a", "Cnt_b", "Cnt_c", "pSD_c1", "NW_e")
 
 
 # KIT RULES
@@ -16,16 +12,7 @@ def rules():
     """The ring's dimensions from the kit's own rule table, in um."""
     global _RULES
     if _RULES is None:
-        path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), *TECH_JSON)
-        try:
-            with open(path) as handle:
-                tech = json.load(handle)["techParams"]
-            values = {name: float(tech[name]) for name in RULE_NAMES if name in tech}
-        except (OSError, ValueError, KeyError) as error:
-            common.fail(f"rings: cannot read the kit's rules from {path}: {error}")
-        missing = set(RULE_NAMES) - set(values)
-        if missing:
-            common.fail(f"rings: the kit's rule table {path} lacks {', '.join(sorted(missing))}")
+        values = common.kit_rules("rings", RULE_NAMES)
         _RULES = {
             "cont": values["Cnt_a"],
             "cont_space": values["Cnt_b"],

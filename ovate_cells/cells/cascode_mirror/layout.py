@@ -1,4 +1,3 @@
-import json
 import os
 import sys
 
@@ -386,28 +385,12 @@ def via_inside(top, common, via, strap, bus):
 def main(params_path, out_path):
     from ovate_cells.layout import common
 
-    try:
-        with open(params_path) as handle:
-            params = json.load(handle)
-    except (OSError, ValueError) as error:
-        common.fail(f"cascode_mirror: cannot read {params_path}: {error}")
-    if not isinstance(params, dict):
-        common.fail(f"cascode_mirror: {params_path} does not hold a parameter map")
-    problems = check_params(params)
-    if problems:
-        common.fail(f"cascode_mirror: {params_path}: {'; '.join(problems)}")
-
+    params = common.read_params("cascode_mirror", params_path, check_params)
     layout, top, slots = build(params, common)
-    folder = os.path.dirname(os.path.abspath(out_path))
-    os.makedirs(folder, exist_ok=True)
-    layout.write(out_path)
-    box = top.dbbox()
-    print(f"{top.name}: {' '.join(slots)}; {box.width():.2f} x {box.height():.2f} um, "
-          f"{box.width() * box.height():.1f} um2")
+    common.write_layout(layout, top, out_path, " ".join(slots))
 
 
 if __name__ == "__main__":
-    if "params" not in globals() or "out" not in globals():
-        sys.stderr.write("ERROR: cascode_mirror: give -rd params=CELL.json -rd out=CELL.gds\n")
-        sys.exit(1)
-    main(params, out)  # noqa: F821 (set by -rd)
+    from ovate_cells.layout import common
+
+    main(*common.script_arguments("cascode_mirror", globals()))

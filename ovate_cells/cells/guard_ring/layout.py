@@ -1,4 +1,3 @@
-import json
 import os
 import sys
 
@@ -20,24 +19,16 @@ def build(params):
     return layout, top
 
 
-def main(params_path, out_path):
-    try:
-        with open(params_path) as handle:
-            params = json.load(handle)
-    except (OSError, ValueError) as error:
-        common.fail(f"guard_ring: cannot read {params_path}: {error}")
+def check_params(params):
     missing = [key for key in ("cell", "ring", "inner_w_um", "inner_h_um", "ports") if key not in params]
-    if missing:
-        common.fail(f"guard_ring: {params_path} lacks {', '.join(missing)}")
+    return [f"lacks {', '.join(missing)}"] if missing else []
+
+
+def main(params_path, out_path):
+    params = common.read_params("guard_ring", params_path, check_params)
     layout, top = build(params)
-    os.makedirs(os.path.dirname(os.path.abspath(out_path)), exist_ok=True)
-    layout.write(out_path)
-    box = top.dbbox()
-    print(f"guard_ring: wrote {out_path}, {top.name}, {box.width():.3f} um x {box.height():.3f} um")
+    common.write_layout(layout, top, out_path, f"{params['ring']} ring")
 
 
 if __name__ == "__main__":
-    if "params" not in globals() or "out" not in globals():
-        sys.stderr.write("ERROR: guard_ring: give -rd params=CELL.json -rd out=CELL.gds\n")
-        sys.exit(1)
-    main(params, out)  # noqa: F821 (set by -rd)
+    main(*common.script_arguments("guard_ring", globals()))

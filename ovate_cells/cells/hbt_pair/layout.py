@@ -1,4 +1,3 @@
-import json
 import os
 import sys
 
@@ -45,28 +44,19 @@ def snap(value_nm):
     return common.snap(value_nm * 1e-3)
 
 
-def read_params(path):
-    try:
-        with open(path) as handle:
-            params = json.load(handle)
-    except (OSError, ValueError) as error:
-        fail("cannot read %s (%s)" % (path, error))
-
-    for key in ("cell", "model", "nx", "ports"):
-        if key not in params:
-            fail("%s has no '%s'" % (path, key))
+def check_params(params):
+    """Problems that stop the layout, as a list of sentences."""
+    missing = [key for key in ("cell", "model", "nx", "ports") if key not in params]
+    if missing:
+        return [f"has no {', '.join(missing)}"]
+    problems = []
     if params["model"] != "npn13G2":
-        fail("model %r is not npn13G2" % params["model"])
-
-    problems = npn_problems(params["nx"], params.get("le_um", NPN_LE_UM), params.get("we_um", NPN_WE_UM))
-    if problems:
-        fail("%s: %s" % (path, "; ".join(problems)))
-
+        problems.append(f"model {params['model']!r} is not npn13G2")
+    problems += npn_problems(params["nx"], params.get("le_um", NPN_LE_UM), params.get("we_um", NPN_WE_UM))
     ports = params["ports"]
     if not isinstance(ports, list) or len(ports) != len(PORT_ROLES):
-        fail("ports must name %s in this order" % " ".join(PORT_ROLES))
-
-    return params
+        problems.append(f"ports must name {' '.join(PORT_ROLES)} in this order")
+    return problems
 
 
 def pin_boxes(cell, layout):
@@ -158,16 +148,10 @@ def build(params):
     return layout, top
 
 
-def main():
-    params_path = globals().get("params")
-    out_path = globals().get("out")
-    if not params_path or not out_path:
-        fail("run with -rd params=CELL.json -rd out=CELL.gds")
-
-    layout, top = build(read_params(params_path))
-    layout.write(out_path)
-    box = top.dbbox()
-    print("hbt_pair: wrote %s, %s, %.3f um x %.3f um" % (out_path, top.name, box.width(), box.height()))
+def main(params_path, out_path):
+    params = common.read_params("hbt_pair", params_path, check_params)
+    layout, top = build(params)
+    common.write_layout(layout, top, out_path, f"npn13G2 pair, Nx {params['nx']}")
 
 
-main()
+main(*common.script_arguments("hbt_pair", globals()))

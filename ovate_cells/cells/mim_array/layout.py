@@ -1,4 +1,3 @@
-import json
 import os
 import sys
 
@@ -10,7 +9,6 @@ ACTIVE = "ACTIVE"
 DUMMY = "DUMMY"
 ROWS = 2                    # every unit of the comb touches its spine only with two rows
 
-TECH_JSON = ("ihp-sg13g2", "libs.tech", "klayout", "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
 RULE_NAMES = ("Mim_b", "Mim_c", "Mim_e", "Mim_f", "Mim_g", "TM1_a", "TM1_b", "TV1_a", "TV1_b", "TV1_d")
 
 
@@ -28,13 +26,9 @@ def rules():
     """The MIM, TopVia1 and TopMetal1 rules from the kit's own table, in nm (areas in um2)."""
     global _RULES
     if _RULES is None:
-        path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), *TECH_JSON)
-        try:
-            with open(path) as handle:
-                tech = json.load(handle)["techParams"]
-            values = {name: float(tech[name]) for name in RULE_NAMES}
-        except (OSError, ValueError, KeyError) as error:
-            fail(f"cannot read the kit's MIM rules from {path}: {error}")
+        from ovate_cells.layout import common
+
+        values = common.kit_rules("mim_array", RULE_NAMES)
         _RULES = {name: value if name in ("Mim_f", "Mim_g") else nm(value) for name, value in values.items()}
     return _RULES
 
@@ -216,28 +210,16 @@ def build(params):
 
 
 def main(params_path, out_path):
-    try:
-        with open(params_path) as handle:
-            params = json.load(handle)
-    except (OSError, ValueError) as error:
-        fail(f"cannot read {params_path}: {error}")
-    if not isinstance(params, dict):
-        fail(f"{params_path} does not hold a parameter map")
-    problems = check_params(params)
-    if problems:
-        fail(f"{params_path}: {'; '.join(problems)}")
+    from ovate_cells.layout import common
 
+    params = common.read_params("mim_array", params_path, check_params)
     layout, top, grid = build(params)
-    os.makedirs(os.path.dirname(os.path.abspath(out_path)), exist_ok=True)
-    layout.write(out_path)
-    box = top.dbbox()
     dummies = sum(row.count(DUMMY) for row in grid)
-    print(f"{top.name}: {params['units']} units in {len(grid) - 2} rows, {dummies} dummies around them; "
-          f"{box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.1f} um2")
+    common.write_layout(layout, top, out_path,
+                        f"{params['units']} units in {len(grid) - 2} rows, {dummies} dummies around them")
 
 
 if __name__ == "__main__":
-    if "params" not in globals() or "out" not in globals():
-        sys.stderr.write("ERROR: mim_array: give -rd params=CELL.json -rd out=CELL.gds\n")
-        sys.exit(1)
-    main(params, out)  # noqa: F821 (set by -rd)
+    from ovate_cells.layout import common
+
+    main(*common.script_arguments("mim_array", globals()))

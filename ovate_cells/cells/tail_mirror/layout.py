@@ -1,4 +1,3 @@
-import json
 import os
 import sys
 
@@ -163,21 +162,6 @@ def check_params(params):
 
 
 # DRAWING
-def unit_geometry(cell, common):
-    """Activ box, Metal1 strip centres and GatPoly fingers of the PCell, in um."""
-    import pya
-
-    def boxes(name):
-        region = pya.Region(cell.begin_shapes_rec(common.layer(cell, name))).merged()
-        return sorted((polygon.bbox().to_dtype(cell.layout().dbu) for polygon in region.each()),
-                      key=lambda box: box.left)
-
-    activ = boxes("Activ")
-    strips = [(box.left + box.right) / 2 for box in boxes("Metal1")]
-    fingers = [(box.left, box.right) for box in boxes("GatPoly")]
-    return activ, strips, fingers
-
-
 def draw_unit(top, unit, shape, x0, y0, mirrored, net, common):
     """One unit with its source and drain strips, and the gate tie of a dummy.
 
@@ -231,7 +215,7 @@ def build(params, common):
     top = layout.create_cell(params["cell"])
     unit = common.pcell(layout, "nmos", {"model": MODEL, "w": common.um_str(w_um),
                                          "l": common.um_str(l_um), "ng": str(ng)})
-    activ, strips, fingers = unit_geometry(unit, common)
+    activ, strips, fingers = common.mos_unit_geometry(unit)
     if len(activ) != 1 or len(strips) != ng + 1 or len(fingers) != ng or activ[0].left != 0 or activ[0].bottom != 0:
         common.fail(f"the nmos PCell drew {len(strips)} Metal1 strips and {len(fingers)} gates for ng={ng}")
     shape = (activ[0].right, activ[0].top, strips, fingers)
@@ -400,28 +384,12 @@ def build_array(top, unit, shape, grid, nets, strap, common):
 def main(params_path, out_path):
     from ovate_cells.layout import common
 
-    try:
-        with open(params_path) as handle:
-            params = json.load(handle)
-    except (OSError, ValueError) as error:
-        common.fail(f"tail_mirror: cannot read {params_path}: {error}")
-    if not isinstance(params, dict):
-        common.fail(f"tail_mirror: {params_path} does not hold a parameter map")
-    problems = check_params(params)
-    if problems:
-        common.fail(f"tail_mirror: {params_path}: {'; '.join(problems)}")
-
+    params = common.read_params("tail_mirror", params_path, check_params)
     layout, top, grid = build(params, common)
-    folder = os.path.dirname(os.path.abspath(out_path))
-    os.makedirs(folder, exist_ok=True)
-    layout.write(out_path)
-    box = top.dbbox()
-    print(f"{top.name}: {' / '.join(' '.join(row) for row in grid)}; {box.width():.2f} x {box.height():.2f} um, "
-          f"{box.width() * box.height():.1f} um2")
+    common.write_layout(layout, top, out_path, " / ".join(" ".join(row) for row in grid))
 
 
 if __name__ == "__main__":
-    if "params" not in globals() or "out" not in globals():
-        sys.stderr.write("ERROR: tail_mirror: give -rd params=CELL.json -rd out=CELL.gds\n")
-        sys.exit(1)
-    main(params, out)  # noqa: F821 (set by -rd)
+    from ovate_cells.layout import common
+
+    main(*common.script_arguments("tail_mirror", globals()))
