@@ -1,4 +1,3 @@
-"""Hdl21 schematics of the primitives, run in .venv-hdl21: python -m ovate_cells.hdl21 build/cells/*.json."""
 import argparse
 import importlib
 import io

@@ -1,6 +1,4 @@
-# The kit's names, model sections and the limits of what its SG13_dev PCells draw. The sizing core, the case
-# reader, the netlist generators and the KLayout scripts all read this module, so it must stay free of numpy,
-# hdl21 and pya.
+# KLayout scripts and .venv-hdl21 import this module too, so it must stay free of numpy, hdl21 and pya.
 import os
 from pathlib import Path
 

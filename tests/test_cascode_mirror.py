@@ -66,7 +66,7 @@ def figures(run_dir):
 
 
 def expected(params_and_outputs):
-    """Figures of stub mirrors from (params, errors, resistances) by hand."""
+    """Figures the stub mirrors must print, computed from (params, errors, resistances)."""
     low, high, g_low, g_high = [], [], [], []
     for params, errors, resistances in params_and_outputs:
         v_low = params["vout_min_v"] + LOW_ALLOWANCE_V
