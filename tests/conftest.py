@@ -5,6 +5,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+KLAYOUT_ENV = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
 
 
 @pytest.fixture
@@ -35,3 +36,23 @@ def hdl21_netlists(resolved, out):
     if result.returncode != 0:
         pytest.fail(f"ovate_cells.hdl21 failed:\n{result.stderr}")
     return {params["cell"]: (out / "netlist" / f"{params['cell']}.spice").read_text() for params in resolved}
+
+
+# LAYOUT SCRIPTS
+def run_layout_script(script, params, folder, name="params.json"):
+    """Run one klayout.db generator on a parameter map (or text, or None for a missing file) into folder/out.gds.
+
+    Each run takes a temp folder of its own, because the kit's PCell library writes and deletes files there.
+    """
+    import json
+    import subprocess
+
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / name
+    if params is not None:
+        path.write_text(params if isinstance(params, str) else json.dumps(params))
+    folder.joinpath("tmp").mkdir(exist_ok=True)
+    return subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"params={path}",
+                           "-rd", f"out={folder / 'out.gds'}"],
+                          env=dict(KLAYOUT_ENV, TMPDIR=str(folder / "tmp")), capture_output=True, text=True,
+                          timeout=300)

@@ -1,11 +1,10 @@
 import json
-import os
 import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_layout_script
 from ovate_cells.cells.cases import load_cases
 from ovate_cells.cells.mim_array.layout import ACTIVE, DUMMY, arrangement, check_params
 from ovate_cells.checks.layout import CheckError, check
@@ -15,19 +14,11 @@ from ovate_cells.sizing.passives import cmim_capacitance
 
 SCRIPT = ROOT / "ovate_cells" / "cells" / "mim_array" / "layout.py"
 CASES = {params["cell"]: params for params in load_cases(ROOT / "tests" / "cases" / "primitives" / "mim_array.toml")}
-KLAYOUT_ENV = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
 NODE = CASES["mim_node"]
 
 
 def run_script(params, folder, name="params.json"):
-    path = folder / name
-    if params is not None:
-        path.write_text(params if isinstance(params, str) else json.dumps(params))
-    folder.joinpath("tmp").mkdir(exist_ok=True)
-    return subprocess.run(["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"params={path}",
-                           "-rd", f"out={folder / 'out.gds'}"],
-                          env=dict(KLAYOUT_ENV, TMPDIR=str(folder / "tmp")), capture_output=True, text=True,
-                          timeout=300)
+    return run_layout_script(SCRIPT, params, folder, name)
 
 
 def passed(found):

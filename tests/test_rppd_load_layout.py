@@ -1,12 +1,11 @@
 import json
-import os
 import subprocess
 import sys
 from collections import Counter
 
 import pytest
 
-from conftest import ROOT
+from conftest import KLAYOUT_ENV, ROOT, run_layout_script
 from ovate_cells.cells.cases import load_cases
 from ovate_cells.cells.common import CaseError
 from ovate_cells.cells.rppd_load.layout import (DUMMY, LOADS, OUTPUT_TRACK_WIDTH, STUB_SPACE, TRACK_WIDTH, UNIT_GAP,
@@ -17,7 +16,6 @@ from ovate_cells.layout.common import LAYERS
 
 SCRIPT = ROOT / "ovate_cells" / "cells" / "rppd_load" / "layout.py"
 CASES = {params["cell"]: params for params in load_cases(ROOT / "tests" / "cases" / "primitives" / "rppd_load.toml")}
-KLAYOUT_ENV = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
 CASE = "[[rppd_load]]\nname = \"{name}\"\nunit_w_um = 1.0\nunit_l_um = {l}\nseries = {series}\nparallel = {parallel}\n"
 
 # SYNTHETIC GEOMETRY (nm)
@@ -118,15 +116,7 @@ def test_short_unit_names_the_case(length, ok, tmp_path):
 
 # SCRIPT
 def run_script(params, folder, name="params.json"):
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / name
-    if params is not None:
-        path.write_text(params if isinstance(params, str) else json.dumps(params))
-    folder.joinpath("tmp").mkdir(exist_ok=True)
-    return subprocess.run(["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"params={path}",
-                           "-rd", f"out={folder / 'out.gds'}"],
-                          env=dict(KLAYOUT_ENV, TMPDIR=str(folder / "tmp")), capture_output=True, text=True,
-                          timeout=300)
+    return run_layout_script(SCRIPT, params, folder, name)
 
 
 def read_units(gds):

@@ -1,11 +1,9 @@
 import json
-import os
 import re
-import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_layout_script
 from ovate_cells.cells.cases import load_cases
 from ovate_cells.cells.common import CaseError
 from ovate_cells.cells.tail_mirror.layout import DUMMY, arrangement, placement
@@ -15,7 +13,6 @@ from ovate_cells.sizing.core import TEMP_MAX_C, TEMP_MIN_C
 
 SCRIPT = ROOT / "ovate_cells" / "cells" / "tail_mirror" / "layout.py"
 CASES = {params["cell"]: params for params in load_cases(ROOT / "tests" / "cases" / "primitives" / "tail_mirror.toml")}
-KLAYOUT_ENV = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
 OUTPUTS = ("OUT1", "OUT2", "OUT3", "OUT4")
 MAIN = {"name": "main", "id_out_ua": 113, "l_um": 3.2, "ic": 2.9, "section": "mos_ss", "temp_c": -40,
         "outputs": 4, "units_out": 10, "units_ref": 5, "rows": 5}
@@ -161,14 +158,7 @@ def test_case_refused(changes, says):
 
 # GDS READ BACK
 def run_script(params, folder, name="params.json"):
-    path = folder / name
-    if params is not None:
-        path.write_text(params if isinstance(params, str) else json.dumps(params))
-    folder.joinpath("tmp").mkdir(exist_ok=True)
-    return subprocess.run(["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"params={path}",
-                           "-rd", f"out={folder / 'out.gds'}"],
-                          env=dict(KLAYOUT_ENV, TMPDIR=str(folder / "tmp")), capture_output=True, text=True,
-                          timeout=300)
+    return run_layout_script(SCRIPT, params, folder, name)
 
 
 def read_back(path):

@@ -1,4 +1,5 @@
 import re
+import sys
 from pathlib import Path
 
 from ovate_cells import kit
@@ -10,6 +11,18 @@ LAYER_DEFINITION = re.compile(r"^\s*(\w+)\s*=\s*get_polygons\(\s*(\d+)\s*,\s*(\d
 
 class CheckError(Exception):
     """A check that cannot run."""
+
+
+# REPORT
+def report(tool, results, failure):
+    """Print one line per result; exit status 1 with an error line naming the failures, else 0."""
+    for result in results:
+        print(result.line())
+    failed = [result for result in results if not result.ok]
+    if failed:
+        sys.stderr.write(f"ERROR: {tool}: {len(failed)} of {len(results)} {failure}\n")
+        return 1
+    return 0
 
 
 # GDS

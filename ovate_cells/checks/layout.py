@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ovate_cells.checks.common import CheckError, read_gds
+from ovate_cells.checks.common import CheckError, read_gds, report
 from ovate_cells.layout.common import GRID, LAYERS
 
 TOLERANCE_NM = GRID * 1000      # one grid step
@@ -515,16 +515,8 @@ def main(argv=None):
     except CheckError as error:
         sys.stderr.write(f"ERROR: layout check: {error}\n")
         return 2
-    for result in results:
-        print(result.line())
-    failed = [result for result in results if not result.ok]
-    if failed:
-        sys.stderr.write(f"ERROR: layout check: {len(failed)} of {len(results)} checks fail on {args.gds}\n")
-        return 1
-    return 0
+    return report("layout check", results, f"checks fail on {args.gds}")
 
 
 if __name__ == "__main__":
-    # Run the imported module's main, so that a kind's own check raises the same CheckError that main catches.
-    from ovate_cells.checks.layout import main as checked_main
-    sys.exit(checked_main())
+    sys.exit(main())

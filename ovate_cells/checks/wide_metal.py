@@ -4,7 +4,7 @@ import json
 import sys
 from dataclasses import dataclass
 
-from ovate_cells.checks.common import CheckError, drc_layers, read_gds, rule_decks
+from ovate_cells.checks.common import CheckError, drc_layers, read_gds, report, rule_decks
 from ovate_cells.checks.layout import Result
 
 RULE_TABLE = "sg13g2_tech_default.json"
@@ -202,13 +202,7 @@ def main(argv=None):
     except CheckError as error:
         sys.stderr.write(f"ERROR: wide metal: {error}\n")
         return 2
-    for result in results:
-        print(result.line())
-    failed = [result for result in results if not result.ok]
-    if failed:
-        sys.stderr.write(f"ERROR: wide metal: {len(failed)} of {len(results)} rules are broken in {args.gds}\n")
-        return 1
-    return 0
+    return report("wide metal", results, f"rules are broken in {args.gds}")
 
 
 if __name__ == "__main__":

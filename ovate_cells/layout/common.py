@@ -32,6 +32,25 @@ LAYERS = {
     "TopMetal1.label": (126, 25),
 }
 
+# MOS ROW GEOMETRY (um, y = 0 at the bottom of the units' Activ)
+STRIP_WIDTH = 0.29          # source and drain Metal1, one Via1 wide
+STRAP_MAX = 1.0             # Metal2 drain strap
+UNIT_GAP = 0.6
+RAIL_TOP = -0.4             # source rail
+RAIL_HEIGHT = 1.0
+DRAIN_BOTTOM = -0.05        # keeps M1.d area on a 0.3 um finger
+DUMMY_BAR = (-0.8, -0.13)   # below a unit's Activ
+DUMMY_CONTACTS = (-0.8, -0.45)
+GATE_BAR = (0.13, 0.53)     # above a unit's Activ
+GATE_BUS = (0.22, 0.82)     # above a unit's Activ
+RING_WIDTH = 0.62
+RING_SIDE_GAP = 0.8
+RING_TOP_GAP = 0.6
+TRACK_WIDTH = 0.8
+TRACK_SPACE = 0.4
+TRACK_GAP = 0.5
+TRACK_OVERHANG = 0.6
+
 # via/contact: size, space, space in arrays larger than n x n (n, space), enclosure used here
 VIA_RULES = {
     "Cont": dict(size=0.16, space=0.18, big=(4, 0.20), enc=0.07),

@@ -3,6 +3,9 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))))
 from ovate_cells.kit import MOS_MODELS, finger_problems, length_problems  # noqa: E402
+from ovate_cells.layout.common import (  # noqa: E402
+    STRIP_WIDTH, STRAP_MAX, UNIT_GAP, RAIL_TOP, RAIL_HEIGHT, DRAIN_BOTTOM, DUMMY_BAR, DUMMY_CONTACTS, GATE_BAR,
+    GATE_BUS, RING_WIDTH, RING_SIDE_GAP, RING_TOP_GAP, TRACK_WIDTH, TRACK_SPACE, TRACK_GAP, TRACK_OVERHANG)
 
 DUMMY = "DUMMY"
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
@@ -11,28 +14,11 @@ REQUIRED = ("cell", "model", "rail", "bias", "l_um", "w_unit_um", "ng_unit", "l_
             "ng_cascode", "units", "dummies_per_end", "ports")
 
 # GEOMETRY (um, y = 0 at the bottom of the mirror row's Activ)
-STRIP_WIDTH = 0.29          # source and drain Metal1, one Via1 wide
-STRAP_MAX = 1.0             # Metal2 drain strap
-UNIT_GAP = 0.6
-RAIL_TOP = -0.4
-RAIL_HEIGHT = 1.0
-DRAIN_BOTTOM = -0.05        # keeps M1.d area on a 0.3 um finger
-DUMMY_BAR = (-0.8, -0.13)   # below a unit's Activ
-DUMMY_CONTACTS = (-0.8, -0.45)
 TIE_BAR = (-0.85, -0.4)     # below a unit's Activ
-GATE_BAR = (0.13, 0.53)     # above a unit's Activ
-GATE_BUS = (0.22, 0.82)     # above a unit's Activ
 MIDDLE_GAP = 0.5            # mirror gate bus to the first middle track
 CASCODE_GAP = 1.0           # last middle track to the cascode Activ
 SIDE_STRAP = 0.8
 PSD_OVER = (0.18, 0.3)      # pmos PCell's pSD beyond its Activ, across and along the fingers
-RING_WIDTH = 0.62
-RING_SIDE_GAP = 0.8
-RING_TOP_GAP = 0.6
-TRACK_WIDTH = 0.8
-TRACK_SPACE = 0.4
-TRACK_GAP = 0.5
-TRACK_OVERHANG = 0.6
 
 
 # ARRANGEMENT

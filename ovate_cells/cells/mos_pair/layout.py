@@ -3,6 +3,9 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))))
 from ovate_cells.kit import MOS_MODELS, finger_problems, length_problems  # noqa: E402
+from ovate_cells.layout.common import (  # noqa: E402
+    STRIP_WIDTH, STRAP_MAX, UNIT_GAP, RAIL_TOP, RAIL_HEIGHT, DRAIN_BOTTOM, DUMMY_BAR, DUMMY_CONTACTS, GATE_BAR,
+    RING_WIDTH, RING_SIDE_GAP, RING_TOP_GAP, TRACK_WIDTH, TRACK_SPACE, TRACK_GAP, TRACK_OVERHANG)
 
 DUMMY = "DUMMY"
 PATTERNS = ("ABBA", "ABAB")
@@ -10,24 +13,8 @@ PORTS = ["D1", "D2", "G1", "G2", "S", "B"]
 KEYS = ("cell", "model", "l_um", "w_unit_um", "ng_unit", "units", "dummies_per_end", "pattern", "ports")
 
 # GEOMETRY (um, y = 0 at the bottom of the units' Activ)
-STRIP_WIDTH = 0.29          # source and drain Metal1, one Via1 wide
-STRAP_MAX = 1.0             # Metal2 drain and gate straps
-UNIT_GAP = 0.6
-DRAIN_BOTTOM = -0.05        # keeps M1.d area on a 0.3 um finger
-RAIL_TOP = -0.4             # source rail
-RAIL_HEIGHT = 1.0
 RAIL_GAP = 0.4
-DUMMY_BAR = (-0.8, -0.13)
-DUMMY_CONTACTS = (-0.8, -0.45)
-GATE_BAR = (0.13, 0.53)     # above the Activ
 GATE_PAD = (0.22, 0.82)     # above the Activ
-RING_WIDTH = 0.62
-RING_SIDE_GAP = 0.8
-RING_TOP_GAP = 0.6
-TRACK_WIDTH = 0.8
-TRACK_SPACE = 0.4
-TRACK_GAP = 0.5
-TRACK_OVERHANG = 0.6
 
 
 # ARRANGEMENT

@@ -3,28 +3,14 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))))
 from ovate_cells.kit import finger_problems, length_problems  # noqa: E402
+from ovate_cells.layout.common import (  # noqa: E402
+    STRIP_WIDTH, STRAP_MAX, UNIT_GAP, RAIL_TOP, RAIL_HEIGHT, DRAIN_BOTTOM, DUMMY_BAR, DUMMY_CONTACTS, GATE_BAR,
+    GATE_BUS, RING_WIDTH, RING_SIDE_GAP, RING_TOP_GAP, TRACK_WIDTH, TRACK_SPACE, TRACK_GAP, TRACK_OVERHANG)
 
 DUMMY = "DUMMY"
 MODEL = "sg13_lv_nmos"
 
 # GEOMETRY (um, y = 0 at the bottom of the units' Activ)
-STRIP_WIDTH = 0.29          # source and drain Metal1, one Via1 wide
-STRAP_MAX = 1.0             # Metal2 drain strap
-UNIT_GAP = 0.6
-RAIL_TOP = -0.4
-DRAIN_BOTTOM = -0.05        # keeps M1.d area on a 0.3 um finger
-RAIL_HEIGHT = 1.0
-DUMMY_BAR = (-0.8, -0.13)
-DUMMY_CONTACTS = (-0.8, -0.45)
-GATE_BAR = (0.13, 0.53)     # above the Activ
-GATE_BUS = (0.22, 0.82)     # above the Activ
-RING_WIDTH = 0.62
-RING_SIDE_GAP = 0.8
-RING_TOP_GAP = 0.6
-TRACK_WIDTH = 0.8
-TRACK_SPACE = 0.4
-TRACK_GAP = 0.5
-TRACK_OVERHANG = 0.6
 TRACK_WIDTH_MIN = 0.29      # one Via2 with its enclosure
 ROW_SPACE = 0.4             # gate bus to the next row's rail
 BUS_GAP = 0.5               # array to the innermost side bus
