@@ -60,20 +60,24 @@ def load(gds_path):
     return read_gds(gds_path)
 
 
-def derive(layout, top, layers):
+def drawn(layout, top, layers):
+    """Every layer LU.b reads, merged, by its name in the kit's layer map."""
+    import klayout.db as db
+
+    return {name: db.Region(top.begin_shapes_rec(layout.layer(*layers[name]))).merged() for name in LAYER_NAMES}
+
+
+def derive(regions, bbox, dbu):
     """N+ Activ and contacted substrate ties outside NWell, as the kit derives them for LU.b, in dbu."""
     import klayout.db as db
 
-    def drawn(name):
-        return db.Region(top.begin_shapes_rec(layout.layer(*layers[name]))).merged()
-
-    activ, psd, nsd_block = drawn("activ_drw"), drawn("psd_drw"), drawn("nsd_block")
-    nwell, pwell_block, digisub = drawn("nwell_drw"), drawn("pwell_block"), drawn("digisub_drw")
-    cont, metal1 = drawn("cont_drw"), drawn("metal1_drw")
+    activ, psd, nsd_block = regions["activ_drw"], regions["psd_drw"], regions["nsd_block"]
+    nwell, pwell_block, digisub = regions["nwell_drw"], regions["pwell_block"], regions["digisub_drw"]
+    cont, metal1 = regions["cont_drw"], regions["metal1_drw"]
 
     # PWell as the kit derives it
-    border = digisub - digisub.sized(-max(1, round(0.001 / layout.dbu)))
-    pwell = db.Region(top.bbox()) - pwell_block - nwell - border
+    border = digisub - digisub.sized(-max(1, round(0.001 / dbu)))
+    pwell = db.Region(bbox) - pwell_block - nwell - border
 
     # N+ Activ is taken as the kit's deck takes it, Activ without pSD or nSD:block, because the n+ implant is
     # the default in this kit and nSD (7/0) is rarely drawn.
@@ -201,8 +205,15 @@ def farthest(area, ties, tolerance):
 def measure(gds_path, layers_name="ihp-sg13g2"):
     layers, limit = kit_rules(layers_name)
     layout, top = load(gds_path)
-    area, ties = derive(layout, top, layers)
+    regions = drawn(layout, top, layers)
+
+    # nothing to measure
+    if all(region.is_empty() for region in regions.values()):
+        listing = ", ".join(f"{name} {number}/{datatype}" for name, (number, datatype) in layers.items())
+        raise CheckError(f"cell {top.name} of {gds_path} holds no shape on any layer that LU.b reads ({listing})")
+
     dbu = layout.dbu
+    area, ties = derive(regions, top.bbox(), dbu)
     if area.is_empty():
         return Measure(None, 0.0, 0.0, limit, 0, ties.count())
     if ties.is_empty():
