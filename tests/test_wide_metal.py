@@ -13,11 +13,15 @@ from ovate_cells.checks import wide_metal
 from ovate_cells.checks.common import LAYER_MAP, rule_decks
 
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "measure" / "wide_metal.toml").read_text())["case"]
+BY_NAME = {case["name"]: case for case in CASES}
 KIT_DECK = "libs.tech/klayout/tech/drc/ihp-sg13g2.drc"
+FAULTS = ROOT / "tests" / "faults"
+WINDOW = 2.0                # multiple of the limit out to which the smallest space is reported
 
 # layer numbers and rules as the kit's layer map and rule table give them
 LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
           "TopMetal2": (134, 0), "IND": (27, 0)}
+ACTIV = (1, 0)              # a layer the measurement does not read
 RULES = {"Metal1 wide 0.3/1.0": ("Metal1", 0.3, 1.0, 0.22, "M1.e"),
          "Metal1 wide 10.0/10.0": ("Metal1", 10.0, 10.0, 0.6, "M1.f")}
 for number in range(2, 6):
@@ -68,7 +72,7 @@ def parsed(out):
         match = LINE.match(text)
         assert match, f"unexpected output line {text!r}"
         lines[match["rule"]] = match
-    assert sorted(lines) == sorted(RULES)
+    assert len(out.splitlines()) == len(RULES) and sorted(lines) == sorted(RULES), out
     return lines
 
 
@@ -78,7 +82,7 @@ def expected(case):
     found = {}
     for rule, (layer, width, run_um, space, _) in RULES.items():
         boxes = [tuple(nm(value) for value in box) for box in case.get(layer, [])]
-        window = nm(wide_metal.SEARCH * space)
+        window = nm(WINDOW * space)
         best = None
         for wide in boxes:
             if min(wide[2] - wide[0], wide[3] - wide[1]) <= nm(width):
@@ -170,10 +174,46 @@ def test_hierarchy_is_flattened(tmp_path, capsys):
     assert (line_result["space"], line_result["x"], line_result["y"]) == ("0.230", "0.485", "1.750")
 
 
-def test_empty_cell_finds_nothing(tmp_path, capsys):
-    code, out, _ = run([write_case({"name": "empty"}, tmp_path / "empty.gds")], capsys)
-    assert code == 0
-    assert all(line["space"] is None for line in parsed(out).values())
+def test_drawing_order_does_not_matter(tmp_path, capsys):
+    case = BY_NAME["metal2_equal_gaps"]
+    outputs = []
+    for order in (1, -1):
+        drawn = {name: value[::order] if name in LAYERS else value for name, value in case.items()}
+        code, out, _ = run([write_case(drawn, tmp_path / f"order{order}.gds")], capsys)
+        assert code == 1
+        outputs.append({rule: match.group(0) for rule, match in parsed(out).items()})
+    assert any(" smallest=" in line for line in outputs[0].values())
+    assert outputs[0] == outputs[1]
+
+
+def test_narrow_metal_finds_nothing(tmp_path, capsys):
+    narrow = {"name": "narrow", **{layer: [[0.0, 0.0, 20.0, 0.2], [0.0, 0.4, 20.0, 0.6]]
+                                   for layer in ("Metal1", "Metal3", "TopMetal2")}}
+    code, out, err = run([write_case(narrow, tmp_path / "narrow.gds")], capsys)
+    assert code == 0 and err == ""
+    assert all(line.group(0) == f"{rule} none found pass" for rule, line in parsed(out).items())
+
+
+@pytest.mark.parametrize("case", [
+    pytest.param({"name": "empty"}, id="no_shapes"),
+    pytest.param({"name": "activ_only", "Activ": [[0.0, 0.0, 20.0, 20.0]]}, id="unread_layer_only"),
+    pytest.param({"name": "marker_only", "IND": [[0.0, 0.0, 60.0, 60.0]]}, id="marker_only"),
+])
+def test_cell_without_metal_cannot_run(case, tmp_path, capsys):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(case["name"])
+    draw_case(cell, case)
+    for x0, y0, x1, y1 in case.get("Activ", []):
+        cell.shapes(layout.layer(*ACTIV)).insert(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
+    layout.write(str(tmp_path / "case.gds"))
+
+    code, out, err = run([tmp_path / "case.gds"], capsys)
+    assert code == 2 and out == ""
+    assert err == (f"ERROR: wide metal: cell {case['name']} has no shape on Metal1, Metal2, Metal3, Metal4, "
+                   f"Metal5 or TopMetal2, so there is nothing to measure\n")
 
 
 def test_module_runs_from_the_command_line(tmp_path):
@@ -212,19 +252,44 @@ def fake_kit(tmp_path, edit_rules=None, edit_layers=None):
     return tmp_path / "pdk"
 
 
-@pytest.mark.parametrize("edit_rules, edit_layers, message", [
-    (lambda rules: rules.pop("Mn_e_cr"), None, "has no Mn_e_cr"),
-    (lambda rules: rules.pop("TM2_bR"), None, "has no TM2_bR"),
-    (lambda rules: rules.update(M1_e_w="wide"), None, "is not a number"),
-    (lambda rules: rules.update(Mn_f=0), None, "is not a positive length"),
-    (None, lambda text: text.replace("topmetal2_drw = get_polygons(134, 0)", ""), "defines no topmetal2_drw"),
-    (None, lambda text: text.replace("ind_drw = get_polygons(27, 0)", ""), "defines no ind_drw"),
+@pytest.mark.parametrize("edit_rules, edit_layers, messages", [
+    pytest.param(lambda rules: rules.pop("Mn_e_cr"), None, ["has no Mn_e_cr"], id="missing_run"),
+    pytest.param(lambda rules: rules.pop("TM2_bR"), None, ["has no TM2_bR"], id="missing_space"),
+    pytest.param(lambda rules: rules.update(M1_e_w=True), None, ["M1_e_w = true in ", "is not a number"],
+                 id="boolean"),
+    pytest.param(lambda rules: rules.update(Mn_e="0.24"), None, ['Mn_e = "0.24" in ', "is not a number"],
+                 id="numeric_string"),
+    pytest.param(lambda rules: rules.update(M1_e_w="wide"), None, ['M1_e_w = "wide" in ', "is not a number"],
+                 id="text"),
+    pytest.param(lambda rules: rules.update(TM2_bR_cr=None), None, ["TM2_bR_cr = null in ", "is not a number"],
+                 id="null"),
+    pytest.param(lambda rules: rules.update(M1_e_cr=[1.0]), None, ["M1_e_cr = [1.0] in ", "is not a number"],
+                 id="list"),
+    pytest.param(lambda rules: rules.update(Mn_f=0), None, ["Mn_f = 0 in ", "is not a positive length"],
+                 id="zero"),
+    pytest.param(lambda rules: rules.update(M1_f=-0.6), None, ["M1_f = -0.6 in ", "is not a positive length"],
+                 id="negative"),
+    pytest.param(lambda rules: rules.update(Mn_f_w=float("inf")), None,
+                 ["Mn_f_w = Infinity in ", "is not a finite number"], id="infinite"),
+    pytest.param(None, lambda text: text.replace("topmetal2_drw = get_polygons(134, 0)", ""),
+                 ["defines no topmetal2_drw"], id="missing_topmetal2"),
+    pytest.param(None, lambda text: text.replace("ind_drw = get_polygons(27, 0)", ""), ["defines no ind_drw"],
+                 id="missing_marker"),
 ])
-def test_broken_kit_tables_cannot_run(edit_rules, edit_layers, message, tmp_path, capsys, monkeypatch):
+def test_broken_kit_tables_cannot_run(edit_rules, edit_layers, messages, tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path, edit_rules, edit_layers)))
     code, out, err = run([write_case(CASES[0], tmp_path / "case.gds")], capsys)
     assert code == 2 and out == ""
-    assert message in err
+    assert err.startswith("ERROR: wide metal: ") and err.count("\n") == 1, err
+    assert all(message in err for message in messages), err
+
+
+def test_rule_table_that_is_no_table_cannot_run(tmp_path, capsys, monkeypatch):
+    kit = fake_kit(tmp_path)
+    next(kit.rglob(wide_metal.RULE_TABLE)).write_text(json.dumps({"drc_rules": "M1_e_w M1_e_cr M1_e"}))
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    code, out, err = run([write_case(CASES[0], tmp_path / "case.gds")], capsys)
+    assert code == 2 and out == "" and "is not a table" in err
 
 
 def test_untouched_fake_kit_runs(tmp_path, capsys, monkeypatch):
@@ -351,3 +416,43 @@ def own_lines(case):
     draw_case(layout.create_cell(case["name"]), case)
     results = wide_metal.measure(layout, layout.top_cell(), wide_metal.kit_rules(), wide_metal.kit_layers())
     return parsed("\n".join(result.line() for result in results))
+
+
+# PLANTED FAULTS
+def module_copy(tmp_path, patch=None):
+    tree = tmp_path / "tree"
+    shutil.copytree(ROOT / "ovate_cells", tree / "ovate_cells", ignore=shutil.ignore_patterns("__pycache__"))
+    if patch:
+        with open(FAULTS / patch) as handle:
+            result = subprocess.run(["patch", "-p1", "--batch", "--fuzz=0", "--no-backup-if-mismatch"], cwd=tree,
+                                    stdin=handle, capture_output=True, text=True, timeout=60)
+        assert result.returncode == 0, f"{patch} no longer applies to ovate_cells:\n{result.stdout}{result.stderr}"
+    return tree
+
+
+def run_copy(tree, gds):
+    """The measurement of the copy in tree on gds, with the path of the module that ran on its first line."""
+    script = ("import sys\n"
+              "from ovate_cells.checks import wide_metal\n"
+              "print(wide_metal.__file__)\n"
+              "sys.exit(wide_metal.main(sys.argv[1:]))\n")
+    # PYTHONPATH comes ahead of the editable install, so the copy is the one imported.
+    return subprocess.run([sys.executable, "-c", script, str(gds)], cwd=tree,
+                          env=dict(os.environ, PYTHONPATH=str(tree)), capture_output=True, text=True, timeout=120)
+
+
+@pytest.mark.parametrize("patch, case, caught, missed", [
+    pytest.param("wide_metal_ind_neighbours.patch", "topmetal2_beside_marked_neighbour",
+                 "TopMetal2 wide 5.0/50.0 smallest=4.900 um at (25.500, 7.550) limit=5.000 um fail",
+                 "TopMetal2 wide 5.0/50.0 none found pass", id="ind_neighbours"),
+])
+def test_planted_fault_changes_the_case(patch, case, caught, missed, tmp_path):
+    assert "deliberate test bug" in (FAULTS / patch).read_text().splitlines()[0].lower()
+    gds = write_case(BY_NAME[case], tmp_path / "case.gds")
+    for tree, code, line in ((module_copy(tmp_path / "clean"), 1, caught),
+                             (module_copy(tmp_path / "faulty", patch), 0, missed)):
+        result = run_copy(tree, gds)
+        lines = result.stdout.splitlines()
+        assert lines and lines[0] == str(tree / "ovate_cells" / "checks" / "wide_metal.py"), result.stdout
+        assert result.returncode == code, result.stdout + result.stderr
+        assert line in lines[1:], result.stdout

@@ -1,6 +1,7 @@
 import argparse
 import bisect
 import json
+import math
 import sys
 from dataclasses import dataclass
 
@@ -57,19 +58,25 @@ def kit_rules(kit_name="ihp-sg13g2"):
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise CheckError(f"cannot read the kit's rule table {path}: {error}") from error
 
+    if not isinstance(table, dict):
+        raise CheckError(f"drc_rules in the kit's rule table {path} is not a table")
+
     rules = []
     for layer, kit_layer, key, excluded in RULES:
         values = []
         for name in (f"{key}_w", f"{key}_cr", key):
             if name not in table:
                 raise CheckError(f"the kit's rule table {path} has no {name}")
-            try:
-                value = float(table[name])
-            except (TypeError, ValueError):
-                raise CheckError(f"{name} = {table[name]!r} in {path} is not a number") from None
+            value = table[name]
+            # The type is tested before any conversion, because JSON true is a Python int and float() takes a
+            # quoted number.
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise CheckError(f"{name} = {json.dumps(value)} in {path} is not a number")
+            if not math.isfinite(value):
+                raise CheckError(f"{name} = {json.dumps(value)} in {path} is not a finite number")
             if not value > 0:
-                raise CheckError(f"{name} = {table[name]!r} in {path} is not a positive length")
-            values.append(value)
+                raise CheckError(f"{name} = {json.dumps(value)} in {path} is not a positive length")
+            values.append(float(value))
         rules.append(Rule(layer, kit_layer, key, *values, excluded=excluded))
     return rules
 
@@ -160,9 +167,16 @@ def smallest_gap(metal, wide, window, run, layer, dbu):
 # MEASUREMENT
 def measure(layout, top, rules, layers):
     dbu = layout.dbu
+    metals = {rule.kit_layer: shapes(layout, top, layers[rule.kit_layer]) for rule in rules}
+    # A cell with no metal at all is an error, because it points at a wrong cell or layer map.
+    if all(metal.is_empty() for metal in metals.values()):
+        names = list(dict.fromkeys(rule.layer for rule in rules))
+        raise CheckError(f"cell {top.name} has no shape on {', '.join(names[:-1])} or {names[-1]}, "
+                         f"so there is nothing to measure")
+
     results = []
     for rule in rules:
-        metal = shapes(layout, top, layers[rule.kit_layer])
+        metal = metals[rule.kit_layer]
         source = metal
         if rule.excluded:
             source = (metal - shapes(layout, top, layers[rule.excluded])).merged()

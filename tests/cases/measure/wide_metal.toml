@@ -1,7 +1,9 @@
 # Test layouts for ovate_cells.checks.wide_metal, drawn by tests/test_wide_metal.py.
 # Boxes are [x0, y0, x1, y1] in um, keyed by layer. The test works out the smallest space of every rule from
-# the boxes, unless a case gives "smallest" itself (shapes that merge). "fails" names the rule the case is
-# about, and "kit_misses" marks a broken rule that the kit's own deck does not flag.
+# the boxes, unless a case gives "smallest" itself (shapes that merge). "rule" names the rule the case is
+# about and "fails" whether that rule is broken, and "kit_misses" marks a broken rule that the kit's own deck
+# does not flag. A line exactly as wide as the rule's width is not a wide line, as in the kit's deck, where
+# sized(-w/2) removes it.
 
 # METAL2 TO METAL5, LINES WIDER THAN 0.39 UM OVER A RUN ABOVE 1 UM
 [[case]]
@@ -84,6 +86,12 @@ kit_misses = true
 Metal2 = [[0.0, 0.0, 5.0, 0.4], [0.0, 0.63, 1.1, 1.03]]
 
 [[case]]
+name = "metal2_equal_gaps"
+rule = "Metal2 wide 0.39/1.0"
+fails = true
+Metal2 = [[0.0, 0.0, 8.0, 0.4], [0.5, 0.63, 2.0, 0.83], [0.5, -0.43, 2.0, -0.23]]
+
+[[case]]
 name = "metal2_abutting_halves"
 rule = "Metal2 wide 0.39/1.0"
 fails = true
@@ -135,6 +143,18 @@ rule = "Metal3 wide 10.0/10.0"
 fails = false
 Metal3 = [[0.0, 0.0, 10.5, 10.1], [0.0, 10.69, 10.0, 10.89]]
 
+[[case]]
+name = "metal2_wide_width_at_limit"
+rule = "Metal2 wide 10.0/10.0"
+fails = false
+Metal2 = [[0.0, 0.0, 10.5, 10.0], [0.0, 10.59, 10.5, 10.79]]
+
+[[case]]
+name = "metal2_wide_width_just_over"
+rule = "Metal2 wide 10.0/10.0"
+fails = true
+Metal2 = [[0.0, 0.0, 10.5, 10.005], [0.0, 10.595, 10.5, 10.795]]
+
 # METAL1
 [[case]]
 name = "metal1_space_under"
@@ -166,6 +186,18 @@ rule = "Metal1 wide 10.0/10.0"
 fails = false
 Metal1 = [[0.0, 0.0, 10.5, 10.1], [0.0, 10.7, 10.5, 10.9]]
 
+[[case]]
+name = "metal1_wide_width_at_limit"
+rule = "Metal1 wide 10.0/10.0"
+fails = false
+Metal1 = [[0.0, 0.0, 10.5, 10.0], [0.0, 10.59, 10.5, 10.79]]
+
+[[case]]
+name = "metal1_wide_width_just_over"
+rule = "Metal1 wide 10.0/10.0"
+fails = true
+Metal1 = [[0.0, 0.0, 10.5, 10.005], [0.0, 10.595, 10.5, 10.795]]
+
 # TOPMETAL2, LINES WIDER THAN 5 UM OVER A RUN ABOVE 50 UM
 [[case]]
 name = "topmetal2_pair_under"
@@ -193,9 +225,29 @@ fails = false
 TopMetal2 = [[0.0, 0.0, 51.0, 5.1], [0.0, 10.0, 50.0, 12.0]]
 
 [[case]]
+name = "topmetal2_width_at_limit"
+rule = "TopMetal2 wide 5.0/50.0"
+fails = false
+TopMetal2 = [[0.0, 0.0, 51.0, 5.0], [0.0, 9.9, 51.0, 11.9]]
+
+[[case]]
+name = "topmetal2_width_just_over"
+rule = "TopMetal2 wide 5.0/50.0"
+fails = true
+TopMetal2 = [[0.0, 0.0, 51.0, 5.005], [0.0, 9.905, 51.0, 11.905]]
+
+[[case]]
 name = "topmetal2_under_inductor"
 rule = "TopMetal2 wide 5.0/50.0"
 fails = false
 smallest = "none"
 TopMetal2 = [[0.0, 0.0, 51.0, 5.1], [0.0, 10.0, 51.0, 12.0]]
 IND = [[-1.0, -1.0, 52.0, 6.0]]
+
+# The marker takes metal out of the wide lines only, so a marked neighbour still counts.
+[[case]]
+name = "topmetal2_beside_marked_neighbour"
+rule = "TopMetal2 wide 5.0/50.0"
+fails = true
+TopMetal2 = [[0.0, 0.0, 51.0, 5.1], [0.0, 10.0, 51.0, 12.0]]
+IND = [[-1.0, 9.0, 52.0, 13.0]]
