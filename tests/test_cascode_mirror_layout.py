@@ -7,6 +7,7 @@ import pytest
 from conftest import ROOT
 from ovate_cells.cells.cases import load_cases
 from ovate_cells.cells.cascode_mirror.params import resolve
+from ovate_cells.checks.layout import check
 from ovate_cells.kit import FINGER_MIN_UM, GRID_UM, L_MAX_UM, L_MIN_UM
 
 SCRIPT = ROOT / "ovate_cells" / "cells" / "cascode_mirror" / "layout.py"
@@ -136,15 +137,27 @@ def classify(units, params):
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
+def drawings(tmp_path_factory):
+    """Folder of a drawn case or variant, with its params.json and cell.gds, drawn on first use."""
+    folders = {}
+
+    def get(name):
+        if name not in folders:
+            folder = tmp_path_factory.mktemp(name)
+            result = draw(DRAWN[name], folder)
+            assert result.returncode == 0, result.stderr
+            folders[name] = folder
+        return folders[name]
+    return get
+
+
+@pytest.fixture(scope="module")
+def drawn(drawings):
     found = {}
 
     def get(name):
         if name not in found:
-            folder = tmp_path_factory.mktemp(name)
-            result = draw(DRAWN[name], folder)
-            assert result.returncode == 0, result.stderr
-            found[name] = read_back(folder / "cell.gds", DRAWN[name])
+            found[name] = read_back(drawings(name) / "cell.gds", DRAWN[name])
         return found[name]
     return get
 
@@ -229,6 +242,20 @@ def test_column_step_from_the_wider_unit_and_strap(drawn, name):
         strap_widths += [polygon.bbox().width() * dbu for polygon in (straps & band).each()]
     step = rows["mirror"][1]["x"] - rows["mirror"][0]["x"]
     assert step == pytest.approx(widest + max(UNIT_GAP_UM, *strap_widths), abs=NM)
+
+
+@pytest.mark.parametrize("name", list(DRAWN))
+def test_drawn_cell_passes_the_layout_check(drawings, name):
+    params = DRAWN[name]
+    results = check(drawings(name) / "cell.gds", drawings(name) / "params.json")
+    assert all(result.ok for result in results), [result.line() for result in results if not result.ok]
+    per_end, mirror, cascode = params["dummies_per_end"], params["ng_unit"], params["ng_cascode"]
+    count = 2 * per_end * (mirror + cascode)
+    assert f"dummies {count} devices (expected 2 x {per_end} per end x ({mirror} + {cascode}) gates = {count})" \
+        in [result.text for result in results]
+    # the bias device of lv_branch stands in a compartment of its own, which the pitch does not read
+    pitches = [result.text.split(" y=")[0] for result in results if result.text.startswith("pitch row ")]
+    assert pitches == ["pitch row 1", "pitch row 2.1" if params["bias"] == "lv_branch" else "pitch row 2"]
 
 
 # REFUSALS

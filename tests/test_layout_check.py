@@ -64,6 +64,28 @@ class Drawing:
         if drain:
             self.text("Metal1.label", drain, x + 820, y + 500)
 
+    def two_gate_unit(self, x, y, drain, source="VSS", spread=600):
+        """One nmos unit of two fingers spread nm apart, its drain between them; drain None draws a dummy."""
+        width = 1000 + spread
+        self.box("Activ", x, y, x + width, y + 1000)
+        for gate in (x + 400, x + 400 + spread):
+            self.box("GatPoly", gate, y - 200, gate + 200, y + 1400)
+        self.box("GatPoly", x + 400, y + 1200, x + 600 + spread, y + 1400)
+        middle = x + 500 + spread // 2
+        for contact in (x + 100, middle - CONTACT // 2, x + width - 100 - CONTACT):
+            self.contact(contact, y + 420)
+        self.contact(middle - CONTACT // 2, y + 1220)
+        if drain is None:
+            self.box("Metal1", x + 60, y + 380, x + width - 60, y + 1380)
+            return
+        self.box("Metal1", x + 60, y + 380, x + 300, y + 620)
+        self.box("Metal1", x + width - 300, y + 380, x + width - 60, y + 620)
+        self.box("Metal1", middle - 120, y + 380, middle + 120, y + 620)
+        self.box("Metal1", middle - 120, y + 1180, middle + 120, y + 1420)
+        self.text("Metal1.label", source, x + 180, y + 500)
+        self.text("Metal1.label", source, x + width - 180, y + 500)
+        self.text("Metal1.label", drain, middle, y + 500)
+
     def ring(self, x0, y0, x1, y1, cut=0, contact_gap=None, top_gap=None, bar=None, metal_cut=0):
         """A ptap ring with the box (x0, y0, x1, y1) as its hole.
 
@@ -132,7 +154,8 @@ def grid(drawing, placement, shifts=None):
 
 # D A B B A D in one row
 ROW = {None: [(0, 0), (5, 0)], "IREF": [(1, 0), (4, 0)], "OUT1": [(2, 0), (3, 0)]}
-MIRROR = {"kind": "tail_mirror", "units": {"IREF": 2, "OUT1": 2}, "ports": ["IREF", "OUT1", "VSS"]}
+MIRROR = {"kind": "tail_mirror", "units": {"IREF": 2, "OUT1": 2}, "ports": ["IREF", "OUT1", "VSS"], "ng_unit": 1,
+          "dummies_per_end": 1, "dummies": 2}
 
 
 def run_check(drawing, tmp_path, params=MIRROR):
@@ -188,7 +211,10 @@ def test_centroid_one_grid_step(shifts, ok, tmp_path):
     assert text.startswith(f"centroid IREF dx={iref[0] / 1000 + 0.0:.3f} dy={iref[1] / 1000 + 0.0:.3f} um")
     assert passed is ok
     assert line(results, "centroid OUT1")[1] is ok
-    assert all(passed for text, passed in results.items() if not text.startswith("centroid"))
+    # a net moved along the row moves its units off the unit pitch by as much
+    along = any(dx for dx, _ in shifts.values())
+    assert line(results, "pitch row 1")[1] is (ok or not along)
+    assert all(passed for text, passed in results.items() if not text.startswith(("centroid", "pitch")))
 
 
 # D A B C C B A D, with unequal shifts of B and C in both orders
@@ -218,13 +244,13 @@ def centroid_of(places):
 ABBA = {"A": [(0, 0), (1, 1)], "B": [(1, 0), (0, 1)]}
 COLUMNS = {"A": [(0, 0), (0, 1)], "B": [(1, 0), (1, 1)]}
 FRAME = [(column, row) for row in range(4) for column in range(4) if row in (0, 3) or column in (0, 3)]
-ARRAY = {"kind": "tail_mirror", "units": {"A": 2, "B": 2}, "rows": 2, "ports": ["A", "B", "VSS"]}
+ARRAY = dict(MIRROR, units={"A": 2, "B": 2}, rows=2, ports=["A", "B", "VSS"], dummies=len(FRAME))
 
 
-def array_drawing(placement):
+def array_drawing(placement, frame=FRAME):
     inside = {net: [(column + 1, row + 1) for column, row in places] for net, places in placement.items()}
     drawing = Drawing()
-    hole = grid(drawing, {None: FRAME, **inside})
+    hole = grid(drawing, {None: frame, **inside})
     drawing.ring(*hole)
     return drawing
 
@@ -266,6 +292,67 @@ def test_array_with_active_unit_in_top_row_fails(tmp_path):
     assert line(results, "dummies row 1")[1]
 
 
+def test_array_with_active_unit_in_bottom_row_fails(tmp_path):
+    frame = [place for place in FRAME if place != (1, 0)]
+    drawing = Drawing()
+    hole = grid(drawing, {None: frame, "A": [(1, 1), (2, 2), (1, 0)], "B": [(2, 1), (1, 2)]})
+    drawing.ring(*hole)
+    results = run_check(drawing, tmp_path, ARRAY)
+    assert line(results, "dummies row 1") == ("dummies row 1 y=0.500 um 3 of 4 devices dummy", False)
+    assert line(results, "dummies row 4")[1]
+
+
+def two_rows():
+    drawing = Drawing()
+    hole = grid(drawing, {None: [(0, 0), (3, 0), (0, 1), (3, 1)], "A": [(1, 0), (2, 1)], "B": [(2, 0), (1, 1)]})
+    drawing.ring(*hole)
+    return drawing
+
+
+@pytest.mark.parametrize("drawing, changes, text, ok", [
+    (lambda: array_drawing(ABBA), {}, "dummies 4 rows for a 2-row array (expected 4)", True),
+    (two_rows, {"dummies": 4}, "dummies 2 rows for a 2-row array (expected 4)", False),
+    (lambda: array_drawing(ABBA), {"rows": 3}, "dummies 4 rows for a 3-row array (expected 5)", False),
+    (lambda: array_drawing(ABBA), {"dummies_per_end": 2}, "dummies 4 rows for a 2-row array (expected 6)", False),
+], ids=["frame", "no_dummy_rows", "one_row_more", "two_deep"])
+def test_array_row_count(drawing, changes, text, ok, tmp_path):
+    results = run_check(drawing(), tmp_path, dict(ARRAY, **changes))
+    assert [(found, passed) for found, passed in results.items() if " rows for a " in found] == [(text, ok)]
+
+
+# D D A B B A D D against D A D B B D A D, which keeps every centroid, the count and the pitch
+@pytest.mark.parametrize("dummies, ends", [
+    ([(0, 0), (1, 0), (6, 0), (7, 0)], "DUMMY DUMMY"),
+    ([(0, 0), (2, 0), (5, 0), (7, 0)], "IREF IREF"),
+], ids=["two_deep", "inner_swapped"])
+def test_row_ends_two_dummies_deep(dummies, ends, tmp_path):
+    active = sorted({(column, 0) for column in range(8)} - set(dummies))
+    drawing = Drawing()
+    drawing.ring(*grid(drawing, {None: dummies, "IREF": [active[0], active[-1]], "OUT1": active[1:-1]}))
+    results = run_check(drawing, tmp_path, dict(MIRROR, dummies_per_end=2, dummies=4))
+    assert line(results, "dummies row 1") == (f"dummies row 1 y=0.500 um ends {ends}", ends == "DUMMY DUMMY")
+    assert all(ok for text, ok in results.items() if not text.startswith("dummies row 1"))
+
+
+def test_array_dummy_rows_two_deep(tmp_path):
+    frame = [(column, row) for row in range(6) for column in range(6) if row in (0, 1, 4, 5) or column in (0, 1, 4, 5)]
+    placement = {"A": [(2, 2), (3, 3)], "B": [(3, 2), (2, 3)]}
+    params = dict(ARRAY, dummies_per_end=2, dummies=len(frame))
+    drawing = Drawing()
+    drawing.ring(*grid(drawing, {None: frame, **placement}))
+    results = run_check(drawing, tmp_path, params)
+    assert all(results.values()), results
+    assert line(results, "dummies row 2") == ("dummies row 2 y=2.500 um 6 of 6 devices dummy", True)
+
+    # an A unit in place of a dummy of the second row, where a one-deep reading looks only at the row ends
+    frame.remove((2, 1))
+    placement["A"].append((2, 1))
+    drawing = Drawing()
+    drawing.ring(*grid(drawing, {None: frame, **placement}))
+    results = run_check(drawing, tmp_path / "moved", params)
+    assert line(results, "dummies row 2") == ("dummies row 2 y=2.500 um 5 of 6 devices dummy", False)
+
+
 def test_array_rows_from_parameters(tmp_path):
     # the same drawing read as a one-row cell asks only for dummies at the row ends
     results = run_check(array_drawing(ABBA), tmp_path, dict(ARRAY, rows=1))
@@ -281,6 +368,8 @@ def test_row_ends_at_a_ring_bar(tmp_path):
     results = run_check(drawing, tmp_path)
     assert line(results, "dummies row 1") == ("dummies row 1.1 y=0.500 um ends DUMMY DUMMY", True)
     assert line(results, "devices") == ("devices 7: 4 matched, 2 dummies, 1 other", True)
+    # the bias device two pitches away is not part of the row's pitch
+    assert line(results, "pitch row 1") == ("pitch row 1.1 y=0.500 um 2.000 to 2.000 um over 5 pairs", True)
     assert all(results.values()), results
 
 
@@ -290,6 +379,109 @@ def test_drain_with_two_labels_fails(tmp_path):
     results = run_check(drawing, tmp_path)
     failed = [text for text, ok in results.items() if not ok]
     assert "device at (4.500, 0.500) um: a diffusion net carries several labels (OUT1,OUT9)" in failed, failed
+
+
+# DUMMY COUNT
+def count_line(results):
+    found = [(text, ok) for text, ok in results.items() if " devices (expected " in text]
+    assert len(found) == 1, f"no single dummy count in {list(results)}"
+    return found[0]
+
+
+@pytest.mark.parametrize("frame, text, failed", [
+    (FRAME, "dummies 12 devices (expected 12 dummies x 1 gates = 12)", []),
+    ([place for place in FRAME if place != (2, 3)], "dummies 11 devices (expected 12 dummies x 1 gates = 12)",
+     ["dummies 11", "pitch row 4"]),
+    ([place for place in FRAME if place != (3, 3)], "dummies 11 devices (expected 12 dummies x 1 gates = 12)",
+     ["dummies 11"]),
+    (FRAME + [(4, 0)], "dummies 13 devices (expected 12 dummies x 1 gates = 12)", ["dummies 13"]),
+], ids=["frame", "middle_missing", "corner_missing", "one_added"])
+def test_dummy_count_from_parameters(frame, text, failed, tmp_path):
+    results = run_check(array_drawing(ABBA, frame), tmp_path, ARRAY)
+    assert count_line(results) == (text, not failed)
+    lines = [found for found, ok in results.items() if not ok]
+    assert len(lines) == len(failed) and all(any(found.startswith(start) for found in lines) for start in failed), lines
+
+
+def test_dummy_added_to_a_row_fails_on_count_alone(tmp_path):
+    drawing = Drawing()
+    drawing.ring(*grid(drawing, {**ROW, None: [(0, 0), (5, 0), (6, 0)]}))
+    results = run_check(drawing, tmp_path)
+    assert [text for text, ok in results.items() if not ok] == ["dummies 3 devices (expected 2 dummies x 1 gates = 2)"]
+
+
+@pytest.mark.parametrize("kind, changes, text", [
+    ("cascode_mirror", {"ng_unit": 3, "ng_cascode": 2, "dummies_per_end": 2}, "2 x 2 per end x (3 + 2) gates = 20"),
+    ("mos_pair", {"ng_unit": 3, "dummies_per_end": 2}, "2 x 2 per end x 3 gates = 12"),
+    ("tail_mirror", {"ng_unit": 3, "dummies": 7}, "7 dummies x 3 gates = 21"),
+], ids=["cascode_mirror", "mos_pair", "tail_mirror"])
+def test_dummy_count_by_kind(kind, changes, text, tmp_path):
+    # The two-device row holds 2 dummies, so each sum below fails and shows how the kind counts them.
+    params = dict(MIRROR, kind=kind, **{"ng_cascode": 1, **changes})
+    results = run_check(row_drawing(), tmp_path, params)
+    assert count_line(results) == (f"dummies 2 devices (expected {text})", False)
+
+
+# PITCH (units 2 um apart, so a move of 1 um leaves them apart)
+SPACED = 3000
+
+
+def spaced_row(moves):
+    """ROW at the SPACED pitch, with {column: dx} moving single units."""
+    drawing = Drawing()
+    for net, places in ROW.items():
+        for column, _ in places:
+            drawing.unit(column * SPACED + moves.get(column, 0), 0, net)
+    drawing.ring(-RING_MARGIN, -RING_MARGIN, 5 * SPACED + 1000 + RING_MARGIN, 1000 + RING_MARGIN)
+    return drawing
+
+
+@pytest.mark.parametrize("moves, text", [
+    ({}, "3.000 to 3.000 um over 5 pairs"),
+    ({5: -5}, "2.995 to 3.000 um over 5 pairs"),
+    ({5: -6}, "2.994 to 3.000 um over 5 pairs, worst 2.994 um from x=12.500 to x=15.494 um (median 3.000 um)"),
+    ({5: -1000}, "2.000 to 3.000 um over 5 pairs, worst 2.000 um from x=12.500 to x=14.500 um (median 3.000 um)"),
+    ({0: 500, 5: -1000}, "2.000 to 3.000 um over 5 pairs, worst 2.000 um from x=12.500 to x=14.500 um "
+                         "(median 3.000 um)"),
+    ({0: 1000, 5: -500}, "2.000 to 3.000 um over 5 pairs, worst 2.000 um from x=1.500 to x=3.500 um "
+                         "(median 3.000 um)"),
+], ids=["even", "dummy_1_step", "dummy_past_1_step", "dummy_1um", "smaller_first", "larger_first"])
+def test_dummy_moved_along_the_row(moves, text, tmp_path):
+    results = run_check(spaced_row(moves), tmp_path)
+    ok = "worst" not in text
+    assert line(results, "pitch row 1") == (f"pitch row 1 y=0.500 um {text}", ok)
+    # dummies carry no centroid, so the pitch alone sees them move
+    assert all(passed for line_text, passed in results.items() if not line_text.startswith("pitch"))
+
+
+def test_unit_moved_along_the_row(tmp_path):
+    results = run_check(spaced_row({1: 1000}), tmp_path)
+    assert line(results, "pitch row 1") == ("pitch row 1 y=0.500 um 2.000 to 4.000 um over 5 pairs, worst 4.000 um "
+                                            "from x=0.500 to x=4.500 um (median 3.000 um)", False)
+
+
+def test_pitch_of_units_with_two_gates(tmp_path):
+    # the unit centres step 3 um, while the gates alternate 0.6 and 2.4 um apart
+    drawing = Drawing()
+    for net, places in ROW.items():
+        for column, _ in places:
+            drawing.two_gate_unit(column * SPACED, 0, net)
+    drawing.ring(-RING_MARGIN, -RING_MARGIN, 5 * SPACED + 1600 + RING_MARGIN, 1000 + RING_MARGIN)
+    results = run_check(drawing, tmp_path, dict(MIRROR, ng_unit=2))
+    assert all(results.values()), results
+    assert line(results, "devices") == ("devices 12: 8 matched, 4 dummies, 0 other", True)
+    assert line(results, "pitch row 1") == ("pitch row 1 y=0.500 um 3.000 to 3.000 um over 5 pairs", True)
+    assert count_line(results) == ("dummies 4 devices (expected 2 dummies x 2 gates = 4)", True)
+
+    # a unit whose second gate sits 1 um further right steps off the pitch by half that
+    drawing = Drawing()
+    for net, places in ROW.items():
+        for column, _ in places:
+            drawing.two_gate_unit(column * SPACED, 0, net, spread=1600 if column == 2 else 600)
+    drawing.ring(-RING_MARGIN, -RING_MARGIN, 5 * SPACED + 2600 + RING_MARGIN, 1000 + RING_MARGIN)
+    results = run_check(drawing, tmp_path / "spread", dict(MIRROR, ng_unit=2))
+    assert line(results, "pitch row 1") == ("pitch row 1 y=0.500 um 2.500 to 3.500 um over 5 pairs, worst 3.500 um "
+                                            "from x=3.800 to x=7.300 um (median 3.000 um)", False)
 
 
 # NAMES THROUGH A CASCODE
@@ -304,7 +496,7 @@ def test_lower_unit_takes_the_name_above_it(tmp_path):
         if column in names:
             drawing.box("Metal1", column * PITCH + 700, 380, column * PITCH + 940, PITCH + 620)
     drawing.ring(-RING_MARGIN, -RING_MARGIN, 5 * PITCH + 1640 + RING_MARGIN, PITCH + 1000 + RING_MARGIN)
-    params = dict(MIRROR, kind="cascode_mirror")
+    params = dict(MIRROR, kind="cascode_mirror", ng_cascode=1)
     results = run_check(drawing, tmp_path, params)
     assert line(results, "devices") == ("devices 12: 8 matched, 4 dummies, 0 other", True)
     assert line(results, "centroid OUT1 level 1") == ("centroid OUT1 level 1 dx=0.000 dy=0.000 um", True)
@@ -421,7 +613,9 @@ def test_cli_fails_on_a_failed_check(tmp_path):
     result = run_cli(gds, json_file)
     assert result.returncode == 1
     assert "centroid OUT1 dx=0.010 dy=0.000 um against IREF fail" in result.stdout.splitlines()
-    assert "ERROR: layout check: 2 of" in result.stderr
+    assert ("pitch row 1 y=0.500 um 1.990 to 2.010 um over 5 pairs, worst 2.010 um from x=2.500 to x=4.510 um "
+            "(median 2.000 um) fail") in result.stdout.splitlines()
+    assert "ERROR: layout check: 3 of 10" in result.stderr
 
 
 @pytest.mark.parametrize("fault, message", [
@@ -434,6 +628,20 @@ def test_cli_fails_on_a_failed_check(tmp_path):
     ("wrong_cell", "holds no cell other"),
     ("no_units", "no 'units' map"),
     ("bad_rows", "rows = 'two'"),
+    ("bool_rows", "rows = True"),
+    ("text_dummies", "dummies = 'two'"),
+    ("bool_dummies", "dummies = True"),
+    ("negative_dummies", "dummies = -2"),
+    ("no_dummies", "have no 'dummies'"),
+    ("text_per_end", "dummies_per_end = '1'"),
+    ("bool_per_end", "dummies_per_end = True"),
+    ("negative_per_end", "dummies_per_end = -1"),
+    ("no_per_end", "have no 'dummies_per_end'"),
+    ("pair_no_per_end", "have no 'dummies_per_end'"),
+    ("float_gates", "ng_unit = 1.0"),
+    ("no_gates", "have no 'ng_unit'"),
+    ("cascode_no_gates", "have no 'ng_cascode'"),
+    ("cascode_text_gates", "ng_cascode = 'one'"),
 ])
 def test_cli_refuses_bad_input(fault, message, tmp_path):
     gds, json_file = row_drawing().write(tmp_path, MIRROR)
@@ -448,7 +656,15 @@ def test_cli_refuses_bad_input(fault, message, tmp_path):
         json_file.write_text('{"kind": "tail_mirror", ')
     else:
         changes = {"no_kind": {"kind": None}, "unknown_kind": {"kind": "nokit_array"}, "wrong_cell": {"cell": "other"},
-                   "no_units": {"units": None}, "bad_rows": {"rows": "two"}}[fault]
+                   "no_units": {"units": None}, "bad_rows": {"rows": "two"}, "bool_rows": {"rows": True},
+                   "text_dummies": {"dummies": "two"}, "bool_dummies": {"dummies": True},
+                   "negative_dummies": {"dummies": -2}, "no_dummies": {"dummies": None},
+                   "text_per_end": {"dummies_per_end": "1"}, "bool_per_end": {"dummies_per_end": True},
+                   "negative_per_end": {"dummies_per_end": -1}, "no_per_end": {"dummies_per_end": None},
+                   "pair_no_per_end": {"kind": "mos_pair", "dummies_per_end": None},
+                   "float_gates": {"ng_unit": 1.0}, "no_gates": {"ng_unit": None},
+                   "cascode_no_gates": {"kind": "cascode_mirror"},
+                   "cascode_text_gates": {"kind": "cascode_mirror", "ng_cascode": "one"}}[fault]
         params.update(changes)
         json_file.write_text(json.dumps({key: value for key, value in params.items() if value is not None}))
     result = run_cli(gds, json_file)
@@ -503,6 +719,7 @@ FAULT_CASES = [
                  id="ring_cut"),
     pytest.param("unit_moved.patch", "tail_mirror", "tail_mirror_s", "centroid OUT4 dx=", id="unit_moved"),
     pytest.param("dummy_removed.patch", "tail_mirror", "tail_mirror_s", "dummies row 1 ", id="dummy_removed"),
+    pytest.param("mos_dummy_moved.patch", "tail_mirror", "tail_mirror_s", "pitch row 1 ", id="dummy_moved"),
 ]
 
 

@@ -9,6 +9,7 @@ from ovate_cells.cells.cases import load_cases
 from ovate_cells.cells.common import CaseError
 from ovate_cells.cells.mos_pair.layout import DUMMY, KEYS, PATTERNS, PORTS, arrangement
 from ovate_cells.cells.mos_pair.params import resolve
+from ovate_cells.checks.layout import check
 from ovate_cells.kit import FINGER_MIN_UM, GRID_UM, L_MAX_UM, L_MIN_UM
 
 SCRIPT = ROOT / "ovate_cells" / "cells" / "mos_pair" / "layout.py"
@@ -228,14 +229,20 @@ def read_back(gds):
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    rows = {}
+def drawings(tmp_path_factory):
+    """Folder of every variant, with its params.json and out.gds."""
+    folders = {}
     for params in VARIANTS:
         folder = tmp_path_factory.mktemp(params["cell"])
-        result, out = run_layout(write_params(params, folder), folder)
+        result, _ = run_layout(write_params(params, folder), folder)
         assert result.returncode == 0, result.stderr
-        rows[params["cell"]] = read_back(out)
-    return rows
+        folders[params["cell"]] = folder
+    return folders
+
+
+@pytest.fixture(scope="module")
+def drawn(drawings):
+    return {cell: read_back(folder / "out.gds") for cell, folder in drawings.items()}
 
 
 @pytest.mark.parametrize("params", VARIANTS, ids=lambda params: params["cell"])
@@ -283,3 +290,15 @@ def test_sides_wired_alike(drawn, params):
     for first, second in (("D1", "D2"), ("G1", "G2")):
         assert areas[first] == areas[second]
         assert areas[first][METAL3] > 0
+
+
+@pytest.mark.parametrize("params", VARIANTS, ids=lambda params: params["cell"])
+def test_drawn_row_passes_the_layout_check(drawings, params):
+    folder = drawings[params["cell"]]
+    results = check(folder / "out.gds", folder / "params.json")
+    assert all(result.ok for result in results), [result.line() for result in results if not result.ok]
+    per_end, gates = params["dummies_per_end"], params["ng_unit"]
+    count = 2 * per_end * gates
+    assert f"dummies {count} devices (expected 2 x {per_end} per end x {gates} gates = {count})" \
+        in [result.text for result in results]
+    assert len([result for result in results if result.text.startswith("pitch row 1 ")]) == 1

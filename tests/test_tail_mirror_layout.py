@@ -8,6 +8,7 @@ from ovate_cells.cells.cases import load_cases
 from ovate_cells.cells.common import CaseError
 from ovate_cells.cells.tail_mirror.layout import DUMMY, arrangement, placement
 from ovate_cells.cells.tail_mirror.params import resolve
+from ovate_cells.checks.layout import check
 from ovate_cells.sizing import size_mos
 from ovate_cells.sizing.core import TEMP_MAX_C, TEMP_MIN_C
 
@@ -16,6 +17,10 @@ CASES = {params["cell"]: params for params in load_cases(ROOT / "tests" / "cases
 OUTPUTS = ("OUT1", "OUT2", "OUT3", "OUT4")
 MAIN = {"name": "main", "id_out_ua": 113, "l_um": 3.2, "ic": 2.9, "section": "mos_ss", "temp_c": -40,
         "outputs": 4, "units_out": 10, "units_ref": 5, "rows": 5}
+
+# an array in a frame two dummies deep, beside the drawn cases
+DEEP = resolve({"name": "tail_mirror_deep", "id_out_ua": 40, "l_um": 1.0, "ic": 2.0, "outputs": 1, "units_out": 2,
+                "units_ref": 4, "rows": 3, "dummies_per_end": 2})
 
 # the row that tail_mirror_s and tail_mirror_t had before rows existed
 ROW = ["DUMMY", "OUT4", "OUT3", "OUT2", "OUT1", "IREF", "IREF", "OUT1", "OUT2", "OUT3", "OUT4", "DUMMY"]
@@ -206,14 +211,20 @@ def read_back(path):
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    cells = {}
-    for cell, params in CASES.items():
+def drawings(tmp_path_factory):
+    """Folder of every drawn case and of DEEP, each with its params.json and out.gds."""
+    folders = {}
+    for cell, params in {**CASES, DEEP["cell"]: DEEP}.items():
         folder = tmp_path_factory.mktemp(cell)
         result = run_script(params, folder)
         assert result.returncode == 0, result.stderr
-        cells[cell] = read_back(folder / "out.gds")
-    return cells
+        folders[cell] = folder
+    return folders
+
+
+@pytest.fixture(scope="module")
+def drawn(drawings):
+    return {cell: read_back(drawings[cell] / "out.gds") for cell in CASES}
 
 
 @pytest.mark.parametrize("cell", sorted(CASES))
@@ -240,6 +251,18 @@ def test_drawn_row_as_before(cell, drawn):
 def test_vco_arrays(cell, rows, columns, drawn):
     grid, _, _ = drawn[cell]
     assert (len(grid), len(grid[0])) == (rows + 2, columns + 2)
+
+
+@pytest.mark.parametrize("cell", sorted(CASES) + [DEEP["cell"]])
+def test_drawn_cell_passes_the_layout_check(cell, drawings):
+    params = CASES.get(cell, DEEP)
+    results = check(drawings[cell] / "out.gds", drawings[cell] / "params.json")
+    assert all(result.ok for result in results), [result.line() for result in results if not result.ok]
+    count = params["dummies"] * params["ng_unit"]
+    assert f"dummies {count} devices (expected {params['dummies']} dummies x {params['ng_unit']} gates = {count})" \
+        in [result.text for result in results]
+    rows = placement(params["units"], params["rows"], params["dummies_per_end"])
+    assert len([result for result in results if result.text.startswith("pitch row ")]) == len(rows)
 
 
 # SCRIPT FAILURES

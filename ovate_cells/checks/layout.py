@@ -1,6 +1,7 @@
 import argparse
 import importlib
 import json
+import statistics
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -48,6 +49,7 @@ class Device:
     name: str = ""
     level: int = 0              # series devices between this one and its labelled drain
     problem: str = ""
+    body: int = -1              # index of the Activ polygon that holds the gate
 
     @property
     def diffusion(self):
@@ -79,6 +81,31 @@ def load(gds_path, params_path):
     layout, top = read_gds(gds_path, params.get("cell"))
     top.flatten(-1, True)
     return layout, top, params
+
+
+def whole(params, key, least=1, default=None):
+    if key not in params and default is None:
+        raise CheckError(f"the parameters of {params.get('cell')} have no '{key}'")
+    value = params.get(key, default)
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise CheckError(f"{key} = {value!r} in the parameters is not a whole number of at least {least}")
+    return value
+
+
+def expected_dummies(params):
+    """Dummy gates the generator draws, and the sum that gives them, from the cell's parameters."""
+    gates = whole(params, "ng_unit")
+    if params["kind"] == "tail_mirror":
+        dummies = whole(params, "dummies")
+        return dummies * gates, f"{dummies} dummies x {gates} gates"
+    per_end = whole(params, "dummies_per_end")
+    if params["kind"] == "cascode_mirror":
+        # the mirror row ends in mirror units and the cascode row in cascode units
+        cascode = whole(params, "ng_cascode")
+        return 2 * per_end * (gates + cascode), f"2 x {per_end} per end x ({gates} + {cascode}) gates"
+    if params["kind"] == "mos_pair":
+        return 2 * per_end * gates, f"2 x {per_end} per end x {gates} gates"
+    raise CheckError(f"no dummy count is defined for kind {params['kind']!r}")
 
 
 def matched_names(params):
@@ -176,6 +203,17 @@ def _device(l2n, device):
         gate += shapes
     area, x, y = centroid(gate.merged())
     return Device(nets=nets, labels=labels, area=area, x=x, y=y, box=gate.bbox())
+
+
+def assign_bodies(devices, activ):
+    """Number every device by the Activ polygon (unit) that holds its gate."""
+    polygons = list(activ.each())
+    for device in devices:
+        centre = device.box.center()
+        found = [index for index, polygon in enumerate(polygons) if polygon.inside(centre)]
+        if not found:
+            raise CheckError(f"the gate {where(device)} lies on no device Activ")
+        device.body = found[0]
 
 
 def centroid(shapes):
@@ -331,11 +369,18 @@ def rows_of(devices, barriers):
     return rows
 
 
-def dummy_results(devices, matched, array_rows, barriers):
-    """Dummies at both ends of every row with matched devices, and whole dummy rows at the top and bottom
-    of an array. A row part that holds neither a matched device nor a dummy (a lone bias device in a
-    compartment of its own) is not checked."""
-    rows = rows_of(devices, barriers)
+def units_of(row):
+    """Devices of one row part grouped by their Activ polygon, left to right."""
+    units = {}
+    for device in row:
+        units.setdefault(device.body, []).append(device)
+    return sorted(units.values(), key=lambda unit: min(device.x for device in unit))
+
+
+def dummy_results(rows, matched, array_rows, depth):
+    """Dummy units, depth deep, at both ends of every row with matched devices, and whole dummy rows, depth
+    deep, at the top and bottom of an array. A row part that holds neither a matched device nor a dummy (a
+    lone bias device in a compartment of its own) is not checked."""
     results = []
     for index, parts in enumerate(rows, 1):
         for number, row in enumerate(parts, 1):
@@ -343,16 +388,69 @@ def dummy_results(devices, matched, array_rows, barriers):
                 continue
             label = f"row {index}" if len(parts) == 1 else f"row {index}.{number}"
             y = sum(device.y for device in row) / len(row) / 1000
-            if array_rows > 1 and index in (1, len(rows)):
+            if array_rows > 1 and (index <= depth or index > len(rows) - depth):
                 active = [device for device in row if not device.dummy]
                 results.append(Result(f"dummies {label} y={y:.3f} um {len(row) - len(active)} of {len(row)} "
                                       f"devices dummy", not active))
                 continue
-            names = [device.name or "unnamed" for device in (row[0], row[-1])]
+
+            # the first device from the outside that is not a dummy names each end
+            units = units_of(row)
+            names = []
+            for end in (units[:depth], units[::-1][:depth]):
+                active = [device for unit in end for device in unit if not device.dummy]
+                names.append((active[0].name or "unnamed") if active else DUMMY)
             results.append(Result(f"dummies {label} y={y:.3f} um ends {names[0]} {names[1]}",
-                                  row[0].dummy and row[-1].dummy))
-    if array_rows > 1 and len(rows) < 3:
-        results.append(Result(f"dummies {len(rows)} rows for a {array_rows}-row array", False))
+                                  names == [DUMMY, DUMMY]))
+    if array_rows > 1:
+        expected = array_rows + 2 * depth
+        results.append(Result(f"dummies {len(rows)} rows for a {array_rows}-row array (expected {expected})",
+                              len(rows) == expected))
+    return results
+
+
+def count_result(devices, expected, sum_text):
+    found = sum(device.dummy for device in devices)
+    return Result(f"dummies {found} devices (expected {sum_text} = {expected})", found == expected)
+
+
+def pitch_result(label, positions, axis="x"):
+    """Steps between neighbouring positions (nm, in order along a row), each within one grid step of the
+    median step. The worst step is the first one farthest from the median. Needs two positions at least.
+
+    A unit one grid step off its place makes the steps on either side one step long and one step short, and
+    passes, as it does in the centroid check.
+    """
+    pairs = [(right - left, left, right) for left, right in zip(positions, positions[1:])]
+    steps = [step for step, _, _ in pairs]
+    middle = statistics.median(steps)
+    # Centroids carry float noise, so steps that agree to 1e-6 nm tie and the first of them is taken.
+    far = max(abs(step - middle) for step in steps)
+    step, left, right = next(pair for pair in pairs if abs(pair[0] - middle) >= far - 1e-6)
+    ok = far <= TOLERANCE_NM + 1e-6
+    text = f"{label} {um(min(steps))} to {um(max(steps))} um over {len(pairs)} pairs"
+    if not ok:
+        text += f", worst {um(step)} um from {axis}={um(left)} to {axis}={um(right)} um (median {um(middle)} um)"
+    return Result(text, ok)
+
+
+def pitch_results(rows, matched):
+    """Gate centroid of every unit against its neighbours along each row part. Row parts are those that
+    the dummy check reads."""
+    results = []
+    for index, parts in enumerate(rows, 1):
+        for number, row in enumerate(parts, 1):
+            if not any(device.dummy or device.name in matched for device in row):
+                continue
+            label = f"pitch row {index}" if len(parts) == 1 else f"pitch row {index}.{number}"
+            y = sum(device.y for device in row) / len(row) / 1000
+            units = units_of(row)
+            if len(units) < 2:
+                results.append(Result(f"{label} y={y:.3f} um one unit, no pitch", True))
+                continue
+            centres = [sum(device.x * device.area for device in unit) / sum(device.area for device in unit)
+                       for unit in units]
+            results.append(pitch_result(f"{label} y={y:.3f} um", centres))
     return results
 
 
@@ -479,9 +577,7 @@ def _centre_line(bar, junctions, along_x):
 def check(gds_path, params_path):
     layout, top, params = load(gds_path, params_path)
     matched = matched_names(params)
-    rows = params.get("rows", 1)
-    if isinstance(rows, bool) or not isinstance(rows, int) or rows < 1:
-        raise CheckError(f"rows = {rows!r} in the parameters is not a whole number of at least 1")
+    array_rows = whole(params, "rows", default=1)
 
     results = []
     own = KINDS[params["kind"]].get("check")
@@ -492,14 +588,20 @@ def check(gds_path, params_path):
             raise CheckError(f"the {params['kind']} check {own} cannot be loaded: {error}") from error
         results += module.results(layout, top, params)
     elif matched is not None:
+        depth = whole(params, "dummies_per_end")
+        dummies = expected_dummies(params)
         devices = extract(layout, top)
         if not devices:
             raise CheckError(f"{gds_path} holds no MOS device for a {params['kind']} cell")
+        tie = ties(layout, top)
+        assign_bodies(devices, (region(layout, top, "Activ") - tie["ptap"] - tie["ntap"]).merged())
         name_devices(devices, matched)
+        rows = rows_of(devices, tie["ptap"] + tie["ntap"])
         results += device_results(devices, matched)
         results += centroid_results(devices, matched)
-        barriers = ties(layout, top)
-        results += dummy_results(devices, matched, rows, barriers["ptap"] + barriers["ntap"])
+        results += dummy_results(rows, matched, array_rows, depth)
+        results.append(count_result(devices, *dummies))
+        results += pitch_results(rows, matched)
     if KINDS[params["kind"]].get("ring", True):
         results += ring_results(layout, top, params)
     return results
