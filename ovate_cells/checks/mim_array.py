@@ -1,3 +1,5 @@
+import math
+import statistics
 from dataclasses import dataclass
 
 from ovate_cells.layout.common import LAYERS
@@ -71,14 +73,50 @@ def index(groups, value):
     return next(number for number, group in enumerate(groups) if value in group)
 
 
+# PARAMETERS
+def count_of(params, key):
+    if key not in params:
+        raise CheckError(f"the parameters of {params.get('cell')} give no {key}")
+    value = params[key]
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise CheckError(f"{key} = {value!r} in the parameters of {params.get('cell')} is not a whole number "
+                         f"of at least 1")
+    return value
+
+
+def size_nm(params, key):
+    if key not in params:
+        raise CheckError(f"the parameters of {params.get('cell')} give no {key}")
+    value = params[key]
+    if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+            or round(value * 1000) < 1):
+        raise CheckError(f"{key} = {value!r} in the parameters of {params.get('cell')} is not a positive length "
+                         f"in um")
+    return round(value * 1000)
+
+
 # CHECKS
+def pitch_result(axis, pairs):
+    """Neighbouring unit centres along one axis, all at one pitch within one grid step. pairs holds
+    (pitch, unit, unit), and the worst pair is the one farthest from the median pitch."""
+    if not pairs:
+        return Result(f"pitch in {axis} no neighbouring units", True)
+    pitches = [pitch for pitch, _, _ in pairs]
+    middle = statistics.median(pitches)
+    ok = max(pitches) - min(pitches) <= TOLERANCE_NM + 1e-6
+    text = f"pitch in {axis} {um(min(pitches))} to {um(max(pitches))} um over {len(pairs)} pairs"
+    if not ok:
+        pitch, first, second = max(pairs, key=lambda pair: abs(pair[0] - middle))
+        text += f", worst {um(pitch)} um from {first.where()} to {second.where()} (median {um(middle)} um)"
+    return Result(text, ok)
+
+
 def results(layout, top, params):
     ports = params.get("ports")
     if not isinstance(ports, list) or len(ports) != 2:
         raise CheckError(f"the parameters of {params.get('cell')} name no top and bottom plate ports")
-    wanted = params.get("units")
-    if isinstance(wanted, bool) or not isinstance(wanted, int):
-        raise CheckError(f"the parameters of {params.get('cell')} give no whole number of units")
+    wanted, dummy_count = count_of(params, "units"), count_of(params, "dummies")
+    size = size_nm(params, "unit_w_um"), size_nm(params, "unit_l_um")
     top_net, bottom_net = ports
 
     found = units(layout, top)
@@ -90,12 +128,12 @@ def results(layout, top, params):
 
     # units and plates
     out = [Result(f"units {len(found)}: {len(active)} on {top_net} (expected {wanted}), {len(dummies)} dummies "
-                  f"on {bottom_net}, {len(others)} other", len(active) == wanted and not others)]
+                  f"on {bottom_net} (expected {dummy_count}), {len(others)} other",
+                  len(active) == wanted and len(dummies) == dummy_count and not others)]
     for unit in others:
         out.append(Result(f"unit at {unit.where()}: top plate reaches {unit.top or 'no label'}", False))
     grounded = [unit for unit in found if unit.bottom == bottom_net]
     out.append(Result(f"bottom plates {len(grounded)} of {len(found)} on {bottom_net}", len(grounded) == len(found)))
-    size = (round(params.get("unit_w_um", 0) * 1000), round(params.get("unit_l_um", 0) * 1000))
     same = [unit for unit in found if (unit.box.width(), unit.box.height()) == size]
     out.append(Result(f"unit size {um(size[0])} x {um(size[1])} um: {len(same)} of {len(found)}",
                       len(same) == len(found)))
@@ -115,7 +153,7 @@ def results(layout, top, params):
         out.append(Result(f"centroid {top_net} no unit", False))
 
     # Units are grouped into columns and rows by their centres, so a unit that has slipped by less than
-    # half its size stays in its place and only the centroid shows it.
+    # half its size stays in its place, and the centroid and the pitch show it.
     columns = lines([unit.x for unit in found], min(unit.box.width() for unit in found) / 2)
     rows = lines([unit.y for unit in found], min(unit.box.height() for unit in found) / 2)
     places = {(index(columns, unit.x), index(rows, unit.y)): unit for unit in found}
@@ -130,4 +168,15 @@ def results(layout, top, params):
     if live:
         text += f", {len(live)} not dummy (at {' '.join(unit.where() for unit in live)})"
     out.append(Result(text, len(held) == len(outer) and len(rows) > 2 and len(columns) > 2))
+
+    # pitch along the rows in x and along the columns in y
+    along_rows, along_columns = [], []
+    for number in range(len(rows)):
+        line = sorted((unit for unit in found if index(rows, unit.y) == number), key=lambda unit: unit.x)
+        along_rows += [(second.x - first.x, first, second) for first, second in zip(line, line[1:])]
+    for number in range(len(columns)):
+        line = sorted((unit for unit in found if index(columns, unit.x) == number), key=lambda unit: unit.y)
+        along_columns += [(second.y - first.y, first, second) for first, second in zip(line, line[1:])]
+    out.append(pitch_result("x", along_rows))
+    out.append(pitch_result("y", along_columns))
     return out
