@@ -6,6 +6,8 @@ PYTHON_HDL21 := $(VENV_HDL21)/bin/python
 PYTHON311 ?= $(shell command -v python3.11 || command -v python3)
 KLAYOUT ?= klayout
 CASES ?= tests/cases/primitives
+# pytest workers, one per core that this process may use
+JOBS ?= $(shell nproc)
 
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -85,23 +87,25 @@ build/gds/primitives.gds: $(CELLS:%=build/gds/%.gds) ovate_cells/layout/merge.py
 
 # LAYOUT CHECK AND OWN MEASUREMENTS
 # Centroids, dummies and guard rings, then LU.b and wide-metal spacing measured by our own scripts, on every
-# GDS. The two measurements stand beside the kit's DRC and never decide the sign-off.
-build/checks/%.layout.txt: build/gds/%.gds ovate_cells/checks/layout.py $(VENV)/.installed
+# GDS that holds their layers. The two measurements stand beside the kit's DRC and never decide the sign-off.
+build/checks/%.layout.txt: build/gds/%.gds $(wildcard ovate_cells/checks/*.py) $(VENV)/.installed
 	@mkdir -p build/checks
 	$(PYTHON) -m ovate_cells.checks.layout $< build/cells/$*.json > $@.part || { cat $@.part; rm -f $@.part; exit 1; }
 	@mv $@.part $@
 
-build/checks/%.lu_b.txt: build/gds/%.gds ovate_cells/checks/lu_b.py $(VENV)/.installed
+build/checks/%.lu_b.txt: build/gds/%.gds $(wildcard ovate_cells/checks/*.py) $(VENV)/.installed
 	@mkdir -p build/checks
 	$(PYTHON) -m ovate_cells.checks.lu_b $< > $@.part || { cat $@.part; rm -f $@.part; exit 1; }
 	@mv $@.part $@
 
-build/checks/%.wide_metal.txt: build/gds/%.gds ovate_cells/checks/wide_metal.py $(VENV)/.installed
+build/checks/%.wide_metal.txt: build/gds/%.gds $(wildcard ovate_cells/checks/*.py) $(VENV)/.installed
 	@mkdir -p build/checks
 	$(PYTHON) -m ovate_cells.checks.wide_metal $< > $@.part || { cat $@.part; rm -f $@.part; exit 1; }
 	@mv $@.part $@
 
-checks: $(foreach check,layout lu_b wide_metal,$(CELLS:%=build/checks/%.$(check).txt))
+# The MIM arrays hold no front-end layer, so LU.b is not asked of them.
+checks: $(foreach check,layout wide_metal,$(CELLS:%=build/checks/%.$(check).txt)) \
+	$(CELLS_FRONT_END:%=build/checks/%.lu_b.txt)
 
 # LAYOUT PICTURES
 pictures: $(CELLS:%=doc/pictures/%.png)
@@ -134,8 +138,9 @@ views: netlists
 # TESTS AND SIGN-OFF
 test: all pytest signoff
 
+# Each test file goes to one worker, so a file's module fixtures are built once.
 pytest: $(VENV)/.installed
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile
 
 signoff: signoff-primitives signoff-vco
 

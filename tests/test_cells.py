@@ -248,3 +248,20 @@ def test_merged_library_holds_every_cell():
     layout = db.Layout()
     layout.read(str(ROOT / "build" / "gds" / "primitives.gds"))
     assert sorted(cell.name for cell in layout.top_cells()) == sorted(DRAWN)
+
+
+
+
+def test_lu_b_is_planned_for_every_front_end_cell():
+    # A MIM array has no layer that LU.b reads, so make leaves LU.b out of its checks. make prints its
+    # database here and runs nothing, because every makefile is up to date once make has built the tree.
+    result = subprocess.run(["make", "-q", "-p", "checks"], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    lines = [line for line in result.stdout.splitlines() if line.startswith("checks: ")]
+    assert len(lines) == 1, result.stderr
+    planned = set(lines[0].split()[1:])
+    for params in RESOLVED:
+        if not has_layout(params["kind"]):
+            continue
+        cell = params["cell"]
+        assert {f"build/checks/{cell}.layout.txt", f"build/checks/{cell}.wide_metal.txt"} <= planned, cell
+        assert (f"build/checks/{cell}.lu_b.txt" in planned) is (params["kind"] != "mim_array"), cell

@@ -35,6 +35,11 @@ def has_layout(kind):
     return (CELLS_DIR / kind / "layout.py").is_file()
 
 
+def has_front_end(kind):
+    """False for a kind drawn on the upper metals alone, which LU.b cannot be asked about."""
+    return has_layout(kind) and getattr(params_module(kind), "FRONT_END", True)
+
+
 # JINJA2 SCHEMATICS
 def _environment():
     import jinja2
@@ -118,6 +123,8 @@ def main(argv=None):
         for params in resolved:
             if has_layout(params["kind"]):
                 print(f"build/gds/{params['cell']}.gds: ovate_cells/cells/{params['kind']}/layout.py")
+        front_end = " ".join(params["cell"] for params in resolved if has_front_end(params["kind"]))
+        print(f"CELLS_FRONT_END := {front_end}")
         return 0
     if args.list:
         print(" ".join(params["cell"] for params in resolved

@@ -3,6 +3,7 @@ from ..common import CaseError, check_keys, number, problems_to_error, whole
 from .layout import DUMMY, ROWS, arrangement
 
 GENERATOR = "hdl21"
+FRONT_END = False          # Metal5 and above only, so LU.b has nothing to read
 KEYS = {"unit_w_um", "unit_l_um", "units"}
 OPTIONAL = set()
 UNIT_AREA_UM2 = (1.3, 5625.0)   # one MIM device, MIM.f and MIM.g

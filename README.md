@@ -6,10 +6,10 @@ ovate-cells is a Python library of IHP SG13G2 layout primitives, and the PLL blo
 
 ```
 make          # builds every netlist, bench and layout from source into build/, and runs the layout check and our own measurements on each
-make test     # runs pytest and both sign-off runs (signoff/primitives.toml, signoff/vco.toml)
+make test     # runs pytest on every core and both sign-off runs (signoff/primitives.toml, signoff/vco.toml)
 ```
 
-On a fresh clone these two commands do all the set-up. The first call creates two Python environments: `.venv` from `pyproject.toml`, with the project and its test packages, and `.venv-hdl21` on Python 3.11 from `requirements-hdl21.txt`, with the pinned Hdl21 packages. A later change to either file installs that environment again, and `make distclean` removes both. HOME may be empty. `.ci/run` checks the system packages and tools, runs `make test` and prints `signoff/pending`.
+On a fresh clone these two commands do all the set-up. The first call creates two Python environments: `.venv` from `pyproject.toml`, with the project and its test packages, and `.venv-hdl21` on Python 3.11 from `requirements-hdl21.txt`, with the pinned Hdl21 packages. A later change to either file installs that environment again, and `make distclean` removes both. HOME may be empty. pytest runs one worker per core that make may use (`nproc`, so a `taskset` limit holds), each test file on one worker, and `make test JOBS=1` runs it serially. `.ci/run` checks the system packages and tools, runs `make test` and prints `signoff/pending`.
 
 Each sign-off run ends in one verdict line:
 
@@ -32,7 +32,7 @@ The sizing studies have targets of their own, outside CI: `make sizing-tables` r
 | KLayout (`klayout -zz -r`) | layout generators that place the kit's SG13_dev PCells |
 | Magic, Netgen | extraction and LVS, called by `signoff` |
 | IHP SG13G2 under `$PDK_ROOT` | models, PCells and rule decks (`PDK_ROOT` defaults to /opt/pdk) |
-| Python 3.11 with numpy, scipy, matplotlib, Jinja2, pytest and the klayout module (`.venv`) | sizing module, case reader, Jinja2 schematics, benches, tests |
+| Python 3.11 with numpy, scipy, matplotlib, Jinja2, pytest, pytest-xdist and the klayout module (`.venv`) | sizing module, case reader, Jinja2 schematics, benches, tests |
 | Python 3.11 with hdl21 7.0.0, vlsir 7.0.0, vlsirtools 7.0.0 and ihp-hdl21 7.0.0 (`.venv-hdl21`) | Hdl21 schematics |
 
 The registry serves all four Hdl21 packages at the versions pinned in `requirements-hdl21.txt`, so none was replaced. The main package imports without Hdl21. Each cell names its generator in its `params.py`, and the main environment never falls back from Hdl21 to Jinja2 on its own: `python -m ovate_cells.hdl21` run without Hdl21 stops with an error that names `.venv-hdl21`.
@@ -60,7 +60,7 @@ ihp-hdl21's NPN13G2 carries no emitter size, and the model's default emitter (0.
 | `ovate_cells/cells/cases.py` | reads `tests/cases/primitives/*.toml` and writes each cell's parameters and Jinja2 schematic |
 | `ovate_cells/hdl21.py` | the kit's devices in Hdl21 and the writer of the Hdl21 schematics, run in `.venv-hdl21` |
 | `ovate_cells/layout` | layout helpers shared by the generators, the guard rings (`rings.py`), the merge script and the picture script |
-| `ovate_cells/checks` | the layout check (centroids, dummies, guard rings) and our own LU.b and wide-metal spacing measurements, run by make on every GDS beside the kit's DRC |
+| `ovate_cells/checks` | the layout check (centroids, dummies, guard rings) and our own LU.b and wide-metal spacing measurements, run by make on every GDS beside the kit's DRC (LU.b on every cell with front-end layers, so not on the MIM arrays) |
 | `ovate_cells/kit.py` | the kit's names and sections, and the one table of what its PCells draw and its models cover |
 | `benches` | plain ngspice decks that `signoff` runs, typed out by `python -m ovate_cells.benches` |
 | `signoff` | sign-off configurations, the locked limits and the pending list |
