@@ -4,7 +4,7 @@ import shutil
 import pytest
 
 from ovate_cells.sizing import SimulationError, size_mos
-from ovate_cells.sizing.exploration import TARGETS, best_length, explore, figures
+from ovate_cells.sizing.exploration import IC_POINTS, TARGETS, best_length, explore, figures, report
 from ovate_cells.kit import KitError, ngspice_models
 from ovate_cells.sizing.oxide import oxide_capacitance
 from ovate_cells.sizing import monte_carlo, operating_point
@@ -23,6 +23,11 @@ def _met(**spans):
 def test_target_just_past_its_limit(target, inside, outside):
     rule = next(item for item in TARGETS if item.name == target)
     assert rule.met(inside) and not rule.met(outside)
+
+
+@pytest.mark.parametrize("target", TARGETS, ids=lambda target: target.name)
+def test_target_not_met_on_a_missing_figure(target):
+    assert not target.met(math.nan)
 
 
 def test_best_length_in_both_orders():
@@ -59,6 +64,37 @@ def test_exploration_shows_the_trade():
     results = explore(lengths=(0.13, 10.0), ics=(0.1, 30.0))
     assert results[0.13]["fti"] and not results[0.13]["gain"]
     assert results[10.0]["gain"] and not results[10.0]["fti"]
+
+
+def test_gain_and_bandwidth_not_judged_above_the_extraction():
+    judged, held = figures(5.0, 30.0), figures(5.0, 31.6)
+    assert judged["gain"] > 40 and judged["fti"] > 0
+    assert math.isnan(held["gain"]) and math.isnan(held["fti"])
+    assert held["mirror"] > 0 and held["pair"] > 0 and held["fti_paper"] > 0
+    assert 30.0 in IC_POINTS and 0.3 in IC_POINTS
+
+
+def test_report_prints_the_paper_column():
+    results = explore(lengths=(0.5, 1.0), ics=(0.1, 3.0, 10.0))
+    assert results[1.0]["fti"] == [3.0, 10.0] and results[1.0]["fti_paper"] == [10.0]
+    lines = report(results).splitlines()
+    assert lines[1].endswith("fti (paper)")
+    assert lines[3].split()[-4:] == ["none", "10", "to", "10"]
+
+
+# The verdicts that moved with the model's capacitance and the eight VA points, held to an operating point of the
+# same 100 uA device on its drawn fingers.
+VERDICT_CASES = [("gain", 1.0, 0.3, False), ("gain", 5.0, 30.0, True), ("fti", 1.0, 3.0, True),
+                 ("fti", 0.5, 0.1, True)]
+
+
+@pytest.mark.parametrize("name, l_um, ic, met", VERDICT_CASES)
+def test_verdict_against_ngspice(name, l_um, ic, met, run_dir):
+    target = next(item for item in TARGETS if item.name == name)
+    point = operating_point.simulate(size_mos(100e-6, l_um, ic), 0.6, run_dir)
+    simulated = point.gm_s / point.gds_s if name == "gain" else point.fti_hz
+    assert target.met(simulated) == met
+    assert target.met(figures(l_um, ic)[name]) == met
 
 
 # OXIDE FROM THE MODEL FILES

@@ -1,11 +1,15 @@
+import csv
 import math
 
 import numpy as np
 import pytest
 
 from ovate_cells.sizing import KitError, SimulationError, SizingError, check_finger, gm_over_id, size_mos, technology
-from ovate_cells.sizing.core import TABLE, gate_bulk_cap, gate_source_cap, read_table, vdsat
-from ovate_cells.sizing.extract import extract, fit_i0_n
+from ovate_cells.sizing import early_voltage, gate_capacitance
+from ovate_cells.sizing import extract as extraction
+from ovate_cells.sizing.core import EXTRACTED_IC, TABLE, gate_bulk_cap, gate_source_cap, read_table, vdsat
+from ovate_cells.sizing.extract import (SWEEP_START, SWEEP_STEP, SWEEP_STOP, SWEEP_VDS_STEP, extract, fit_i0_n,
+                                        gate_capacitances)
 from ovate_cells.sizing.ngspice import read_wrdata, run_deck
 from ovate_cells.sizing.operating_point import simulate
 from ovate_cells.sizing.oxide import oxide_capacitance
@@ -108,10 +112,11 @@ def test_unknown_model():
 
 # TABLE
 def _table_row(model, section, temp_c, l_um, w_finger_um):
-    for line in TABLE.read_text().splitlines():
-        fields = line.split(",")
-        if fields[:5] == [model, section, f"{temp_c:g}", f"{l_um:g}", f"{w_finger_um:g}"]:
-            return fields
+    lines = [line for line in TABLE.read_text().splitlines() if not line.startswith("#")]
+    for row in csv.DictReader(lines):
+        if [row[name] for name in ("model", "section", "temp_c", "l_um", "w_finger_um")] == [
+                model, section, f"{temp_c:g}", f"{l_um:g}", f"{w_finger_um:g}"]:
+            return row
     raise AssertionError("row not in table")
 
 
@@ -126,9 +131,12 @@ def test_table_holds_every_section_and_temperature():
 def test_table_point_read_back():
     row = _table_row("sg13_lv_pmos", "mos_ff", 85, 3.0, 2.0)
     tech = technology("sg13_lv_pmos", 3.0, "mos_ff", 85.0, 2.0)
-    assert tech.n == pytest.approx(float(row[5]), rel=1e-6)
-    assert tech.i0_a == pytest.approx(float(row[6]) * 1e-6, rel=1e-6)
-    assert tech.va_v[1] == pytest.approx(float(row[8]), rel=1e-6)
+    assert tech.n == pytest.approx(float(row["n"]), rel=1e-6)
+    assert tech.i0_a == pytest.approx(float(row["i0_ua"]) * 1e-6, rel=1e-6)
+    for k, ic in enumerate(EXTRACTED_IC):
+        assert tech.va_v[k] == pytest.approx(float(row[f"va_ic{ic:g}_v"]), rel=1e-6)
+        assert tech.cg_f_m2[k] == pytest.approx(float(row[f"cg_ic{ic:g}_ff_um2"]) * 1e-3, rel=1e-6)
+    assert tech.ioff_a_sq == pytest.approx(float(row["ioff_pa_sq"]) * 1e-12, rel=1e-6)
 
 
 def test_temperature_interpolation_lies_between():
@@ -168,6 +176,39 @@ def test_table_without_a_column(tmp_path):
         return [",".join(line.split(",")[:-1]) if not line.startswith("#") else line for line in lines]
     with pytest.raises(SizingError, match="header"):
         technology("sg13_lv_nmos", 1.0, table=_copy_table(tmp_path, drop_leakage))
+
+
+def _drop_column(name):
+    def edit(lines):
+        index = lines[2].split(",").index(name)
+        return lines[:2] + [",".join(field for k, field in enumerate(line.split(",")) if k != index)
+                            for line in lines[2:]]
+    return edit
+
+
+@pytest.mark.parametrize("name", ["va_ic30_v", "cg_ic0.01_ff_um2", "cg_ic30_ff_um2"])
+def test_table_without_a_new_column(tmp_path, name):
+    with pytest.raises(SizingError, match=f"header: {name} missing"):
+        technology("sg13_lv_nmos", 1.0, table=_copy_table(tmp_path, _drop_column(name)))
+
+
+def test_table_row_short_of_a_new_column(tmp_path):
+    def shorten(lines):
+        lines[10] = ",".join(lines[10].split(",")[:-2])
+        return lines
+    with pytest.raises(SizingError, match="row 9 has no cg_ic30_ff_um2"):
+        technology("sg13_lv_nmos", 1.0, table=_copy_table(tmp_path, shorten))
+
+
+@pytest.mark.parametrize("value", ["0", "-1.2"])
+def test_table_with_a_capacitance_not_positive(tmp_path, value):
+    def zero(lines):
+        fields = lines[10].split(",")
+        fields[lines[2].split(",").index("cg_ic1_ff_um2")] = value
+        lines[10] = ",".join(fields)
+        return lines
+    with pytest.raises(SizingError, match="implausible value in row 9"):
+        technology("sg13_lv_nmos", 1.0, table=_copy_table(tmp_path, zero))
 
 
 # NGSPICE OUTPUT
@@ -233,6 +274,119 @@ def test_sweep_with_zero_current():
         fit_i0_n(np.linspace(0, 1, 50), np.zeros(50), 10.0, 27.0)
 
 
+# sweep files as the deck writes them, from the charge-based curve
+SYNTHETIC_VA_V = 5.0
+SYNTHETIC_CAP_F = 20e-15      # on the 2 x 10 um by 1 um sweep device, so 1 fF/um2
+
+
+def _write_sweeps(folder, threshold=0.3, cgb_scale=0.0, early_v=SYNTHETIC_VA_V, rows=None, vds_rows=None,
+                  garble=None):
+    ut = thermal_voltage(27.0)
+    vgs = SWEEP_START + SWEEP_STEP * np.arange(round((SWEEP_STOP - SWEEP_START) / SWEEP_STEP) + 1)
+    q = np.logspace(-10, 1.6, 5000)
+    charge = np.exp(np.interp(vgs, threshold + 1.3 * ut * (2 * q + np.log(q)), np.log(q)))
+    current = 0.7e-6 * 20.0 * (charge * charge + charge)
+    current_vds = current * (1 + SWEEP_VDS_STEP / early_v)
+    cgs = np.full_like(vgs, SYNTHETIC_CAP_F)
+    cgb = cgs * cgb_scale
+    lines = [f" {v:.9e} {i:.9e} {v:.9e} {c:.9e} {v:.9e} {b:.9e}" for v, i, c, b in zip(vgs, current, cgs, cgb)]
+    if garble is not None:
+        lines[garble] = lines[garble].replace("e", "x", 1)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sweep.txt").write_text("\n".join(lines[:rows]) + "\n")
+    (folder / "sweep_vds.txt").write_text("".join(f" {v:.9e} {i:.9e}\n" for v, i in zip(vgs[:vds_rows],
+                                                                                        current_vds[:vds_rows])))
+
+
+@pytest.fixture
+def fake_sweeps(monkeypatch):
+    """extract() on written sweep files; set the keyword arguments of _write_sweeps before the call."""
+    options = {}
+
+    def run(deck, run_dir, *args, **kwargs):
+        _write_sweeps(run_dir, **options)
+        return run_dir
+    monkeypatch.setattr(extraction, "run_deck", run)
+    return options
+
+
+def test_extraction_of_written_sweeps(fake_sweeps, run_dir):
+    row = extract("sg13_lv_nmos", "mos_tt", 27.0, 1.0, run_dir, 10.0)
+    assert float(row["n"]) == pytest.approx(1.3, rel=0.002)
+    assert float(row["i0_ua"]) == pytest.approx(0.7, rel=0.02)
+    for ic in EXTRACTED_IC:
+        assert float(row[f"va_ic{ic:g}_v"]) == pytest.approx(SYNTHETIC_VA_V, rel=1e-3)
+        assert float(row[f"cg_ic{ic:g}_ff_um2"]) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_extraction_of_a_garbled_sweep(fake_sweeps, run_dir):
+    fake_sweeps["garble"] = 400
+    with pytest.raises(SimulationError, match="sweep.txt:401: unparsed line"):
+        extract("sg13_lv_nmos", "mos_tt", 27.0, 1.0, run_dir, 10.0)
+
+
+@pytest.mark.parametrize("rows, vds_rows, message", [(12, 12, "too few points"), (None, 700, "differ in length"),
+                                                     (1, None, "holds 1 rows")])
+def test_extraction_of_a_short_sweep(fake_sweeps, run_dir, rows, vds_rows, message):
+    fake_sweeps.update(rows=rows, vds_rows=vds_rows)
+    with pytest.raises(SimulationError, match=message):
+        extract("sg13_lv_nmos", "mos_tt", 27.0, 1.0, run_dir, 10.0)
+
+
+@pytest.mark.parametrize("threshold", [0.9, -0.2], ids=["top", "bottom"])
+def test_extraction_of_a_sweep_short_of_an_ic_point(fake_sweeps, run_dir, threshold):
+    # a threshold of 0.9 V ends the sweep near IC 18, one of -0.2 V starts it near IC 0.05
+    fake_sweeps["threshold"] = threshold
+    with pytest.raises(SimulationError, match="sweep covers IC .* not 0.01 to 30"):
+        extract("sg13_lv_nmos", "mos_tt", 27.0, 1.0, run_dir, 10.0)
+
+
+@pytest.mark.parametrize("cgb_scale", [-1.0, -1.5])
+def test_extraction_of_a_capacitance_not_positive(fake_sweeps, run_dir, cgb_scale):
+    fake_sweeps["cgb_scale"] = cgb_scale
+    with pytest.raises(SimulationError, match="gate capacitance cgs \\+ cgb is not positive"):
+        extract("sg13_lv_nmos", "mos_tt", 27.0, 1.0, run_dir, 10.0)
+
+
+def test_extraction_of_a_falling_output_current(fake_sweeps, run_dir):
+    fake_sweeps["early_v"] = -SYNTHETIC_VA_V
+    with pytest.raises(SimulationError, match="output conductance is not positive"):
+        extract("sg13_lv_nmos", "mos_tt", 27.0, 1.0, run_dir, 10.0)
+
+
+def _ic_sweep(low, high):
+    ic = np.geomspace(low, high, 400)
+    return ic * 0.7e-6 * 20.0, np.full(400, 20e-15)
+
+
+def test_capacitance_at_both_ends_of_the_ic_points():
+    current, cap = _ic_sweep(EXTRACTED_IC[0], EXTRACTED_IC[-1])
+    values = gate_capacitances(current, cap, 0 * cap, 0.7e-6, 20.0, 20.0)
+    assert values == pytest.approx([1.0] * len(EXTRACTED_IC))
+
+
+@pytest.mark.parametrize("low, high", [(0.0101, 30.0), (0.01, 29.9)])
+def test_capacitance_just_short_of_an_ic_point(low, high):
+    current, cap = _ic_sweep(low, high)
+    with pytest.raises(SimulationError, match="sweep covers IC"):
+        gate_capacitances(current, cap, 0 * cap, 0.7e-6, 20.0, 20.0)
+
+
+def test_capacitance_on_a_current_that_dips():
+    current, cap = _ic_sweep(EXTRACTED_IC[0], EXTRACTED_IC[-1])
+    current[200] = current[198]
+    with pytest.raises(SimulationError, match="does not rise"):
+        gate_capacitances(current, cap, 0 * cap, 0.7e-6, 20.0, 20.0)
+
+
+def test_extraction_command_on_a_missing_table(tmp_path, capsys):
+    missing = tmp_path / "none.csv"
+    with pytest.raises(SystemExit) as stop:
+        extraction.main(["--summary", "1", "--table", str(missing)])
+    assert stop.value.code == 2
+    assert capsys.readouterr().err.startswith(f"ERROR: [Errno 2] No such file or directory: '{missing}'")
+
+
 # RELATIONS
 def test_width_follows_inversion_coefficient():
     low = size_mos(50e-6, 1.0, 1.0)
@@ -273,6 +427,38 @@ def test_gate_capacitance_limits():
     assert gate_bulk_cap(1e-6, 1.25) == pytest.approx(0.2, rel=1e-3)
 
 
+@pytest.mark.parametrize("relation, column", [(early_voltage, "va_v"), (gate_capacitance, "cg_f_m2")])
+def test_table_values_along_ic(relation, column):
+    tech = technology("sg13_lv_nmos", 1.0)
+    values = getattr(tech, column)
+    for ic, value in zip(EXTRACTED_IC, values):
+        assert relation(ic, tech) == pytest.approx(value, rel=1e-9)
+    between = relation(math.sqrt(0.3 * 1.0), tech)
+    assert between == pytest.approx(math.sqrt(values[3] * values[4]), rel=1e-9)
+
+
+@pytest.mark.parametrize("relation, column", [(early_voltage, "va_v"), (gate_capacitance, "cg_f_m2")])
+def test_table_values_held_above_the_top_point(relation, column):
+    tech = technology("sg13_lv_nmos", 1.0)
+    top = getattr(tech, column)[-1]
+    assert relation(30.01, tech) == pytest.approx(top, rel=1e-12)
+    assert relation(100.0, tech) == pytest.approx(top, rel=1e-12)
+
+
+@pytest.mark.parametrize("relation", [early_voltage, gate_capacitance])
+@pytest.mark.parametrize("ic", [0.0099, 100.1])
+def test_table_values_outside_the_ic_range(relation, ic):
+    with pytest.raises(SizingError, match=f"IC = {ic} is outside 0.01 to 100"):
+        relation(ic, technology("sg13_lv_nmos", 1.0))
+
+
+def test_bandwidth_does_not_depend_on_width():
+    narrow = size_mos(20e-6, 1.0, 1.0, max_finger_um=5.0)
+    wide = size_mos(80e-6, 1.0, 1.0, max_finger_um=5.0)
+    assert (narrow.ng, narrow.w_finger_um) != (wide.ng, wide.w_finger_um)
+    assert narrow.fti_hz == pytest.approx(wide.fti_hz, rel=0.01)
+
+
 def test_oxide_capacitance_from_model_card():
     # 3.9 eps0 / 2.2404 nm at mos_tt, and the slow section's 4 % thicker oxide
     assert oxide_capacitance("sg13_lv_nmos") == pytest.approx(15.41e-3, rel=0.002)
@@ -285,7 +471,9 @@ def test_table_matches_fresh_extraction(run_dir):
     tech = technology("sg13_lv_nmos", 1.0, w_finger_um=2.0)
     assert float(row["i0_ua"]) * 1e-6 == pytest.approx(tech.i0_a, rel=0.01)
     assert float(row["n"]) == pytest.approx(tech.n, rel=0.01)
-    assert float(row["va_ic1_v"]) == pytest.approx(tech.va_v[1], rel=0.01)
+    for k, ic in enumerate(EXTRACTED_IC):
+        assert float(row[f"va_ic{ic:g}_v"]) == pytest.approx(tech.va_v[k], rel=0.01)
+        assert float(row[f"cg_ic{ic:g}_ff_um2"]) * 1e-3 == pytest.approx(tech.cg_f_m2[k], rel=0.01)
 
 
 OP_CASES = [(model, ic) for model in ("sg13_lv_nmos", "sg13_lv_pmos") for ic in (0.1, 1.0, 10.0)]
@@ -301,9 +489,47 @@ def test_relations_against_ngspice(model, ic, run_dir):
     assert size.intrinsic_gain == pytest.approx(point.gm_s / point.gds_s, rel=0.15)
 
 
-@pytest.mark.parametrize("model, ic", [case for case in OP_CASES if case[1] > 0.5])
-def test_intrinsic_bandwidth_against_ngspice(model, ic, run_dir):
-    # the paper's charges on drawn L and oxide Cox read 25 to 42 % under the model at L = 1 um
-    size = size_mos(20e-6, 1.0, ic, model=model)
+# The gate capacitance comes from the model, so fTi must come within 15 % of the operating point's. The paper's
+# relation on drawn L and toxo read 0.13 to 0.71 of it over these cases.
+FTI_CASES = [(model, l_um, ic) for model in ("sg13_lv_nmos", "sg13_lv_pmos") for l_um in (0.13, 1.0)
+             for ic in (0.1, 1.0, 10.0)]
+
+
+@pytest.mark.parametrize("model, l_um, ic", FTI_CASES)
+def test_intrinsic_bandwidth_against_ngspice(model, l_um, ic, run_dir):
+    size = size_mos(20e-6, l_um, ic, model=model)
     ratio = size.fti_hz / simulate(size, 0.6, run_dir).fti_hz
+    assert 0.85 < ratio < 1.15
+
+
+@pytest.mark.parametrize("model, ic", [case for case in OP_CASES if case[1] > 0.5])
+def test_paper_bandwidth_reads_under_the_model(model, ic, run_dir):
+    size = size_mos(20e-6, 1.0, ic, model=model)
+    ratio = size.paper_fti_hz / simulate(size, 0.6, run_dir).fti_hz
     assert 0.5 < ratio < 0.8
+
+
+# With VA at IC 0.1, 1 and 10 only, the nmos gain read 7 to 29 % off at these cases. The pmos misses come from
+# VA, taken as the 0.6 to 0.7 V forward difference, which reads high where gds still falls at 0.6 V, and at
+# IC 30 from gm/ID as well.
+GAIN_MISSES = {
+    ("sg13_lv_pmos", 5.0, 0.3): "table gain 1628 V/V against PSP 1510 V/V (+7.8 %), VA 8 % high",
+    ("sg13_lv_pmos", 1.0, 30.0): "table gain 87.0 V/V against PSP 69.6 V/V (+25 %), VA 16 % and gm/ID 8 % high",
+    ("sg13_lv_pmos", 5.0, 30.0): "table gain 257 V/V against PSP 209 V/V (+23 %), VA 17 % and gm/ID 6 % high",
+}
+
+
+def _gain_case(model, l_um, ic):
+    reason = GAIN_MISSES.get((model, l_um, ic))
+    return pytest.param(model, l_um, ic, marks=[pytest.mark.xfail(strict=True, reason=reason)] if reason else [])
+
+
+GAIN_CASES = [_gain_case(model, l_um, ic) for model in ("sg13_lv_nmos", "sg13_lv_pmos") for l_um in (1.0, 5.0)
+              for ic in (0.3, 30.0)]
+
+
+@pytest.mark.parametrize("model, l_um, ic", GAIN_CASES)
+def test_intrinsic_gain_between_table_points(model, l_um, ic, run_dir):
+    size = size_mos(20e-6, l_um, ic, model=model)
+    point = simulate(size, 0.6, run_dir)
+    assert size.intrinsic_gain == pytest.approx(point.gm_s / point.gds_s, rel=0.07)

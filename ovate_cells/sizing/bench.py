@@ -1,18 +1,22 @@
 import argparse
 import itertools
+import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from .core import size_mos
-from ..kit import MOS_SECTIONS
+from .core import SizingError, size_mos
+from ..kit import MOS_SECTIONS, KitError
 from .mismatch import mirror_sigma
 from .monte_carlo import mirror_monte_carlo
-from .npn import npn_point
+from .ngspice import SimulationError
+from .npn import NpnError, npn_point
 from .operating_point import simulate
 
-AGREEMENT_POINTS = (("mos_tt", 27.0, 1.0), ("mos_ss", -40.0, 3.2), ("mos_ff", 85.0, 0.13))
+AGREEMENT_POINTS = (("mos_tt", 27.0, 1.0), ("mos_tt", 27.0, 5.0), ("mos_ss", -40.0, 3.2), ("mos_tt", 27.0, 0.13),
+                    ("mos_ff", 85.0, 0.13))
+AGREEMENT_IC = (0.1, 0.3, 1.0, 3.0, 10.0, 30.0)
 
 
 def queries(count):
@@ -42,19 +46,32 @@ def timing(count, run_dir):
 
 
 def agreement(run_root):
-    """The relations against the model's operating point, 20 uA at |VDS| = 0.6 V, on the drawn fingers."""
-    lines = ["| Device | Section, T, L | IC | gm/ID EKV / PSP | VDSAT EKV / PSP vdss | gain EKV / PSP | fTi EKV / PSP |",
+    """The relations against the model's operating point, 20 uA at |VDS| = 0.6 V, on the drawn fingers.
+
+    fTi is printed from the table, from the paper's relation and from PSP, in that order.
+    """
+    lines = ["| Device | Section, T, L | IC | gm/ID EKV / PSP | VDSAT EKV / PSP vdss | gain table / PSP "
+             "| fTi table / paper / PSP |",
              "|---|---|---|---|---|---|---|"]
     for model, (section, temp_c, l_um), ic in itertools.product(("sg13_lv_nmos", "sg13_lv_pmos"), AGREEMENT_POINTS,
-                                                               (0.1, 1.0, 10.0)):
-        size = size_mos(20e-6, l_um, ic, model=model, section=section, temp_c=temp_c)
-        point = simulate(size, 0.6, Path(run_root) / f"{model}_{section}_{temp_c:g}_{ic:g}")
-        lines.append(f"| {model} | {section}, {temp_c:g} °C, {l_um:g} µm | {ic:g} | "
-                     f"{size.gm_over_id:.2f} / {point.gm_over_id:.2f} | "
+                                                               AGREEMENT_IC):
+        label = f"| {model} | {section}, {temp_c:g} °C, {l_um:g} µm | {ic:g} |"
+        try:
+            size = size_mos(20e-6, l_um, ic, model=model, section=section, temp_c=temp_c)
+        except SizingError as error:
+            lines.append(f"{label} not drawn: {error} | | | | |")
+            continue
+        point = simulate(size, 0.6, Path(run_root) / f"{model}_{section}_{temp_c:g}_{l_um:g}_{ic:g}")
+        lines.append(f"{label} {size.gm_over_id:.2f} / {point.gm_over_id:.2f} | "
                      f"{size.vdsat_v * 1e3:.0f} / {point.vdsat_v * 1e3:.0f} mV | "
                      f"{size.intrinsic_gain:.1f} / {point.gm_s / point.gds_s:.1f} | "
-                     f"{size.fti_hz / 1e6:.0f} / {point.fti_hz / 1e6:.0f} MHz |")
+                     f"{_frequencies(size.fti_hz, size.paper_fti_hz, point.fti_hz)} |")
     return lines
+
+
+def _frequencies(*values_hz):
+    scale, unit = (1e9, "GHz") if values_hz[-1] >= 1e9 else (1e6, "MHz")
+    return " / ".join(f"{value / scale:.3g}" for value in values_hz) + f" {unit}"
 
 
 def monte_carlo(run_root, runs=40):
@@ -88,9 +105,14 @@ def main(argv=None):
     parser.add_argument("--count", type=int, default=10000)
     parser.add_argument("--run-dir", default="build/sizing/bench")
     args = parser.parse_args(argv)
-    for line in (timing(args.count, Path(args.run_dir) / "timing") + [""] + agreement(Path(args.run_dir) / "agreement")
-                 + [""] + monte_carlo(Path(args.run_dir) / "monte_carlo") + [""] + npn_figures()):
-        print(line)
+    try:
+        for line in (timing(args.count, Path(args.run_dir) / "timing") + [""]
+                     + agreement(Path(args.run_dir) / "agreement") + [""]
+                     + monte_carlo(Path(args.run_dir) / "monte_carlo") + [""] + npn_figures()):
+            print(line)
+    except (SimulationError, SizingError, NpnError, KitError, OSError) as error:
+        print(f"ERROR: {error}", file=sys.stderr)
+        sys.exit(2)
 
 
 if __name__ == "__main__":

@@ -16,9 +16,11 @@ TEMP_MIN_C = -40.0
 TEMP_MAX_C = 85.0
 IC_MIN = 0.01
 IC_MAX = 100.0
-VA_IC = (0.1, 1.0, 10.0)
-COLUMNS = ("model", "section", "temp_c", "l_um", "w_finger_um", "n", "i0_ua",
-           "va_ic0.1_v", "va_ic1_v", "va_ic10_v", "ioff_pa_sq")
+EXTRACTED_IC = (0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 30.0)     # VA and gate capacitance columns
+VA_COLUMNS = tuple(f"va_ic{ic:g}_v" for ic in EXTRACTED_IC)
+CAP_COLUMNS = tuple(f"cg_ic{ic:g}_ff_um2" for ic in EXTRACTED_IC)
+COLUMNS = ("model", "section", "temp_c", "l_um", "w_finger_um", "n", "i0_ua", *VA_COLUMNS, *CAP_COLUMNS,
+           "ioff_pa_sq")
 
 
 class SizingError(ValueError):
@@ -29,7 +31,8 @@ class SizingError(ValueError):
 class Technology:
     i0_a: float
     n: float
-    va_v: tuple             # at VA_IC
+    va_v: tuple             # at EXTRACTED_IC
+    cg_f_m2: tuple          # (Cgs + Cgb) / (W L) at EXTRACTED_IC
     ioff_a_sq: float        # drain current per square at VGS = 0, |VDS| = 0.6 V
 
 
@@ -83,7 +86,11 @@ class MosSize:
 
     @property
     def fti_hz(self):
-        return intrinsic_bandwidth(self.ic, self.l_um, self.tech, self.model, self.section, self.temp_c)
+        return intrinsic_bandwidth(self.ic, self.l_um, self.tech, self.temp_c)
+
+    @property
+    def paper_fti_hz(self):
+        return paper_bandwidth(self.ic, self.l_um, self.tech, self.model, self.section, self.temp_c)
 
     @property
     def ioff_a(self):
@@ -119,20 +126,29 @@ def _load(path, mtime):
     with open(path) as handle:
         lines = [line for line in handle if not line.startswith("#")]
     reader = csv.DictReader(lines)
-    if reader.fieldnames is None or not set(COLUMNS) <= set(reader.fieldnames):
+    if reader.fieldnames is None:
         raise SizingError(f"sizing table {path} has no valid header")
+    missing = [name for name in COLUMNS if name not in reader.fieldnames]
+    if missing:
+        raise SizingError(f"sizing table {path} has no valid header: {', '.join(missing)} missing; "
+                          "run make sizing-tables")
 
+    count = len(EXTRACTED_IC)
     groups = {}
     for number, row in enumerate(reader, 2):
-        try:
-            values = [float(row[name]) for name in COLUMNS[2:]]
-        except (TypeError, ValueError) as error:
-            raise SizingError(f"sizing table {path}: unparsed row {number}") from error
+        values = []
+        for name in COLUMNS[2:]:
+            if row[name] is None:
+                raise SizingError(f"sizing table {path}: row {number} has no {name}")
+            try:
+                values.append(float(row[name]))
+            except ValueError as error:
+                raise SizingError(f"sizing table {path}: unparsed row {number}, {name} = '{row[name]}'") from error
         temp_c, l_um, w_finger_um, n, i0_ua, *rest = values
         if not (n > 0.5 and i0_ua > 0 and min(rest) > 0):
             raise SizingError(f"sizing table {path}: implausible value in row {number}")
         groups.setdefault((row["model"], row["section"], temp_c), {})[(l_um, w_finger_um)] = (
-            i0_ua * 1e-6, n, *rest[:3], rest[3] * 1e-12)
+            i0_ua * 1e-6, n, *rest[:count], *(value * 1e-3 for value in rest[count:2 * count]), rest[-1] * 1e-12)
 
     grids = {}
     for key, points in groups.items():
@@ -162,9 +178,9 @@ def _bilinear(grid, l_um, w_finger_um):
     tx = (x - log_lengths[i]) / (log_lengths[i + 1] - log_lengths[i])
     ty = (y - log_fingers[j]) / (log_fingers[j + 1] - log_fingers[j])
 
-    # currents and Early voltages in log, n linear
+    # everything in log but n
     corners = data[i:i + 2, j:j + 2, :].copy()
-    logged = [0, 2, 3, 4, 5]
+    logged = [k for k in range(data.shape[2]) if k != 1]
     corners[:, :, logged] = np.log(corners[:, :, logged])
     value = ((1 - tx) * (1 - ty) * corners[0, 0] + tx * (1 - ty) * corners[1, 0]
              + (1 - tx) * ty * corners[0, 1] + tx * ty * corners[1, 1])
@@ -173,7 +189,7 @@ def _bilinear(grid, l_um, w_finger_um):
 
 
 def technology(model, l_um, section="mos_tt", temp_c=27.0, w_finger_um=FINGER_MAX_UM, table=TABLE):
-    """I0, n, VA and leakage at one L and finger width, interpolated between extracted points.
+    """I0, n, VA, gate capacitance and leakage at one L and finger width, interpolated between extracted points.
 
     Bilinear in log L and log finger width, then linear in temperature (leakage in log).
     """
@@ -196,8 +212,11 @@ def technology(model, l_um, section="mos_tt", temp_c=27.0, w_finger_um=FINGER_MA
         low = _bilinear(grids[(model, section, temps[lower])], l_um, w_finger_um)
         t = (temp_c - temps[lower]) / (temps[upper] - temps[lower])
         value = (1 - t) * low + t * high
-        value[5] = math.exp((1 - t) * math.log(low[5]) + t * math.log(high[5]))
-    return Technology(float(value[0]), float(value[1]), tuple(float(v) for v in value[2:5]), float(value[5]))
+        value[-1] = math.exp((1 - t) * math.log(low[-1]) + t * math.log(high[-1]))
+    count = len(EXTRACTED_IC)
+    return Technology(i0_a=float(value[0]), n=float(value[1]),
+                      va_v=tuple(float(v) for v in value[2:2 + count]),
+                      cg_f_m2=tuple(float(v) for v in value[2 + count:2 + 2 * count]), ioff_a_sq=float(value[-1]))
 
 
 # RELATIONS
@@ -216,9 +235,28 @@ def vdsat(ic, temp_c=27.0):
     return 2.0 * ut * math.sqrt(ic + 0.25) + 3.0 * ut
 
 
+def _along_ic(ic, values):
+    # IC_MAX lies above the top extracted point, where the IC 30 value is held. The 1.2 V sweep reaches
+    # only IC 48 on the weakest row (pmos, L = 0.13 um, hot), so no common higher point exists.
+    check_ic(ic)
+    return float(np.exp(np.interp(math.log(ic), np.log(EXTRACTED_IC), np.log(values))))
+
+
 def early_voltage(ic, tech):
-    """VA from the sweeps, interpolated in log IC and held at the end values outside IC 0.1 to 10."""
-    return float(np.exp(np.interp(math.log(ic), np.log(VA_IC), np.log(tech.va_v))))
+    """VA from the sweeps, interpolated in log IC and held at its IC 30 value above."""
+    return _along_ic(ic, tech.va_v)
+
+
+def gate_capacitance(ic, tech):
+    """The model's intrinsic Cgs + Cgb per gate area (F/m2), interpolated in log IC and held above IC 30."""
+    return _along_ic(ic, tech.cg_f_m2)
+
+
+def intrinsic_bandwidth(ic, l_um, tech, temp_c=27.0):
+    """fTi = gm / (2 pi (Cgs + Cgb)) with the model's capacitance, in which W cancels."""
+    length = l_um * 1e-6
+    gm_per_w_over_l = ic * tech.i0_a * gm_over_id(ic, tech.n, temp_c)
+    return gm_per_w_over_l / (2 * math.pi * gate_capacitance(ic, tech) * length ** 2)
 
 
 def _source_charge(ic):
@@ -236,8 +274,8 @@ def gate_bulk_cap(ic, n):
     return (n - 1.0) / n * (1.0 - gate_source_cap(ic))
 
 
-def intrinsic_bandwidth(ic, l_um, tech, model, section="mos_tt", temp_c=27.0):
-    """fTi = gm / (2 pi (Cgs + Cgb)), in which W cancels."""
+def paper_bandwidth(ic, l_um, tech, model, section="mos_tt", temp_c=27.0):
+    """fTi from the paper's charges on drawn L and Cox, printed beside the model's figure only."""
     cox = oxide_capacitance(model, section)
     length = l_um * 1e-6
     gm_per_w_over_l = ic * tech.i0_a * gm_over_id(ic, tech.n, temp_c)

@@ -1,17 +1,19 @@
 import argparse
 import math
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .core import early_voltage, gm_over_id, intrinsic_bandwidth, technology
+from ..kit import KitError
+from .core import EXTRACTED_IC, SizingError, early_voltage, gm_over_id, intrinsic_bandwidth, paper_bandwidth, technology
 from .extract import LENGTHS_UM
 from .mismatch import mirror_sigma, pair_sigma_v
 
 MODEL = "sg13_lv_nmos"
 DRAIN_CURRENT_A = 100e-6
-IC_POINTS = np.logspace(-2, 2, 81)
+IC_POINTS = np.unique(np.round(np.concatenate([np.logspace(-2, 2, 81), EXTRACTED_IC]), 12))
 
 
 @dataclass(frozen=True)
@@ -34,25 +36,35 @@ TARGETS = (
 
 
 def figures(l_um, ic, id_a=DRAIN_CURRENT_A, model=MODEL, section="mos_tt", temp_c=27.0):
-    """The four figures of merit at one point of the operating plane (finger width 10 um)."""
+    """The four figures of merit at one point of the operating plane (finger width 10 um), and the paper's fTi.
+
+    Gain and fTi are NaN above the top extracted IC, so that no target is met on a held table value.
+    """
     tech = technology(model, l_um, section, temp_c)
     w_um = id_a * l_um / (tech.i0_a * ic)
     ratio = gm_over_id(ic, tech.n, temp_c)
+    extracted = ic <= EXTRACTED_IC[-1] * (1 + 1e-9)
     return {
         "w_um": w_um,
-        "gain": ratio * early_voltage(ic, tech),
-        "fti": intrinsic_bandwidth(ic, l_um, tech, model, section, temp_c),
+        "gain": ratio * early_voltage(ic, tech) if extracted else math.nan,
+        "fti": intrinsic_bandwidth(ic, l_um, tech, temp_c) if extracted else math.nan,
         "mirror": mirror_sigma(model, ratio, w_um, w_um, l_um),
         "pair": pair_sigma_v(model, ratio, w_um, l_um),
+        "fti_paper": paper_bandwidth(ic, l_um, tech, model, section, temp_c),
     }
 
 
 def explore(lengths=LENGTHS_UM, ics=IC_POINTS, **point):
-    """For each L, the IC points at which each target and all targets together are met."""
+    """For each L, the IC points at which each target and all targets together are met.
+
+    fti_paper lists where the paper's relation would meet the fTi target, for the printout only.
+    """
+    fti = next(target for target in TARGETS if target.name == "fti")
     results = {}
     for l_um in lengths:
         met = {target.name: [] for target in TARGETS}
         met["all"] = []
+        met["fti_paper"] = []
         for ic in ics:
             values = figures(l_um, ic, **point)
             passed = [target.met(values[target.name]) for target in TARGETS]
@@ -61,6 +73,8 @@ def explore(lengths=LENGTHS_UM, ics=IC_POINTS, **point):
                     met[target.name].append(float(ic))
             if all(passed):
                 met["all"].append(float(ic))
+            if fti.met(values["fti_paper"]):
+                met["fti_paper"].append(float(ic))
         results[l_um] = met
     return results
 
@@ -88,11 +102,13 @@ def _span(ics):
 
 
 def report(results):
-    lines = [f"{MODEL}, ID = {DRAIN_CURRENT_A * 1e6:g} uA, mos_tt, 27 C, IC {IC_POINTS[0]:g} to {IC_POINTS[-1]:g}",
-             f"{'L (um)':>7}  " + "  ".join(f"{target.name:>18}" for target in TARGETS) + f"  {'all four':>18}"]
+    lines = [f"{MODEL}, ID = {DRAIN_CURRENT_A * 1e6:g} uA, mos_tt, 27 C, IC {IC_POINTS[0]:g} to {IC_POINTS[-1]:g}, "
+             f"gain and fti judged up to IC {EXTRACTED_IC[-1]:g}",
+             f"{'L (um)':>7}  " + "  ".join(f"{target.name:>18}" for target in TARGETS) + f"  {'all four':>18}"
+             + f"  {'fti (paper)':>18}"]
     for l_um, met in results.items():
         lines.append(f"{l_um:7g}  " + "  ".join(f"{_span(met[target.name]):>18}" for target in TARGETS)
-                     + f"  {_span(met['all']):>18}")
+                     + f"  {_span(met['all']):>18}  {_span(met.get('fti_paper', [])):>18}")
     best = best_length(results)
     if results[best]["all"]:
         lines.append(f"best L = {best:g} um, all four met at IC {_span(results[best]['all'])}")
@@ -127,6 +143,8 @@ def plot(path, lengths=None, ics=None):
         axes.contour(x, y, ratio, levels=[1.0], colors=colour)
         handles.append(Line2D([], [], color=colour, label=target.label))
     axes.contourf(x, y, every.astype(float), levels=[0.5, 1.5], colors=["0.85"])
+    axes.axvline(EXTRACTED_IC[-1], color="0.4", linestyle="--")
+    handles.append(Line2D([], [], color="0.4", linestyle="--", label="top of extraction (gain, fTi)"))
     axes.legend(handles=handles, loc="lower right", fontsize=8)
     axes.set_xscale("log")
     axes.set_yscale("log")
@@ -144,8 +162,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="the reference paper's exploration on sg13_lv_nmos")
     parser.add_argument("--plot", default="build/exploration/operating_plane.png")
     args = parser.parse_args(argv)
-    print(report(explore()))
-    print(f"operating plane written to {plot(args.plot)}")
+    try:
+        print(report(explore()))
+        print(f"operating plane written to {plot(args.plot)}")
+    except (SizingError, KitError, OSError) as error:
+        print(f"ERROR: {error}", file=sys.stderr)
+        sys.exit(2)
 
 
 if __name__ == "__main__":

@@ -2,14 +2,15 @@ import argparse
 import csv
 import itertools
 import os
+import sys
 from multiprocessing import Pool
 from pathlib import Path
 
 import numpy as np
 
 from ..kit import FINGER_MAX_UM, FINGER_MIN_UM, L_MAX_UM, L_MIN_UM
-from .core import COLUMNS, VA_IC
-from ..kit import MOS_MODELS, MOS_SECTIONS, check_model, check_section
+from .core import CAP_COLUMNS, COLUMNS, EXTRACTED_IC, VA_COLUMNS, SizingError
+from ..kit import MOS_MODELS, MOS_SECTIONS, KitError, check_model, check_section
 from .ngspice import SimulationError, read_wrdata, run_deck, write_generated_table
 from .physics import thermal_voltage
 
@@ -25,7 +26,9 @@ SWEEP_VDS_STEP = 0.1        # second sweep for the output conductance
 TABLE = Path(__file__).parent / "tables" / "mos_i0_n.csv"
 METHOD = ("two VGS sweeps from -0.3 to 1.2 V (2 mV steps) of a two-finger device at |VDS| = 0.6 and 0.7 V; "
           "n from the steepest subthreshold slope, I0 the median of ID/(IC W/L) over 0.3 < IC < 3 "
-          "with IC from the EKV gm/ID relation, VA = ID/gds at IC 0.1, 1 and 10, "
+          "with IC from the EKV gm/ID relation; at IC = ID/(I0 W/L) of "
+          + ", ".join(f"{ic:g}" for ic in EXTRACTED_IC) + ": VA = ID/gds from the two sweeps and "
+          "cg = (cgs + cgb)/(W L), the model's operating-point capacitances along the |VDS| = 0.6 V sweep; "
           "ioff the drain current per square at VGS = 0 and |VDS| = 0.6 V")
 
 
@@ -36,6 +39,7 @@ def polarity(model):
 def sweep_deck(model, section, temp_c, l_um, w_finger_um, ng=SWEEP_FINGERS):
     sign = polarity(model)
     probe = "-i(VD)" if sign > 0 else "i(VD)"
+    caps = f"@n.xm1.n{model}[cgs] @n.xm1.n{model}[cgb]"
     return f"""* {model} vgs sweep
 .lib cornerMOSlv.lib {section}
 XM1 d g 0 0 {model} w={w_finger_um * ng:.4f}u l={l_um}u ng={ng}
@@ -44,8 +48,9 @@ VG g 0 0
 .option temp={temp_c} tnom=27
 .control
 set num_threads=1
+save all {caps}
 dc VG {sign * SWEEP_START} {sign * SWEEP_STOP} {sign * SWEEP_STEP}
-wrdata sweep.txt {probe}
+wrdata sweep.txt {probe} {caps}
 alter VD {sign * (SWEEP_VDS + SWEEP_VDS_STEP)}
 dc VG {sign * SWEEP_START} {sign * SWEEP_STOP} {sign * SWEEP_STEP}
 wrdata sweep_vds.txt {probe}
@@ -83,18 +88,38 @@ def fit_i0_n(vgs, drain_current, w_over_l, temp_c):
     return i0, float(n)
 
 
-def early_voltages(vgs, current, current_vds, i0, w_over_l):
-    """VA = ID / gds at each IC of VA_IC, from two sweeps SWEEP_VDS_STEP apart."""
-    current = np.asarray(current)
-    gds = (np.asarray(current_vds) - current) / SWEEP_VDS_STEP
-    ic = current / (i0 * w_over_l)
-    if ic.max() < VA_IC[-1] or ic.min() > VA_IC[0]:
-        raise SimulationError(f"sweep covers IC {ic.min():.3g} to {ic.max():.3g}, not {VA_IC[0]} to {VA_IC[-1]}")
-    used = (ic > VA_IC[0] / 2) & (ic < VA_IC[-1] * 2)
-    if np.any(gds[used] <= 0):
-        raise SimulationError("output conductance is not positive between IC 0.05 and 20")
-    early = current[used] / gds[used]
-    return [float(np.interp(np.log(target), np.log(ic[used]), early)) for target in VA_IC]
+def _along_sweep(ic, values, name):
+    """values at each IC of EXTRACTED_IC, linear between sweep points in log IC."""
+    low, high = EXTRACTED_IC[0], EXTRACTED_IC[-1]
+    if ic.max() < high * (1 - 1e-9) or ic.min() > low * (1 + 1e-9):
+        raise SimulationError(f"sweep covers IC {ic.min():.3g} to {ic.max():.3g}, not {low:g} to {high:g}")
+    used = (ic > low / 2) & (ic < high * 2)
+    if np.any(np.diff(ic[used]) <= 0):
+        raise SimulationError(f"drain current does not rise along the sweep between IC {low / 2:g} and {high * 2:g}")
+    if not np.all(np.isfinite(values[used])) or np.any(values[used] <= 0):
+        raise SimulationError(f"{name} is not positive between IC {low / 2:g} and {high * 2:g}")
+    return [float(np.interp(np.log(target), np.log(ic[used]), values[used])) for target in EXTRACTED_IC]
+
+
+def early_voltages(current, current_vds, i0, w_over_l):
+    """VA = ID / gds at each IC of EXTRACTED_IC, from two sweeps SWEEP_VDS_STEP apart."""
+    current = np.asarray(current, dtype=float)
+    current_vds = np.asarray(current_vds, dtype=float)
+    if len(current_vds) != len(current):
+        raise SimulationError("the two sweeps differ in length")
+    gds = (current_vds - current) / SWEEP_VDS_STEP
+    with np.errstate(divide="ignore", invalid="ignore"):
+        early = np.where(gds > 0, current / gds, -1.0)
+    return _along_sweep(current / (i0 * w_over_l), early, "output conductance")
+
+
+def gate_capacitances(current, cgs, cgb, i0, w_over_l, area_um2):
+    """The model's Cgs + Cgb per gate area (fF/um2) at each IC of EXTRACTED_IC."""
+    current = np.asarray(current, dtype=float)
+    cap = np.asarray(cgs, dtype=float) + np.asarray(cgb, dtype=float)
+    if len(cap) != len(current):
+        raise SimulationError("the capacitance and current sweeps differ in length")
+    return _along_sweep(current / (i0 * w_over_l), cap * 1e15 / area_um2, "gate capacitance cgs + cgb")
 
 
 def extract(model, section, temp_c, l_um, run_dir, w_finger_um=FINGER_WIDTHS_UM[-1]):
@@ -102,7 +127,7 @@ def extract(model, section, temp_c, l_um, run_dir, w_finger_um=FINGER_WIDTHS_UM[
     check_model(model)
     check_section(section)
     folder = run_deck(sweep_deck(model, section, temp_c, l_um, w_finger_um), run_dir)
-    vgs, (current,) = read_wrdata(folder / "sweep.txt", 1)
+    vgs, (current, cgs, cgb) = read_wrdata(folder / "sweep.txt", 3)
     _, (current_vds,) = read_wrdata(folder / "sweep_vds.txt", 1)
     if len(current_vds) != len(current):
         raise SimulationError(f"the two sweeps in {folder} differ in length")
@@ -110,16 +135,23 @@ def extract(model, section, temp_c, l_um, run_dir, w_finger_um=FINGER_WIDTHS_UM[
     # pmos sweeps run downwards
     vgs = polarity(model) * vgs
     order = np.argsort(vgs)
-    vgs, current, current_vds = vgs[order], current[order], current_vds[order]
+    vgs, current, current_vds, cgs, cgb = (vgs[order], current[order], current_vds[order], cgs[order],
+                                           cgb[order])
 
     w_over_l = w_finger_um * SWEEP_FINGERS / l_um
     i0, n = fit_i0_n(vgs, current, w_over_l, temp_c)
-    early = early_voltages(vgs, current, current_vds, i0, w_over_l)
+    try:
+        early = early_voltages(current, current_vds, i0, w_over_l)
+        caps = gate_capacitances(current, cgs, cgb, i0, w_over_l, w_finger_um * SWEEP_FINGERS * l_um)
+    except SimulationError as error:
+        raise SimulationError(f"{folder}: {error}") from error
     ioff = float(np.interp(0.0, vgs, current)) / w_over_l
-    return {"model": model, "section": section, "temp_c": f"{temp_c:g}", "l_um": f"{l_um:g}",
-            "w_finger_um": f"{w_finger_um:g}", "n": f"{n:.4f}", "i0_ua": f"{i0 * 1e6:.4f}",
-            "va_ic0.1_v": f"{early[0]:.4g}", "va_ic1_v": f"{early[1]:.4g}", "va_ic10_v": f"{early[2]:.4g}",
-            "ioff_pa_sq": f"{ioff * 1e12:.4g}"}
+    row = {"model": model, "section": section, "temp_c": f"{temp_c:g}", "l_um": f"{l_um:g}",
+           "w_finger_um": f"{w_finger_um:g}", "n": f"{n:.4f}", "i0_ua": f"{i0 * 1e6:.4f}"}
+    row.update({name: f"{value:.4g}" for name, value in zip(VA_COLUMNS, early)})
+    row.update({name: f"{value:.4g}" for name, value in zip(CAP_COLUMNS, caps)})
+    row["ioff_pa_sq"] = f"{ioff * 1e12:.4g}"
+    return row
 
 
 def _extract_point(job):
@@ -148,8 +180,22 @@ def summary(path=TABLE, l_um=1.0, w_finger_um=FINGER_MAX_UM):
     return "\n".join(lines)
 
 
+def _extract_all(args):
+    jobs = list(itertools.product(args.model or sorted(MOS_MODELS), args.section or MOS_SECTIONS,
+                                  args.temp or TEMPERATURES_C, LENGTHS_UM, FINGER_WIDTHS_UM, [args.run_dir]))
+    with Pool(args.jobs) as pool:
+        rows = pool.map(_extract_point, jobs, chunksize=4)
+    for row in rows:
+        if float(row["w_finger_um"]) == FINGER_WIDTHS_UM[-1] and float(row["l_um"]) in (L_MIN_UM, 1.0, L_MAX_UM):
+            print(f"{row['model']} {row['section']} {row['temp_c']:>3} C  L = {row['l_um']:>4} um  "
+                  f"n = {row['n']}  I0 = {row['i0_ua']} uA  VA(IC 1) = {row['va_ic1_v']} V  "
+                  f"cg(IC 1) = {row['cg_ic1_ff_um2']} fF/um2")
+    write_table(rows, Path(args.table))
+    print(f"{len(rows)} rows written to {args.table}")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="extract I0, n, VA and leakage from ngspice sweeps")
+    parser = argparse.ArgumentParser(description="extract I0, n, VA, gate capacitance and leakage from ngspice sweeps")
     parser.add_argument("--model", action="append", choices=sorted(MOS_MODELS))
     parser.add_argument("--section", action="append", choices=MOS_SECTIONS)
     parser.add_argument("--temp", action="append", type=float)
@@ -158,20 +204,14 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=min(6, os.cpu_count() or 1))
     parser.add_argument("--summary", type=float, metavar="L_UM", help="print the table at one L and stop")
     args = parser.parse_args(argv)
-    if args.summary is not None:
-        print(summary(Path(args.table), args.summary))
-        return
-
-    jobs = list(itertools.product(args.model or sorted(MOS_MODELS), args.section or MOS_SECTIONS,
-                                  args.temp or TEMPERATURES_C, LENGTHS_UM, FINGER_WIDTHS_UM, [args.run_dir]))
-    with Pool(args.jobs) as pool:
-        rows = pool.map(_extract_point, jobs, chunksize=4)
-    for row in rows:
-        if float(row["w_finger_um"]) == FINGER_WIDTHS_UM[-1] and float(row["l_um"]) in (L_MIN_UM, 1.0, L_MAX_UM):
-            print(f"{row['model']} {row['section']} {row['temp_c']:>3} C  L = {row['l_um']:>4} um  "
-                  f"n = {row['n']}  I0 = {row['i0_ua']} uA  VA(IC 1) = {row['va_ic1_v']} V")
-    write_table(rows, Path(args.table))
-    print(f"{len(rows)} rows written to {args.table}")
+    try:
+        if args.summary is not None:
+            print(summary(Path(args.table), args.summary))
+        else:
+            _extract_all(args)
+    except (SimulationError, SizingError, KitError, OSError) as error:
+        print(f"ERROR: {error}", file=sys.stderr)
+        sys.exit(2)
 
 
 if __name__ == "__main__":

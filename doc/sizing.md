@@ -52,18 +52,30 @@ Note that the nmos Early voltage is low in this model, under 2 V at IC 1 and L =
 
 ## Relations
 
-Each sized device (`MosSize`) gives gm/ID, VDSAT = 2·UT·sqrt(IC + 0.25) + 3·UT, VA interpolated in log IC from the table, the intrinsic gain gm/ID·VA, and the intrinsic bandwidth fTi = gm/(2π·(Cgs + Cgb)). The capacitances follow the paper's interpolation in its continuous form, Cgs = Cox·W·L·qs(2qs + 3)/(3(qs + 1)²) with qs = sqrt(IC + 0.25) − 0.5, and Cgb = Cox·W·L·(n − 1)/n·(1 − Cgs/(Cox·W·L)). Cox is read from toxo and epsroxo of the kit's model card, with the corner section's toxo factor applied.
+Each sized device (`MosSize`) gives gm/ID, VDSAT = 2·UT·sqrt(IC + 0.25) + 3·UT, VA, the intrinsic gain gm/ID·VA and the intrinsic bandwidth fTi = gm/(2π·(Cgs + Cgb)). VA and the gate capacitance come from the model through the table. The extraction reads both at eight inversion coefficients (IC 0.01, 0.03, 0.1, 0.3, 1, 3, 10 and 30, with IC = ID/(I0·W/L) on the row's own I0), interpolating between sweep points in log IC.
 
-`make bench-sizing` sizes a 20 µA device on its drawn finger split, biases it in ngspice at |VDS| = 0.6 V and reads the model's operating point. The EKV interpolation and the kit's PSP model agree as follows.
+- VA = ID/gds, with gds from the two sweeps 0.1 V apart.
+- The capacitance is PSP's operating-point cgs + cgb per drawn gate area, in fF/µm² (columns `cg_ic…_ff_um2`), along the |VDS| = 0.6 V sweep.
 
-| Figure | Agreement |
+ngspice saves cgs and cgb of the OSDI device as vectors along a DC sweep (`save @n.xm1.nsg13_lv_nmos[cgs]` before `dc`), so the capacitance comes from the same two sweeps per row and the run count is unchanged. Along the 2 mV sweep both equal an `op` at the same bias to the printed digits. Note that this does not hold for gm. At 0.1 V steps the sweep's gm read 10 to 19 % above an `op` at VGS = 0.4 to 0.6 V, so the table takes no gm from a sweep.
+
+fTi = gm/ID·IC·I0/(2π·cg·L²), with gm/ID from the EKV relation, so W cancels. The module interpolates VA and cg in log IC, after the same interpolation in L, finger width and temperature as I0. The regenerated table kept every n, I0, off current and the VA at IC 0.1, 1 and 10 of the previous one, digit for digit.
+
+The module accepts IC from 0.01 to 100. Every row starts below IC 0.001 and reaches at least IC 48 at VGS = 1.2 V (the lowest is sg13_lv_pmos at mos_ss, 85 °C, L = 0.13 µm and 0.3 µm fingers), so every row holds all eight points and no table value is extrapolated. Above IC 30 the module holds VA and cg at their IC 30 values, so gain and fTi between IC 30 and 100 are estimates, which the exploration does not judge. Outside IC 0.01 to 100, VA, cg, gain and fTi raise SizingError.
+
+`make bench-sizing` (`python -m ovate_cells.sizing.bench`) sizes a 20 µA device on its drawn finger split at IC 0.1 to 30 (at L = 0.13 µm, IC 30 would need fingers under 0.3 µm and is not drawn), biases it in ngspice at |VDS| = 0.6 V and reads the model's operating point. On the commit that brings this table it gives the following agreement.
+
+| Figure | Agreement with PSP |
 |---|---|
-| gm/ID | within 3 % everywhere, 7 % at L = 0.13 µm, mos_ff, 85 °C and IC 10 |
-| VDSAT | at L ≥ 1 µm within 4 % at IC 0.1, and the EKV figure 8 to 19 % above PSP's vdss at IC 1 and 10; at L = 0.13 µm up to 15 % off either way |
-| Intrinsic gain | within 14 % |
-| fTi | the EKV figure is 23 to 54 % below PSP at L ≥ 1 µm and 73 to 86 % below at L = 0.13 µm |
+| gm/ID | within 2 % at L ≥ 1 µm up to IC 10, and the pmos 4 to 8 % high at IC 30. At L = 0.13 µm within 4 %, except the nmos at IC 10 (7 % low at mos_ff and 85 °C, 11 % low at mos_tt and 27 °C). |
+| VDSAT | at L ≥ 1 µm within 5 % at IC 0.1, 2 to 7 % above vdss at IC 0.3 and 9 to 19 % above from IC 1. At L = 0.13 µm up to 15 % off either way. |
+| Intrinsic gain | nmos at L ≥ 1 µm 1 to 5 % high. pmos at L ≥ 1 µm 6 to 9 % high up to IC 3, 11 to 13 % at IC 10 and 16 to 25 % at IC 30. At L = 0.13 µm within 9 %. |
+| fTi | within 2 % at L ≥ 1 µm, except the pmos at IC 10 (up to 3 % high) and IC 30 (4 to 8 % high). At L = 0.13 µm within 4 %, except the nmos at IC 10 (7 and 11 % low). |
+| fTi from the paper's relation | 23 to 54 % below PSP at L ≥ 1 µm and 73 to 87 % below at L = 0.13 µm |
 
-The fTi gap is the largest. PSP puts the intrinsic charge on the electrical channel, which is shorter than drawn by the overlap on each side, and its inversion charge sits behind a thicker electrical oxide than toxo. The paper's relation on drawn L and toxo therefore overstates Cgs + Cgb, by 1.4 to 2.1 times at L = 1 µm. We keep the paper's relation and read its fTi as a lower bound. Gate and drain capacitance that a circuit sees are taken from the model's operating point (`ovate_cells.sizing.operating_point.simulate`) and never from the relation.
+Because both sides take the model's capacitance at the same bias, what remains of the fTi error is the gm/ID error. The pmos gain reads high mostly through VA. The forward difference from |VDS| = 0.6 to 0.7 V gives gds near 0.65 V, and the pmos gds still falls across that step (1.42 µS at 0.6 V, 1.21 µS at 0.65 V at L = 1 µm and IC 30), so VA reads 7 to 8 % high at IC 0.3 and 16 to 17 % high at IC 30 (L = 1 and 5 µm, mos_tt). `tests/test_sizing.py` holds the gain to 7 % at IC 0.3 and 30 at L = 1 and 5 µm, and lists the three pmos cases beyond that as expected failures.
+
+The paper's relation takes Cgs = Cox·W·L·qs(2qs + 3)/(3(qs + 1)²) with qs = sqrt(IC + 0.25) − 0.5, and Cgb = Cox·W·L·(n − 1)/n·(1 − Cgs/(Cox·W·L)), on drawn L. Cox is read from toxo and epsroxo of the kit's model card, with the corner section's toxo factor applied. The relation overstates Cgs + Cgb, because PSP puts the intrinsic charge on the electrical channel, which is shorter than drawn, behind a thicker electrical oxide than toxo. We print the paper's fTi beside the table's in `make bench-sizing` and `make exploration` and judge nothing on it. The table holds only the intrinsic Cgs + Cgb, so the gate and drain capacitance that a circuit sees, with overlaps and junctions, is still taken from the model's operating point (`ovate_cells.sizing.operating_point.simulate`).
 
 ## Mismatch
 
@@ -91,18 +103,30 @@ A 40-sample fixed-seed ngspice Monte Carlo (seed 12) of a 1:1 nmos mirror at 50 
 
 ## The paper's exploration
 
-`make exploration` repeats the paper's worked example on sg13_lv_nmos at ID = 100 µA, mos_tt and 27 °C. It sweeps the twelve extracted lengths and IC from 0.01 to 100 against four targets: intrinsic gain above 40 V/V, fTi above 800 MHz, 1 % mirror mismatch and 1.5 mV pair mismatch (1σ). It writes the operating plane to build/exploration/operating_plane.png.
+`make exploration` repeats the paper's worked example on sg13_lv_nmos at ID = 100 µA, mos_tt and 27 °C. It sweeps the twelve extracted lengths and IC from 0.01 to 100 (0.05 decade steps, with the eight table points added) against four targets: intrinsic gain above 40 V/V, fTi above 800 MHz, 1 % mirror mismatch and 1.5 mV pair mismatch (1σ). Gain and fTi are judged up to IC 30, the top of the extraction, and a point above it does not meet either target. The paper's fTi is printed as a fifth column and takes no part in the verdict. The operating plane is written to build/exploration/operating_plane.png. On the commit that brings this table, `make exploration` prints the following.
 
-| L (µm) | Gain > 40 | fTi > 800 MHz | Mirror < 1 % | Pair < 1.5 mV |
+| L (µm) | Gain > 40 | fTi > 800 MHz | Mirror < 1 % | Pair < 1.5 mV | fTi > 800 MHz, paper's relation |
+|---|---|---|---|---|---|
+| 0.13 | none | IC 0.01 to 30 | none | IC 0.01 to 0.16 | IC 0.028 to 100 |
+| 0.5 | none | IC 0.1 to 30 | IC 0.01 to 0.089 | IC 0.01 to 2.2 | IC 0.40 to 100 |
+| 1 | IC 0.01 to 0.22 | IC 2.2 to 30 | IC 0.01 to 1 | IC 0.01 to 8.9 | IC 5.6 to 100 |
+| 2 | IC 0.01 to 14 | none | IC 0.01 to 100 | IC 0.01 to 32 | IC 89 to 100 |
+| 3 | IC 0.01 to 30 | none | IC 0.01 to 100 | IC 0.01 to 63 | none |
+| 5 | IC 0.01 to 30 | none | IC 0.01 to 100 | IC 0.01 to 100 | none |
+| 10 | IC 0.01 to 30 | none | IC 0.01 to 100 | IC 0.01 to 100 | none |
+
+No L meets all four at once, which is the paper's own result for its 0.5 µm process: short L gives the bandwidth, long L the gain and the matching. On SG13G2 the gain target is the hardest, because the nmos Early voltage is low. The three low-frequency targets are met together from L = 0.75 µm at low IC (up to IC 0.045 there), and over the whole judged span (IC 0.01 to 30) from L = 3 µm, which the tool reports as its best L. With the model's capacitance the fTi target is met from IC 0.1 at L = 0.5 µm and from IC 2.2 at L = 1 µm, where the paper's relation needs IC 0.40 and 5.6. Gain and fTi still part at every L. At L = 1 µm the gain target ends at IC 0.22 and the fTi target starts at IC 2.2.
+
+The verdicts that moved with the new table were held to ngspice operating points of the same 100 µA device on its drawn fingers (`tests/test_exploration.py`, the verdict test).
+
+| L (µm) | IC | Figure | Operating point | Exploration |
 |---|---|---|---|---|
-| 0.13 | none | IC 0.028 to 100 | none | IC 0.01 to 0.16 |
-| 0.5 | none | IC 0.40 to 100 | IC 0.01 to 0.089 | IC 0.01 to 2.2 |
-| 1 | IC 0.01 to 0.45 | IC 5.6 to 100 | IC 0.01 to 1 | IC 0.01 to 8.9 |
-| 2 | IC 0.01 to 10 | IC 89 to 100 | IC 0.01 to 100 | IC 0.01 to 32 |
-| 5 | IC 0.01 to 18 | none | IC 0.01 to 100 | IC 0.01 to 100 |
-| 10 | IC 0.01 to 28 | none | IC 0.01 to 100 | IC 0.01 to 100 |
+| 1 | 0.3 | gain | 38.5 V/V | 39.1 V/V, not met |
+| 5 | 30 | gain | 46.1 V/V | 48.7 V/V, met |
+| 1 | 3 | fTi | 910 MHz | 915 MHz, met |
+| 0.5 | 0.1 | fTi | 866 MHz | 854 MHz, met |
 
-No L meets all four at once, which is the paper's own result for its 0.5 µm process: short L gives the bandwidth, long L the gain and the matching. On SG13G2 the gain target is the hardest, because the nmos Early voltage is low. The three low-frequency targets are met together from L = 1 µm at low IC, and over the widest IC span at L = 10 µm (up to IC 28), which the tool reports as its best L. Using PSP's fTi instead of the paper's lower bound does not close the gap, because gain and fTi still part at every L.
+At L = 0.5 and 1 µm the fTi boundary lies within one IC step of where an operating point crosses 800 MHz. The gain boundary at L = 1 µm does not, because the table's gain reads 2 % high there. It ends at IC 0.22, and an operating point crosses 40 V/V near IC 0.18.
 
 ## The VCO's first sizing
 
