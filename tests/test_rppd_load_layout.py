@@ -1,4 +1,5 @@
 import json
+import re
 import subprocess
 import sys
 from collections import Counter
@@ -10,9 +11,10 @@ from ovate_cells.cells.cases import load_cases
 from ovate_cells.cells.common import CaseError
 from ovate_cells.cells.rppd_load.layout import (DUMMY, LOADS, OUTPUT_TRACK_WIDTH, STUB_SPACE, TRACK_WIDTH, UNIT_GAP,
                                                 arrangement, check_params, node, side_tracks, stages, terminals)
-from ovate_cells.checks.layout import check
-from ovate_cells.checks.rppd_load import NSD, POLYRES, SALBLOCK
+from ovate_cells.checks.layout import check, um
+from ovate_cells.checks.rppd_load import NSD, POLYRES, SALBLOCK, Unit, level_results, pitch_results
 from ovate_cells.layout.common import LAYERS
+from test_layout_check import FAULTS, copy_tree, generate
 
 SCRIPT = ROOT / "ovate_cells" / "cells" / "rppd_load" / "layout.py"
 CASES = {params["cell"]: params for params in load_cases(ROOT / "tests" / "cases" / "primitives" / "rppd_load.toml")}
@@ -302,8 +304,8 @@ def test_script_draws_the_smallest_unit(tmp_path):
 
 
 # PATCHED LAYOUTS
-def patched(drawn, cell, folder, move=None, remove=()):
-    """The drawn cell with one unit instance moved by (slot, dx, dy) nm and the instances of the slots in
+def patched(drawn, cell, folder, moves=(), remove=()):
+    """The drawn cell with unit instances moved by (slot, dx, dy) nm and the instances of the slots in
     remove left out."""
     import klayout.db as db
 
@@ -312,8 +314,7 @@ def patched(drawn, cell, folder, move=None, remove=()):
     layout.read(str(gds))
     top = layout.top_cell()
     instances = sorted(top.each_inst(), key=lambda instance: instance.trans.disp.x)
-    if move:
-        slot, dx, dy = move
+    for slot, dx, dy in moves:
         instance = instances[slot]
         instance.trans = db.Trans(instance.trans.disp + db.Vector(dx, dy))
     for slot in remove:
@@ -329,6 +330,18 @@ def centroid_line(results):
     return found[0]
 
 
+def pitch_line(results):
+    found = [(text, ok) for text, ok in results.items() if text.startswith("pitch")]
+    assert len(found) == 1, results
+    return found[0]
+
+
+def level_line(results):
+    found = [(text, ok) for text, ok in results.items() if text.startswith("level")]
+    assert len(found) == 1, results
+    return found[0]
+
+
 # Moving one of a load's n units by d moves its centroid by d / n: 5 nm is one grid step, 10 nm two.
 @pytest.mark.parametrize("cell", ["rppd_ring", "rppd_wide"])
 @pytest.mark.parametrize("load, sign", [("OUT1", 1), ("OUT2", -1)])
@@ -338,12 +351,14 @@ def test_moved_unit(cell, load, sign, steps, axis, drawn, tmp_path):
     slots = arrangement(params["units_per_load"], params["dummies"])
     slot = slots.index(load)
     distance = 5 * steps * params["units_per_load"]
-    results = patched(drawn, cell, tmp_path, move=(slot, distance * (1 - axis), distance * axis))
+    results = patched(drawn, cell, tmp_path, moves=[(slot, distance * (1 - axis), distance * axis)])
     offset = f"{sign * steps * 5 / 1000:.3f}"
     figures = (offset, "0.000") if axis == 0 else ("0.000", offset)
     assert centroid_line(results) == (f"centroid OUT1 against OUT2 dx={figures[0]} dy={figures[1]} um "
                                       f"(limit 0.005 um)", steps == 1)
-    assert all(ok for text, ok in results.items() if not text.startswith("centroid"))
+    assert pitch_line(results)[1] is (axis == 1)
+    assert level_line(results)[1] is (axis == 0)
+    assert all(ok for text, ok in results.items() if not text.startswith(("centroid", "pitch", "level")))
 
 
 @pytest.mark.parametrize("cell", ["rppd_ring", "rppd_wide"])
@@ -362,6 +377,148 @@ def test_end_dummy_removed(cell, end, drawn, tmp_path):
         assert rows[0][0].endswith(f" um ends {'DUMMY DUMMY' if removed < per_end else ends}")
         assert rows[0][1] is (removed < per_end)
         assert results["centroid OUT1 against OUT2 dx=0.000 dy=0.000 um (limit 0.005 um)"]
+        assert results[f"dummy count {params['dummies'] - removed} (parameters {params['dummies']})"] is False
+
+
+def centre_um(params, slot):
+    return slot * (params["unit_w_um"] + UNIT_GAP) + params["unit_w_um"] / 2
+
+
+# The last dummy has one neighbour, so its move is the spread of the row's pitches: 5 nm passes, 6 nm fails.
+@pytest.mark.parametrize("cell", ["rppd_ring", "rppd_wide"])
+@pytest.mark.parametrize("dx", [5, 6, -5, -6])
+def test_end_dummy_moved(cell, dx, drawn, tmp_path):
+    params = CASES[cell]
+    slots = len(arrangement(params["units_per_load"], params["dummies"]))
+    results = patched(drawn, cell, tmp_path, moves=[(slots - 1, dx, 0)])
+    step = params["unit_w_um"] + UNIT_GAP
+    low, high = sorted((step, step + dx / 1000))
+    text, ok = pitch_line(results)
+    expected = f"{low:.3f} to {high:.3f} um over {slots - 1} pairs"
+    if abs(dx) > 5:
+        expected += (f", worst {step + dx / 1000:.3f} um from x={centre_um(params, slots - 2):.3f} to "
+                     f"x={centre_um(params, slots - 1) + dx / 1000:.3f} um (median {step:.3f} um)")
+    assert text.endswith(f" um {expected}") and ok is (abs(dx) <= 5)
+    assert all(ok for text, ok in results.items() if not text.startswith("pitch"))
+
+
+def test_inner_dummy_moved_onto_the_first(drawn, tmp_path):
+    # the mirror of the planted fault at the other end, so the worst pair is found at either end
+    results = patched(drawn, "rppd_wide", tmp_path, moves=[(1, -1000, 0)])
+    assert [text for text, ok in results.items() if not ok] == [
+        "units 15: 6 OUT1, 6 OUT2, 2 dummies, 1 other",
+        "unit at (1.700, 2.000) um: body 3.400 x 4.000 um, not 2.000 x 4.000 um",
+        "dummy count 2 (parameters 4)",
+        "unit size 2.000 x 4.000 um: 14 of 15",
+        "dummies row 1 y=2.000 um ends unnamed DUMMY",
+        "pitch row 1 y=2.000 um 2.400 to 4.100 um over 14 pairs, worst 4.100 um from x=1.700 to x=5.800 um "
+        "(median 2.400 um)",
+    ]
+
+
+@pytest.mark.parametrize("slot", [1, 14])
+def test_inner_dummy_removed(slot, drawn, tmp_path):
+    results = patched(drawn, "rppd_wide", tmp_path, remove=(slot,))
+    gap = (0, 2) if slot == 1 else (13, 15)
+    assert [text for text, ok in results.items() if not ok] == [
+        "dummy count 3 (parameters 4)",
+        f"pitch row 1 y=2.000 um 2.400 to 4.800 um over 14 pairs, worst 4.800 um from "
+        f"x={centre_um(CASES['rppd_wide'], gap[0]):.3f} to x={centre_um(CASES['rppd_wide'], gap[1]):.3f} um "
+        f"(median 2.400 um)",
+    ]
+
+
+def centre_y(params, dy):
+    """Pattern of a body's centre in y as the check prints it. A centre on a half nm can round either way,
+    because the centroid sum leaves it a hair off."""
+    half = round(params["unit_l_um"] * 1000) / 2 + dy
+    if half == int(half):
+        return re.escape(um(half))
+    return "|".join(re.escape(um(value)) for value in (half - 0.5, half + 0.5))
+
+
+# The inner dummy on the right (slot 14 of rppd_wide) and the first OUT1 unit, each raised or lowered
+@pytest.mark.parametrize("cell", ["rppd_ring", "rppd_wide"])
+@pytest.mark.parametrize("role", ["dummy", "active"])
+@pytest.mark.parametrize("dy", [5, 6, 50, -5, -6, -50])
+def test_unit_out_of_level(cell, role, dy, drawn, tmp_path):
+    params = CASES[cell]
+    slots = arrangement(params["units_per_load"], params["dummies"])
+    slot = len(slots) - params["dummies"] // 2 if role == "dummy" else slots.index("OUT1")
+    results = patched(drawn, cell, tmp_path, moves=[(slot, 0, dy)])
+
+    length = round(params["unit_l_um"] * 1000)
+    low, high = min(0, dy), max(0, dy)
+    expected = re.escape(f" um bottoms {um(low)} to {um(high)} um, tops {um(length + low)} to {um(length + high)} "
+                         f"um over {len(slots)} bodies")
+    if abs(dy) > 5:
+        expected += (re.escape(f", worst at ({centre_um(params, slot):.3f}, ") + f"(?:{centre_y(params, dy)})"
+                     + re.escape(f") um, bottom {dy / 1000:+.3f} top {dy / 1000:+.3f} um from the median"))
+    text, ok = level_line(results)
+    assert re.fullmatch(r"level row 1 y=\d+\.\d{3}" + expected, text), text
+    assert ok is (abs(dy) <= 5)
+
+    # an active unit moves the centroid of its load by dy / n
+    shift = dy / params["units_per_load"] if role == "active" else 0
+    assert centroid_line(results) == (f"centroid OUT1 against OUT2 dx=0.000 dy={um(shift)} um (limit 0.005 um)",
+                                      abs(shift) <= 5)
+    assert all(ok for text, ok in results.items() if not text.startswith(("centroid", "level")))
+
+
+# whichever end of the row the larger offset is at, that body is named
+@pytest.mark.parametrize("left, right, worst", [
+    (10, -20, "at (34.600, 1.980) um, bottom -0.020 top -0.020"),
+    (-20, 10, "at (3.400, 1.980) um, bottom -0.020 top -0.020"),
+    (10, 30, "at (34.600, 2.030) um, bottom +0.030 top +0.030"),
+    (30, 10, "at (3.400, 2.030) um, bottom +0.030 top +0.030"),
+], ids=["lower_right", "lower_left", "higher_right", "higher_left"])
+def test_two_dummies_out_of_level(left, right, worst, drawn, tmp_path):
+    results = patched(drawn, "rppd_wide", tmp_path, moves=[(1, 0, left), (14, 0, right)])
+    failed = [text for text, ok in results.items() if not ok]
+    assert len(failed) == 1 and failed[0].startswith("level row 1 y="), failed
+    low, high = min(left, right, 0), max(left, right, 0)
+    assert failed[0].split(" um ", 1)[1] == (f"bottoms {um(low)} to {um(high)} um, tops {um(4000 + low)} to "
+                                             f"{um(4000 + high)} um over 16 bodies, worst {worst} um from the median")
+
+
+# PLANTED FAULTS
+# copy_tree and generate from tests/test_layout_check.py draw the case with a patched copy of ovate_cells.
+MOVED_DUMMY = [
+    "units 15: 6 OUT1, 6 OUT2, 2 dummies, 1 other",
+    "unit at (36.300, 2.000) um: body 3.400 x 4.000 um, not 2.000 x 4.000 um",
+    "dummy count 2 (parameters 4)",
+    "unit size 2.000 x 4.000 um: 14 of 15",
+    "dummies row 1 y=2.000 um ends DUMMY unnamed",
+    "pitch row 1 y=2.000 um 2.400 to 4.100 um over 14 pairs, worst 4.100 um from x=32.200 to x=36.300 um "
+    "(median 2.400 um)",
+]
+
+
+def test_planted_dummy_moved_fails(tmp_path):
+    patch = "rppd_dummy_moved.patch"
+    assert "deliberate test bug" in (FAULTS / patch).read_text().splitlines()[0].lower()
+    results = check(*generate(copy_tree(tmp_path, patch), "rppd_load", "rppd_wide", tmp_path))
+    assert [result.text for result in results if not result.ok] == MOVED_DUMMY
+
+
+RAISED_DUMMY = ("level row 1 y=2.003 um bottoms 0.000 to 0.050 um, tops 4.000 to 4.050 um over 16 bodies, worst at "
+                "(34.600, 2.050) um, bottom +0.050 top +0.050 um from the median")
+
+
+def test_planted_dummy_raised_fails(tmp_path):
+    patch = "rppd_dummy_raised.patch"
+    assert "deliberate test bug" in (FAULTS / patch).read_text().splitlines()[0].lower()
+    results = check(*generate(copy_tree(tmp_path, patch), "rppd_load", "rppd_wide", tmp_path))
+    assert [result.text for result in results if not result.ok] == [RAISED_DUMMY]
+
+
+def test_unpatched_rppd_wide_passes(tmp_path):
+    results = check(*generate(copy_tree(tmp_path), "rppd_load", "rppd_wide", tmp_path))
+    assert all(result.ok for result in results), [result.line() for result in results]
+    lines = [result.text for result in results]
+    assert "dummy count 4 (parameters 4)" in lines
+    assert "pitch row 1 y=2.000 um 2.400 to 2.400 um over 15 pairs" in lines
+    assert "level row 1 y=2.000 um bottoms 0.000 to 0.000 um, tops 4.000 to 4.000 um over 16 bodies" in lines
 
 
 # SYNTHETIC LAYOUTS
@@ -469,7 +626,7 @@ def pair(series=2, parallel=1, dummies=2, shifts=None, skip=(), ring=True):
 
 def params_of(series=2, parallel=1, dummies=2):
     return {"kind": "rppd_load", "loads": list(LOADS), "units_per_load": series * parallel, "dummies": dummies,
-            "ports": ["VDD", *LOADS, "VSS"]}
+            "unit_w_um": WIDTH / 1000, "unit_l_um": LENGTH / 1000, "ports": ["VDD", *LOADS, "VSS"]}
 
 
 def run_check(drawing, tmp_path, params=None):
@@ -508,7 +665,11 @@ def test_centroid_one_grid_step(shifts, ok, tmp_path):
     offset = [shifts.get("OUT1", (0, 0))[axis] - shifts.get("OUT2", (0, 0))[axis] for axis in (0, 1)]
     assert centroid_line(results) == (f"centroid OUT1 against OUT2 dx={offset[0] / 1000 + 0.0:.3f} "
                                       f"dy={offset[1] / 1000 + 0.0:.3f} um (limit 0.005 um)", ok)
-    assert all(passed for text, passed in results.items() if not text.startswith("centroid"))
+    # a load moved in x by 5 nm leaves its neighbours at two pitches 10 nm apart
+    assert pitch_line(results)[1] is not any(dx for dx, _ in shifts.values())
+    heights = [0, *(dy for _, dy in shifts.values())]
+    assert level_line(results)[1] is (max(heights) - min(heights) <= 5)
+    assert all(passed for text, passed in results.items() if not text.startswith(("centroid", "pitch", "level")))
 
 
 @pytest.mark.parametrize("extra, counts", [("OUT1", "OUT1=3 OUT2=2"), ("OUT2", "OUT1=2 OUT2=3")])
@@ -527,6 +688,170 @@ def test_unequal_unit_counts_fail(extra, counts, tmp_path):
 def test_unit_count_against_parameters(tmp_path):
     results = run_check(pair(), tmp_path, dict(params_of(), units_per_load=4))
     assert results["unit count OUT1=2 OUT2=2 (parameters 4)"] is False
+
+
+@pytest.mark.parametrize("dummies", [1, 3])
+def test_dummy_count_against_parameters(dummies, tmp_path):
+    results = run_check(pair(), tmp_path, dict(params_of(), dummies=dummies))
+    assert [text for text, ok in results.items() if not ok] == [f"dummy count 2 (parameters {dummies})"]
+
+
+def test_extra_dummy_at_the_end(tmp_path):
+    drawing = pair(ring=False)
+    drawing.unit(6 * PITCH)
+    drawing.short(6 * PITCH)
+    drawing.label(6 * PITCH, 0, "top", "VSS")
+    drawing.ring()
+    results = run_check(drawing, tmp_path)
+    assert [text for text, ok in results.items() if not ok] == ["dummy count 3 (parameters 2)"]
+    assert results["pitch row 1 y=1.000 um 1.400 to 1.400 um over 6 pairs"]
+
+
+@pytest.mark.parametrize("skip, gap", [((1,), "x=0.500 to x=3.300"), ((6,), "x=7.500 to x=10.300")],
+                         ids=["left", "right"])
+def test_synthetic_inner_dummy_missing(skip, gap, tmp_path):
+    results = run_check(pair(dummies=4, skip=skip), tmp_path, params_of(dummies=4))
+    assert [text for text, ok in results.items() if not ok] == [
+        "dummy count 3 (parameters 4)",
+        f"pitch row 1 y=1.000 um 1.400 to 2.800 um over 6 pairs, worst 2.800 um from {gap} um (median 1.400 um)",
+    ]
+
+
+def test_wrong_unit_size(tmp_path):
+    results = run_check(pair(), tmp_path, dict(params_of(), unit_l_um=2.005))
+    assert [text for text, ok in results.items() if not ok][:3] == [
+        "units 6: 0 OUT1, 0 OUT2, 0 dummies, 6 other",
+        "unit at (0.500, 1.000) um: body 1.000 x 2.000 um, not 1.000 x 2.005 um",
+        "unit at (1.900, 1.000) um: body 1.000 x 2.000 um, not 1.000 x 2.005 um",
+    ]
+    assert results["unit size 1.000 x 2.005 um: 0 of 6"] is False
+
+
+# PITCH
+def bodies(rows):
+    """Units with 1 um wide bodies, one row per list of pitches (nm), each row 3 um above the last."""
+    import klayout.db as db
+
+    found = []
+    for row, pitches in enumerate(rows):
+        x, y = 0, 3000 * row
+        for pitch in [0, *pitches]:
+            x += pitch
+            found.append(Unit(nets=(), labels={}, area=WIDTH * LENGTH, x=x + WIDTH / 2, y=y + LENGTH / 2,
+                              box=db.Box(x, y, x + WIDTH, y + LENGTH)))
+    return found
+
+
+@pytest.mark.parametrize("pitches, text", [
+    ([1400] * 5, "1.400 to 1.400 um over 5 pairs"),
+    ([1400, 1400, 1405, 1400, 1400], "1.400 to 1.405 um over 5 pairs"),
+    ([1400, 1400, 1395, 1400, 1400], "1.395 to 1.400 um over 5 pairs"),
+])
+def test_pitch_within_one_grid_step(pitches, text):
+    assert [(result.text, result.ok) for result in pitch_results(bodies([pitches]))] == \
+        [(f"pitch row 1 y=1.000 um {text}", True)]
+
+
+# the worst pair lies farthest from the median pitch, whichever end of the row it is at
+@pytest.mark.parametrize("pitches, worst", [
+    ([1400, 1400, 1406, 1400, 1400], "worst 1.406 um from x=3.300 to x=4.706"),
+    ([1400, 1400, 1394, 1400, 1400], "worst 1.394 um from x=3.300 to x=4.694"),
+    ([1410, 1400, 1400, 1400, 1430], "worst 1.430 um from x=6.110 to x=7.540"),
+    ([1430, 1400, 1400, 1400, 1410], "worst 1.430 um from x=0.500 to x=1.930"),
+    ([1390, 1400, 1400, 1400, 1370], "worst 1.370 um from x=6.090 to x=7.460"),
+    ([1370, 1400, 1400, 1400, 1390], "worst 1.370 um from x=0.500 to x=1.870"),
+    ([1420, 1400, 1400, 1400, 1370], "worst 1.370 um from x=6.120 to x=7.490"),
+    ([1370, 1400, 1400, 1400, 1420], "worst 1.370 um from x=0.500 to x=1.870"),
+], ids=["wide_middle", "narrow_middle", "wide_right", "wide_left", "narrow_right", "narrow_left", "mixed_right",
+        "mixed_left"])
+def test_pitch_worst_pair(pitches, worst):
+    [result] = pitch_results(bodies([pitches]))
+    low, high = min(pitches) / 1000, max(pitches) / 1000
+    assert (result.text, result.ok) == (f"pitch row 1 y=1.000 um {low:.3f} to {high:.3f} um over 5 pairs, {worst} um "
+                                        f"(median 1.400 um)", False)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pitch_rows_judged_apart(order):
+    rows = [[1400, 1400], [1400, 1410]]
+    rows = rows if order == 0 else rows[::-1]
+    found = [(result.text.split(" um ")[0], result.ok) for result in pitch_results(bodies(rows))]
+    assert found == [("pitch row 1 y=1.000", order == 0), ("pitch row 2 y=4.000", order == 1)]
+
+
+def test_pitch_of_a_lone_body():
+    assert [(result.text, result.ok) for result in pitch_results(bodies([[]]))] == \
+        [("pitch row 1 y=1.000 um one body, no pitch", True)]
+
+
+# LEVEL
+def level_row(bottoms, tops=None, y=0):
+    """Units with 1 um wide bodies at the synthetic pitch, the bottom and top edge of each moved by its
+    offset (nm) from y and y + LENGTH."""
+    import klayout.db as db
+
+    tops = bottoms if tops is None else tops
+    found = []
+    for slot, (low, high) in enumerate(zip(bottoms, tops)):
+        box = db.Box(slot * PITCH, y + low, slot * PITCH + WIDTH, y + LENGTH + high)
+        found.append(Unit(nets=(), labels={}, area=box.area(), x=box.center().x, y=(box.bottom + box.top) / 2,
+                          box=box))
+    return found
+
+
+@pytest.mark.parametrize("bottoms, text, ok", [
+    ([0] * 6, "y=1.000 um bottoms 0.000 to 0.000 um, tops 2.000 to 2.000 um over 6 bodies", True),
+    ([0, 0, 5, 0, 0, 0], "y=1.001 um bottoms 0.000 to 0.005 um, tops 2.000 to 2.005 um over 6 bodies", True),
+    ([0, 0, -5, 0, 0, 0], "y=0.999 um bottoms -0.005 to 0.000 um, tops 1.995 to 2.000 um over 6 bodies", True),
+    ([0, 0, 6, 0, 0, 0], "y=1.001 um bottoms 0.000 to 0.006 um, tops 2.000 to 2.006 um over 6 bodies, worst at "
+                         "(3.300, 1.006) um, bottom +0.006 top +0.006 um from the median", False),
+    ([0, 0, -6, 0, 0, 0], "y=0.999 um bottoms -0.006 to 0.000 um, tops 1.994 to 2.000 um over 6 bodies, worst at "
+                          "(3.300, 0.994) um, bottom -0.006 top -0.006 um from the median", False),
+    ([0, 2, 0, 0, -3, 0], "y=1.000 um bottoms -0.003 to 0.002 um, tops 1.997 to 2.002 um over 6 bodies", True),
+    ([0, 2, 0, 0, -4, 0], "y=1.000 um bottoms -0.004 to 0.002 um, tops 1.996 to 2.002 um over 6 bodies, worst at "
+                          "(6.100, 0.996) um, bottom -0.004 top -0.004 um from the median", False),
+], ids=["level", "+y5", "-y5", "+y6", "-y6", "spread5", "spread6"])
+def test_level_within_one_grid_step(bottoms, text, ok):
+    assert [(result.text, result.ok) for result in level_results(level_row(bottoms))] == \
+        [(f"level row 1 {text}", ok)]
+
+
+@pytest.mark.parametrize("bottoms, worst", [
+    ([0, 10, 0, 0, -20, 0], "at (6.100, 0.980) um, bottom -0.020 top -0.020"),
+    ([0, -20, 0, 0, 10, 0], "at (1.900, 0.980) um, bottom -0.020 top -0.020"),
+    ([0, 10, 0, 0, 30, 0], "at (6.100, 1.030) um, bottom +0.030 top +0.030"),
+    ([0, 30, 0, 0, 10, 0], "at (1.900, 1.030) um, bottom +0.030 top +0.030"),
+], ids=["lower_right", "lower_left", "higher_right", "higher_left"])
+def test_level_worst_body(bottoms, worst):
+    [result] = level_results(level_row(bottoms))
+    assert not result.ok
+    assert result.text.endswith(f" over 6 bodies, worst {worst} um from the median")
+
+
+# a body of another length is out of level on one edge only
+@pytest.mark.parametrize("bottoms, tops, worst", [
+    ([0] * 6, [0, 0, 0, 10, 0, 0], "at (4.700, 1.005) um, bottom +0.000 top +0.010"),
+    ([0, 0, 0, -10, 0, 0], [0] * 6, "at (4.700, 0.995) um, bottom -0.010 top +0.000"),
+], ids=["top", "bottom"])
+def test_level_reads_both_edges(bottoms, tops, worst):
+    [result] = level_results(level_row(bottoms, tops))
+    assert not result.ok
+    assert result.text.endswith(f" over 6 bodies, worst {worst} um from the median")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_level_rows_judged_apart(order):
+    offsets = [[0] * 4, [0, 0, 12, 0]]
+    offsets = offsets if order == 0 else offsets[::-1]
+    units = level_row(offsets[0]) + level_row(offsets[1], y=3000)
+    found = [(result.text.split(" um ")[0], result.ok) for result in level_results(units)]
+    assert found == [(f"level row 1 y={1.000 + 0.003 * order:.3f}", order == 0),
+                     (f"level row 2 y={4.003 - 0.003 * order:.3f}", order == 1)]
+
+
+def test_level_of_a_lone_body():
+    assert [(result.text, result.ok) for result in level_results(level_row([0]))] == \
+        [("level row 1 y=1.000 um one body", True)]
 
 
 @pytest.mark.parametrize("skip, ends", [((0,), "OUT1 DUMMY"), ((5,), "DUMMY OUT1")], ids=["left", "right"])
@@ -598,7 +923,10 @@ def test_cli_fails_on_a_moved_unit(tmp_path):
     gds, json_file = pair(shifts={"OUT2": (0, 10)}).write(tmp_path, params_of())
     result = run_cli(gds, json_file)
     assert result.returncode == 1
-    assert "centroid OUT1 against OUT2 dx=0.000 dy=-0.010 um (limit 0.005 um) fail" in result.stdout.splitlines()
+    lines = result.stdout.splitlines()
+    assert "centroid OUT1 against OUT2 dx=0.000 dy=-0.010 um (limit 0.005 um) fail" in lines
+    assert ("level row 1 y=1.003 um bottoms 0.000 to 0.010 um, tops 2.000 to 2.010 um over 6 bodies, worst at "
+            "(3.300, 1.010) um, bottom +0.010 top +0.010 um from the median fail") in lines
 
 
 @pytest.mark.parametrize("fault, message", [
@@ -620,4 +948,24 @@ def test_cli_cannot_run(fault, message, tmp_path):
     assert result.returncode == 2
     assert result.stderr.startswith("ERROR: layout check: ")
     assert message in result.stderr
+    assert result.stdout == ""
+
+
+GARBLED = [(key, value) for key in ("units_per_load", "dummies") for value in (None, "2", True, 0, -2)]
+GARBLED += [(key, value) for key in ("unit_w_um", "unit_l_um") for value in (None, "1.0", True, 0, -1.0, float("nan"))]
+
+
+@pytest.mark.parametrize("key, value", GARBLED, ids=[f"{key}-{value!r}" for key, value in GARBLED])
+def test_cli_garbled_parameter(key, value, tmp_path):
+    params = params_of()
+    if value is None:
+        del params[key]
+        message = f"the parameters of synthetic give no {key}"
+    else:
+        params[key] = value
+        kind = "whole number of at least 1" if key in ("units_per_load", "dummies") else "positive length in um"
+        message = f"{key} = {value!r} in the parameters of synthetic is not a {kind}"
+    result = run_cli(*pair().write(tmp_path, params))
+    assert result.returncode == 2
+    assert result.stderr == f"ERROR: layout check: {message}\n"
     assert result.stdout == ""

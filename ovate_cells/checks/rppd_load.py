@@ -1,3 +1,5 @@
+import math
+import statistics
 from dataclasses import dataclass
 
 from ovate_cells.checks.common import CheckError
@@ -35,6 +37,27 @@ def loads_of(params):
             or not all(isinstance(name, str) and name for name in loads)):
         raise CheckError(f"the parameters of {params.get('cell')} name no two 'loads' ({loads!r})")
     return tuple(loads)
+
+
+def count_of(params, key):
+    if key not in params:
+        raise CheckError(f"the parameters of {params.get('cell')} give no {key}")
+    value = params[key]
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise CheckError(f"{key} = {value!r} in the parameters of {params.get('cell')} is not a whole number "
+                         f"of at least 1")
+    return value
+
+
+def size_nm(params, key):
+    if key not in params:
+        raise CheckError(f"the parameters of {params.get('cell')} give no {key}")
+    value = params[key]
+    if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+            or round(value * 1000) < 1):
+        raise CheckError(f"{key} = {value!r} in the parameters of {params.get('cell')} is not a positive length "
+                         f"in um")
+    return round(value * 1000)
 
 
 def _region(layout, top, layer):
@@ -150,24 +173,35 @@ def where(unit):
 
 
 # CHECKS
-def unit_results(units, loads, expected):
+def size_results(units, size):
+    """A body of another size is no unit (two bodies drawn into one, or a PCell of other W and L), so it is
+    left unnamed and counts neither as a dummy nor as a load unit."""
+    same = 0
+    for unit in units:
+        drawn = (unit.box.width(), unit.box.height())
+        if drawn == size:
+            same += 1
+            continue
+        text = f"body {um(drawn[0])} x {um(drawn[1])} um, not {um(size[0])} x {um(size[1])} um"
+        unit.problem = f"{unit.problem}; {text}" if unit.problem else text
+    return [Result(f"unit size {um(size[0])} x {um(size[1])} um: {same} of {len(units)}", same == len(units))]
+
+
+def unit_results(units, loads, per_load, dummies):
     counts = {load: sum(unit.name == load for unit in units) for load in loads}
-    dummies = sum(unit.dummy for unit in units)
-    others = len(units) - sum(counts.values()) - dummies
+    found = sum(unit.name == DUMMY for unit in units)
+    others = len(units) - sum(counts.values()) - found
     text = ", ".join(f"{counts[load]} {load}" for load in loads)
-    results = [Result(f"units {len(units)}: {text}, {dummies} dummies, {others} other",
+    results = [Result(f"units {len(units)}: {text}, {found} dummies, {others} other",
                       all(counts.values()) and not others)]
     for unit in units:
         if unit.problem:
             results.append(Result(f"unit {where(unit)}: {unit.problem}", False))
 
     first, second = loads
-    text = f"unit count {first}={counts[first]} {second}={counts[second]}"
-    ok = counts[first] == counts[second]
-    if isinstance(expected, int) and not isinstance(expected, bool):
-        text += f" (parameters {expected})"
-        ok = ok and counts[first] == expected
-    results.append(Result(text, ok))
+    results.append(Result(f"unit count {first}={counts[first]} {second}={counts[second]} (parameters {per_load})",
+                          counts[first] == counts[second] == per_load))
+    results.append(Result(f"dummy count {found} (parameters {dummies})", found == dummies))
     return results
 
 
@@ -204,7 +238,54 @@ def dummy_results(units):
         y = sum(unit.y for unit in row) / len(row) / 1000
         names = [unit.name or "unnamed" for unit in (row[0], row[-1])]
         results.append(Result(f"dummies row {index} y={y:.3f} um ends {names[0]} {names[1]}",
-                              row[0].dummy and row[-1].dummy))
+                              names == [DUMMY, DUMMY]))
+    return results
+
+
+def pitch_results(units):
+    """Centre to centre distance in x of neighbouring bodies, alike along each row within one grid step.
+    The worst pair is the one farthest from the row's median pitch."""
+    results = []
+    for index, row in enumerate(rows_of(units), 1):
+        y = sum(unit.y for unit in row) / len(row) / 1000
+        label = f"pitch row {index} y={y:.3f} um"
+        if len(row) < 2:
+            results.append(Result(f"{label} one body, no pitch", True))
+            continue
+        pairs = [(right.x - left.x, left, right) for left, right in zip(row, row[1:])]
+        pitches = [pitch for pitch, _, _ in pairs]
+        middle = statistics.median(pitches)
+        ok = max(pitches) - min(pitches) <= TOLERANCE_NM + 1e-6
+        text = f"{label} {um(min(pitches))} to {um(max(pitches))} um over {len(pairs)} pairs"
+        if not ok:
+            pitch, left, right = max(pairs, key=lambda pair: abs(pair[0] - middle))
+            text += f", worst {um(pitch)} um from x={um(left.x)} to x={um(right.x)} um (median {um(middle)} um)"
+        results.append(Result(text, ok))
+    return results
+
+
+def level_results(units):
+    """Bottom and top edges of the bodies, alike along each row within one grid step. The worst body is the
+    one with an edge farthest from the row's median edge."""
+    results = []
+    for index, row in enumerate(rows_of(units), 1):
+        y = sum(unit.y for unit in row) / len(row) / 1000
+        label = f"level row {index} y={y:.3f} um"
+        if len(row) < 2:
+            results.append(Result(f"{label} one body", True))
+            continue
+        bottoms = [unit.box.bottom for unit in row]
+        tops = [unit.box.top for unit in row]
+        ok = all(max(edges) - min(edges) <= TOLERANCE_NM + 1e-6 for edges in (bottoms, tops))
+        text = (f"{label} bottoms {um(min(bottoms))} to {um(max(bottoms))} um, tops {um(min(tops))} to "
+                f"{um(max(tops))} um over {len(row)} bodies")
+        if not ok:
+            low, high = statistics.median(bottoms), statistics.median(tops)
+            offsets = [(unit.box.bottom - low, unit.box.top - high, unit) for unit in row]
+            bottom, top, unit = max(offsets, key=lambda offset: max(abs(offset[0]), abs(offset[1])))
+            text += (f", worst {where(unit)}, bottom {bottom / 1000 + 0.0:+.3f} top {top / 1000 + 0.0:+.3f} um "
+                     f"from the median")
+        results.append(Result(text, ok))
     return results
 
 
@@ -223,9 +304,13 @@ def enclosure_results(layout, top, units):
 
 def results(layout, top, params):
     loads = loads_of(params)
+    per_load, dummies = count_of(params, "units_per_load"), count_of(params, "dummies")
+    size = size_nm(params, "unit_w_um"), size_nm(params, "unit_l_um")
     units = extract(layout, top)
     if not units:
         raise CheckError(f"{top.name} holds no rppd unit (PolyRes under pSD and SalBlock)")
+    sizes = size_results(units, size)
     name_units(units, loads)
-    return (unit_results(units, loads, params.get("units_per_load")) + centroid_results(units, loads)
-            + dummy_results(units) + enclosure_results(layout, top, units))
+    return (unit_results(units, loads, per_load, dummies) + sizes + centroid_results(units, loads)
+            + dummy_results(units) + pitch_results(units) + level_results(units)
+            + enclosure_results(layout, top, units))
