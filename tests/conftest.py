@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+FAULTS = ROOT / "tests" / "faults"
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 KLAYOUT_ENV = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
 
@@ -56,3 +57,24 @@ def run_layout_script(script, params, folder, name="params.json"):
                            "-rd", f"out={folder / 'out.gds'}"],
                           env=dict(KLAYOUT_ENV, TMPDIR=str(folder / "tmp")), capture_output=True, text=True,
                           timeout=300)
+
+
+# PLANTED FAULTS
+def patched_tree(folder, patch=None, files=None):
+    """A copy of ovate_cells (or of the named files of it) in folder/tree, with one deliberate test bug applied."""
+    import shutil
+    import subprocess
+
+    tree = folder / "tree"
+    if files is None:
+        shutil.copytree(ROOT / "ovate_cells", tree / "ovate_cells", ignore=shutil.ignore_patterns("__pycache__"))
+    for name in files or ():
+        (tree / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tree / name)
+    if patch:
+        assert "deliberate test bug" in (FAULTS / patch).read_text().splitlines()[0].lower(), patch
+        with open(FAULTS / patch) as handle:
+            result = subprocess.run(["patch", "-p1", "--batch", "--fuzz=0", "--no-backup-if-mismatch"], cwd=tree,
+                                    stdin=handle, capture_output=True, text=True, timeout=60)
+        assert result.returncode == 0, f"{patch} no longer applies to ovate_cells:\n{result.stdout}{result.stderr}"
+    return tree

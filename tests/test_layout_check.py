@@ -1,18 +1,16 @@
 import json
 import os
-import shutil
 import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import FAULTS, ROOT, patched_tree
 from ovate_cells.cells.cases import load_cases
 from ovate_cells.checks.layout import check
 from ovate_cells.layout.common import LAYERS
 
 KLAYOUT_ENV = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
-FAULTS = ROOT / "tests" / "faults"
 CASES = ROOT / "tests" / "cases" / "primitives"
 
 # SYNTHETIC GEOMETRY (nm)
@@ -632,15 +630,15 @@ def test_cli_fails_on_a_failed_check(tmp_path):
     ("text_dummies", "dummies = 'two'"),
     ("bool_dummies", "dummies = True"),
     ("negative_dummies", "dummies = -2"),
-    ("no_dummies", "have no 'dummies'"),
+    ("no_dummies", "give no 'dummies'"),
     ("text_per_end", "dummies_per_end = '1'"),
     ("bool_per_end", "dummies_per_end = True"),
     ("negative_per_end", "dummies_per_end = -1"),
-    ("no_per_end", "have no 'dummies_per_end'"),
-    ("pair_no_per_end", "have no 'dummies_per_end'"),
+    ("no_per_end", "give no 'dummies_per_end'"),
+    ("pair_no_per_end", "give no 'dummies_per_end'"),
     ("float_gates", "ng_unit = 1.0"),
-    ("no_gates", "have no 'ng_unit'"),
-    ("cascode_no_gates", "have no 'ng_cascode'"),
+    ("no_gates", "give no 'ng_unit'"),
+    ("cascode_no_gates", "give no 'ng_cascode'"),
     ("cascode_text_gates", "ng_cascode = 'one'"),
 ])
 def test_cli_refuses_bad_input(fault, message, tmp_path):
@@ -704,14 +702,7 @@ def generate(tree, kind, cell, tmp_path):
 
 
 def copy_tree(tmp_path, patch=None):
-    tree = tmp_path / "tree"
-    shutil.copytree(ROOT / "ovate_cells", tree / "ovate_cells", ignore=shutil.ignore_patterns("__pycache__"))
-    if patch:
-        with open(FAULTS / patch) as handle:
-            result = subprocess.run(["patch", "-p1", "--batch", "--fuzz=0", "--no-backup-if-mismatch"], cwd=tree,
-                                    stdin=handle, capture_output=True, text=True, timeout=60)
-        assert result.returncode == 0, f"{patch} no longer applies to ovate_cells:\n{result.stdout}{result.stderr}"
-    return tree
+    return patched_tree(tmp_path, patch)
 
 
 FAULT_CASES = [

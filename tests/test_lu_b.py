@@ -2,7 +2,6 @@ import importlib.util
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -10,7 +9,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, patched_tree
 from ovate_cells.checks import lu_b
 from ovate_cells.checks.common import RULE_DECKS, drc_layers
 from ovate_cells.layout.common import LAYERS
@@ -19,7 +18,6 @@ CASES = tomllib.loads((ROOT / "tests" / "cases" / "measure" / "lu_b.toml").read_
 BY_NAME = {case["name"]: case for case in CASES}
 STATED = [case for case in CASES if "worst_x" in case]
 KIT_DECKS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", *RULE_DECKS)
-FAULTS = ROOT / "tests" / "faults"
 BLOCKS = drc_layers("ihp-sg13g2", ("pwell_block", "nsd_block", "digisub_drw"))
 DRAWN = {**LAYERS, "PWell:block": BLOCKS["pwell_block"], "nSD:block": BLOCKS["nsd_block"],
          "DigiSub": BLOCKS["digisub_drw"]}
@@ -383,16 +381,7 @@ def test_missing_kit(tmp_path, monkeypatch, capsys):
 # PLANTED FAULTS
 def faulty_module(patch, tmp_path):
     """The measurement patched with a planted fault, from a copy in tmp_path, or unpatched without one."""
-    tree = tmp_path / "tree"
-    target = tree / "ovate_cells" / "checks" / "lu_b.py"
-    target.parent.mkdir(parents=True)
-    shutil.copy(ROOT / "ovate_cells" / "checks" / "lu_b.py", target)
-    if patch:
-        assert "deliberate test bug" in (FAULTS / patch).read_text().splitlines()[0].lower()
-        with open(FAULTS / patch) as handle:
-            result = subprocess.run(["patch", "-p1", "--batch", "--fuzz=0", "--no-backup-if-mismatch"], cwd=tree,
-                                    stdin=handle, capture_output=True, text=True, timeout=60)
-        assert result.returncode == 0, f"{patch} no longer applies to lu_b.py:\n{result.stdout}{result.stderr}"
+    target = patched_tree(tmp_path, patch, files=["ovate_cells/checks/lu_b.py"]) / "ovate_cells" / "checks" / "lu_b.py"
     spec = importlib.util.spec_from_file_location(f"lu_b_copy_{tmp_path.name}", target)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)

@@ -285,7 +285,7 @@ def test_command_refuses_a_garbled_parameter(key, value, built, tmp_path):
     params = json.loads(built["mim_node"][1].read_text())
     if value is None:
         del params[key]
-        message = f"the parameters of mim_node give no {key}"
+        message = f"the parameters of mim_node give no '{key}'"
     else:
         params[key] = value
         kind = "whole number of at least 1" if key in ("units", "dummies") else "positive length in um"

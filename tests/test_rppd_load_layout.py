@@ -960,7 +960,7 @@ def test_cli_garbled_parameter(key, value, tmp_path):
     params = params_of()
     if value is None:
         del params[key]
-        message = f"the parameters of synthetic give no {key}"
+        message = f"the parameters of synthetic give no '{key}'"
     else:
         params[key] = value
         kind = "whole number of at least 1" if key in ("units_per_load", "dummies") else "positive length in um"

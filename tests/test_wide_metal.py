@@ -8,14 +8,13 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT
+from conftest import FAULTS, ROOT, patched_tree
 from ovate_cells.checks import wide_metal
 from ovate_cells.checks.common import LAYER_MAP, rule_decks
 
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "measure" / "wide_metal.toml").read_text())["case"]
 BY_NAME = {case["name"]: case for case in CASES}
 KIT_DECK = "libs.tech/klayout/tech/drc/ihp-sg13g2.drc"
-FAULTS = ROOT / "tests" / "faults"
 WINDOW = 2.0                # multiple of the limit out to which the smallest space is reported
 
 # layer numbers and rules as the kit's layer map and rule table give them
@@ -419,17 +418,6 @@ def own_lines(case):
 
 
 # PLANTED FAULTS
-def module_copy(tmp_path, patch=None):
-    tree = tmp_path / "tree"
-    shutil.copytree(ROOT / "ovate_cells", tree / "ovate_cells", ignore=shutil.ignore_patterns("__pycache__"))
-    if patch:
-        with open(FAULTS / patch) as handle:
-            result = subprocess.run(["patch", "-p1", "--batch", "--fuzz=0", "--no-backup-if-mismatch"], cwd=tree,
-                                    stdin=handle, capture_output=True, text=True, timeout=60)
-        assert result.returncode == 0, f"{patch} no longer applies to ovate_cells:\n{result.stdout}{result.stderr}"
-    return tree
-
-
 def run_copy(tree, gds):
     """The measurement of the copy in tree on gds, with the path of the module that ran on its first line."""
     script = ("import sys\n"
@@ -449,8 +437,8 @@ def run_copy(tree, gds):
 def test_planted_fault_changes_the_case(patch, case, caught, missed, tmp_path):
     assert "deliberate test bug" in (FAULTS / patch).read_text().splitlines()[0].lower()
     gds = write_case(BY_NAME[case], tmp_path / "case.gds")
-    for tree, code, line in ((module_copy(tmp_path / "clean"), 1, caught),
-                             (module_copy(tmp_path / "faulty", patch), 0, missed)):
+    for tree, code, line in ((patched_tree(tmp_path / "clean"), 1, caught),
+                             (patched_tree(tmp_path / "faulty", patch), 0, missed)):
         result = run_copy(tree, gds)
         lines = result.stdout.splitlines()
         assert lines and lines[0] == str(tree / "ovate_cells" / "checks" / "wide_metal.py"), result.stdout

@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 from pathlib import Path
@@ -23,6 +24,30 @@ def report(tool, results, failure):
         sys.stderr.write(f"ERROR: {tool}: {len(failed)} of {len(results)} {failure}\n")
         return 1
     return 0
+
+
+# PARAMETERS
+def whole(params, key, least=1, default=None):
+    """A whole-number parameter of the cell; missing, text, a bool or under least cannot be checked."""
+    if key not in params and default is None:
+        raise CheckError(f"the parameters of {params.get('cell')} give no '{key}'")
+    value = params.get(key, default)
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise CheckError(f"{key} = {value!r} in the parameters of {params.get('cell')} is not a whole number "
+                         f"of at least {least}")
+    return value
+
+
+def size_nm(params, key):
+    """A length parameter in um, as whole nm."""
+    if key not in params:
+        raise CheckError(f"the parameters of {params.get('cell')} give no '{key}'")
+    value = params[key]
+    if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+            or round(value * 1000) < 1):
+        raise CheckError(f"{key} = {value!r} in the parameters of {params.get('cell')} is not a positive length "
+                         f"in um")
+    return round(value * 1000)
 
 
 # GDS

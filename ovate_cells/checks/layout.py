@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ovate_cells.checks.common import CheckError, read_gds, report
+from ovate_cells.checks.common import CheckError, read_gds, report, whole
 from ovate_cells.layout.common import GRID, LAYERS
 
 TOLERANCE_NM = GRID * 1000      # one grid step
@@ -81,15 +81,6 @@ def load(gds_path, params_path):
     layout, top = read_gds(gds_path, params.get("cell"))
     top.flatten(-1, True)
     return layout, top, params
-
-
-def whole(params, key, least=1, default=None):
-    if key not in params and default is None:
-        raise CheckError(f"the parameters of {params.get('cell')} have no '{key}'")
-    value = params.get(key, default)
-    if isinstance(value, bool) or not isinstance(value, int) or value < least:
-        raise CheckError(f"{key} = {value!r} in the parameters is not a whole number of at least {least}")
-    return value
 
 
 def expected_dummies(params):

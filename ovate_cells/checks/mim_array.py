@@ -1,10 +1,9 @@
-import math
 import statistics
 from dataclasses import dataclass
 
 from ovate_cells.layout.common import LAYERS
 
-from .common import CheckError
+from .common import CheckError, size_nm, whole
 from .layout import TOLERANCE_NM, Result, um
 
 CONDUCTORS = ("MIM", "Vmim", "TopMetal1", "TopVia1", "Metal5")
@@ -73,28 +72,6 @@ def index(groups, value):
     return next(number for number, group in enumerate(groups) if value in group)
 
 
-# PARAMETERS
-def count_of(params, key):
-    if key not in params:
-        raise CheckError(f"the parameters of {params.get('cell')} give no {key}")
-    value = params[key]
-    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-        raise CheckError(f"{key} = {value!r} in the parameters of {params.get('cell')} is not a whole number "
-                         f"of at least 1")
-    return value
-
-
-def size_nm(params, key):
-    if key not in params:
-        raise CheckError(f"the parameters of {params.get('cell')} give no {key}")
-    value = params[key]
-    if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
-            or round(value * 1000) < 1):
-        raise CheckError(f"{key} = {value!r} in the parameters of {params.get('cell')} is not a positive length "
-                         f"in um")
-    return round(value * 1000)
-
-
 # CHECKS
 def pitch_result(axis, pairs):
     """Neighbouring unit centres along one axis, all at one pitch within one grid step. pairs holds
@@ -115,7 +92,7 @@ def results(layout, top, params):
     ports = params.get("ports")
     if not isinstance(ports, list) or len(ports) != 2:
         raise CheckError(f"the parameters of {params.get('cell')} name no top and bottom plate ports")
-    wanted, dummy_count = count_of(params, "units"), count_of(params, "dummies")
+    wanted, dummy_count = whole(params, "units"), whole(params, "dummies")
     size = size_nm(params, "unit_w_um"), size_nm(params, "unit_l_um")
     top_net, bottom_net = ports
 

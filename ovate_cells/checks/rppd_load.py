@@ -1,8 +1,7 @@
-import math
 import statistics
 from dataclasses import dataclass
 
-from ovate_cells.checks.common import CheckError
+from ovate_cells.checks.common import CheckError, size_nm, whole
 from ovate_cells.checks.layout import PIN_TEXT, TOLERANCE_NM, Result, centroid, ties, um
 from ovate_cells.layout.common import LAYERS
 
@@ -37,27 +36,6 @@ def loads_of(params):
             or not all(isinstance(name, str) and name for name in loads)):
         raise CheckError(f"the parameters of {params.get('cell')} name no two 'loads' ({loads!r})")
     return tuple(loads)
-
-
-def count_of(params, key):
-    if key not in params:
-        raise CheckError(f"the parameters of {params.get('cell')} give no {key}")
-    value = params[key]
-    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-        raise CheckError(f"{key} = {value!r} in the parameters of {params.get('cell')} is not a whole number "
-                         f"of at least 1")
-    return value
-
-
-def size_nm(params, key):
-    if key not in params:
-        raise CheckError(f"the parameters of {params.get('cell')} give no {key}")
-    value = params[key]
-    if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
-            or round(value * 1000) < 1):
-        raise CheckError(f"{key} = {value!r} in the parameters of {params.get('cell')} is not a positive length "
-                         f"in um")
-    return round(value * 1000)
 
 
 def _region(layout, top, layer):
@@ -304,7 +282,7 @@ def enclosure_results(layout, top, units):
 
 def results(layout, top, params):
     loads = loads_of(params)
-    per_load, dummies = count_of(params, "units_per_load"), count_of(params, "dummies")
+    per_load, dummies = whole(params, "units_per_load"), whole(params, "dummies")
     size = size_nm(params, "unit_w_um"), size_nm(params, "unit_l_um")
     units = extract(layout, top)
     if not units:
