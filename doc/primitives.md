@@ -247,31 +247,35 @@ Our own row rppd_hand holds the extracted loads within 1 % of the hand figure at
 `python -m ovate_cells.checks.layout CELL.gds CELL.json`, run by `make` on every built GDS, reads only the GDS and the cell's parameter file and prints one line for each check with the figure it measured. It extracts the transistors (Activ under GatPoly, nmos outside pSD and NWell, pmos in both) and their nets through Cont, Metal1, Via1, Metal2, Via2 and Metal3 with KLayout, and names every net from the port labels. A device is named by the labelled net on one side of its channel, and a device whose drain has no label (a cascode's middle node) takes the name reached through the device above it. It then checks:
 
 - centroids: every device of a matched group (the mirror's IREF and outputs, the pair's D1 and D2, the cascoded mirror's units by output and level) has its gate-area centroid within one 5 nm grid step of every other in x and y;
-- dummies: the devices with source, gate and drain on one net are dummies, and the outermost device at both ends of every row is one, as is every device of the top and bottom rows of an array;
+- dummies: the devices with source, gate and drain on one net are dummies, and the outermost `dummies_per_end` units at both ends of every row are dummies, as are that many whole rows at the top and bottom of an array, so an array of `rows` rows is drawn with exactly rows + 2 · dummies_per_end rows;
+- dummy count: the dummy gates found equal the ones the generator draws from the parameters (dummies · ng_unit for a tail mirror, 2 · dummies_per_end · (ng_unit + ng_cascode) for a cascoded mirror, 2 · dummies_per_end · ng_unit for a MOS pair);
+- unit pitch: the gates are grouped into units by the Activ that holds them, and every step between neighbouring units of a row lies within one grid step of the row's median step, so a unit or dummy moved along its row fails;
 - rings: the tie Activ of every ring is one polygon with one hole for each enclosed region (two for the HBT pair's eight), its Metal1 has the same holes, every other Activ lies in a hole, and no stretch of the ring is longer than two contact pitches (0.68 µm) without a contact.
 
-It exits 1 when a check fails and 2 when it cannot run (a missing or garbled GDS or parameter file, no kind, a wrong cell name, the kit's rules unreadable). Three deliberate test bugs in `tests/faults` (a ring with a 0.5 µm cut, the last active unit of tail_mirror_s moved one pitch, its rightmost dummy left out) are applied to a copy of the generators by `tests/test_layout_check.py`, and the check fails on each and passes on the unpatched copy. The test also compares the check's centroid of a 2 × 2 ABBA placement with one computed from the coordinates written in it.
+It exits 1 when a check fails and 2 when it cannot run (a missing or garbled GDS or parameter file, no kind, a wrong cell name, a `rows`, `dummies`, `dummies_per_end`, `ng_unit` or `ng_cascode` that is missing or not a whole number, the kit's rules unreadable). Four deliberate test bugs in `tests/faults` (a ring with a 0.5 µm cut, the last active unit of tail_mirror_s moved one pitch, its rightmost dummy left out, and that dummy drawn 1 µm to the left) are applied to a copy of the generators by `tests/test_layout_check.py`, and the check fails on each and passes on the unpatched copy. The test also compares the check's centroid of a 2 × 2 ABBA placement with one computed from the coordinates written in it.
 
-The check misses a cut through an inner bar of a MOS cell's ring that merges two holes while every device stays enclosed, because it fixes the hole count only for the HBT pair and the standalone rings.
+The check misses a cut through an inner bar of a MOS cell's ring that merges two holes while every device stays enclosed, because it fixes the hole count only for the HBT pair and the standalone rings. It also does not compare the number of matched gates with the units and fingers in the parameters.
 
-The passive arrays have checks of their own. In a MIM array each unit is a MIM shape, an active unit is one whose top plate reaches TOP, and the check holds the active units' centroid at the array's centre within one grid step and a dummy in every place of the outer ring. In an rppd load each unit is a resistor body, named by the load its ends reach (an inner series node takes the name of the labelled net it leads to), and the check holds both loads' centroids within one grid step, their unit counts equal and a dummy at both ends of the row, with the ring around every body.
+The passive arrays have checks of their own. In a MIM array each unit is a MIM shape, an active unit is one whose top plate reaches TOP, and the check holds the active units' centroid at the array's centre within one grid step, a dummy in every place of the outer ring, as many dummies as the `dummies` parameter, and the unit pitch along every row and every column within one grid step of its median. In an rppd load each unit is a resistor body of the parameters' unit size, named by the load its ends reach (an inner series node takes the name of the labelled net it leads to). The check holds both loads' centroids within one grid step, their unit counts equal, a dummy at both ends of the row, as many dummies as the `dummies` parameter, the body pitch along the row (widest less narrowest step at most one grid step), and the bottom and top edges of the bodies along the row within one grid step of each other, with the ring around every body. A body of another size, such as two dummy bodies merged by a moved dummy, is counted as neither a unit nor a dummy. A missing or garbled unit count, unit size or dummy count stops either check with exit 2. The deliberate test bug `rppd_dummy_moved.patch` moves the second dummy from the right of rppd_wide 1 µm toward the end, which merged two dummy bodies and passed every check, DRC and LVS before the count and the pitch were checked, and `rppd_dummy_raised.patch` raises the same dummy 50 nm, which fails only on the level line.
 
 ## Own measurements
 
 Two rules of the kit are measured by our own KLayout scripts on every GDS that `make` builds, beside the kit's DRC that signoff runs. They never decide the sign-off. Both read their limits and layer numbers from the kit's DRC rule table and layer definitions, and print the figure they found and where.
 
-- `python -m ovate_cells.checks.lu_b CELL.gds` measures LU.b: every point of N+ Activ in the p-well (Activ without pSD, outside NWell, as the kit's deck derives it, because nSD is rarely drawn) must lie within 20 µm of a substrate tie (pSD Activ contacted to Metal1). It prints the largest distance over every point of the area, at most 0.5 nm under the true figure. The kit's deck fails only an N+ shape with no part within reach, so ours is the stricter of the two, and four planted cases that ours fails pass the kit's deck.
-- `python -m ovate_cells.checks.wide_metal CELL.gds` measures the wide-metal spacing rules M1.e and M1.f, Mn.e and Mn.f on Metal2 to Metal5, and TM2.bR. It prints the smallest space beside a wide line over a long enough parallel run, per rule.
+- `python -m ovate_cells.checks.lu_b CELL.gds` measures LU.b: every point of N+ Activ in the p-well must lie within 20 µm of a substrate tie (pSD Activ in the p-well, contacted to Metal1). Both are derived as the kit's deck derives them: N+ is Activ without pSD or nSD:block, because the n+ implant is the default and nSD is rarely drawn, and the p-well is the cell less PWell:block, NWell and the 1 nm inner border of DigiSub. It prints the largest distance over every point of the area, at most 0.5 nm under the true figure. The kit's deck fails only an N+ shape with no part within reach, so ours is the stricter of the two, and four planted cases that ours fails pass the kit's deck.
+- `python -m ovate_cells.checks.wide_metal CELL.gds` measures the wide-metal spacing rules M1.e and M1.f, Mn.e and Mn.f on Metal2 to Metal5, and TM2.bR. It prints the smallest space beside a wide line over a long enough parallel run, per rule. A line exactly as wide as a rule's width is not wide, as in the kit's deck, and TopMetal2 under the inductor marker is left out of the wide lines of TM2.bR but not of their neighbours.
 
-The planted cases are small layouts described in `tests/cases/measure` that the tests draw: an N+ area 20.5 µm from its tie fails and one at 19.5 µm passes, a Metal2 line 0.4 µm wide at 0.23 µm over a 1.1 µm run fails and at 0.24 µm passes, a 10.1 µm Metal3 pair at 0.59 µm fails, and a TopMetal2 pair at 4.9 µm over 51 µm fails. Each printed distance is compared with the one the test computes from the coordinates it wrote.
+Either measurement stops with exit 2 when the cell holds no shape on any layer it reads, or when a rule value in the kit's table is not a positive number. The MIM arrays are drawn on Metal5 and above only, so make does not ask LU.b of them.
+
+The planted cases are small layouts described in `tests/cases/measure` that the tests draw: an N+ area 20.5 µm from its tie fails and one at 19.5 µm passes, a Metal2 line 0.4 µm wide at 0.23 µm over a 1.1 µm run fails and at 0.24 µm passes, a 10.1 µm Metal3 pair at 0.59 µm fails, and a TopMetal2 pair at 4.9 µm over 51 µm fails. Each printed distance is compared with the one the test computes from the coordinates it wrote. The LU.b cases include worst points that lie at neither a corner nor a box centre (the middle of a bar between two ties, 21.5 µm, and a ring's hole centred off the N+ box), N+ under PWell:block and nSD:block, ties under PWell:block and in NWell, and ties cut by a DigiSub edge, where only the contacted part counts. Four deliberate test bugs (`tests/faults/lu_b_*.patch`: no square split, and each derived layer dropped) each turn at least one verdict, and so does one for the wide-metal script (`wide_metal_ind_neighbours.patch`, marked metal dropped from the neighbours as well).
 
 The kit's deck does not flag a wide line that faces another wide line. Its rules take the space from all metal to the wide part, and the wide shape's own copy in the metal layer shields every wide-against-wide pair. Run alone on our planted cases, the deck (`klayout -b -r ihp-sg13g2.drc` with the metal tables) missed two 0.4 µm Metal2 lines 0.23 µm apart, a 10.1 µm Metal3 pair 0.59 µm apart and a 5.1 µm TopMetal2 pair 4.9 µm apart, and caught each rule for a wide line beside a narrow one. Our script measures both. On the built cells the two agree, and the closest wide-against-wide pairs are 0.3 µm apart on Metal2 (the drain straps of the pairs and mirrors), against 0.24 µm.
 
-On commit {C} the largest LU.b distance is 10.16 µm (cascode_mirror_ix), and the smallest wide-metal spaces are 0.22 µm on Metal1 (the rppd stubs, at the limit of 0.22 µm), 0.30 µm on Metal2 and 0.40 µm on Metal3. No cell has a wide line on Metal4, Metal5 or TopMetal2.
+On commit 03669b7 (make checks) the largest LU.b distance is 10.16 µm (cascode_mirror_ix), and the smallest wide-metal spaces are 0.22 µm on Metal1 (the rppd stubs, at the limit of 0.22 µm), 0.30 µm on Metal2 and 0.40 µm on Metal3. No cell has a wide line on Metal4, Metal5 or TopMetal2.
 
 ## Cells
 
-Every size of every primitive passes the kit's DRC and LVS with sizes through `signoff run signoff/primitives.toml`, and the layout check and both measurements pass on all of them. The areas are the signoff report's CELL.area_um2 on commit {C}.
+Every size of every primitive passes the kit's DRC and LVS with sizes through `signoff run signoff/primitives.toml`, and the layout check and both measurements pass on all of them. The areas are the signoff report's CELL.area_um2 on commit 1468c47.
 
 | Cell | Kind | Size | Area |
 |---|---|---|---|
