@@ -373,9 +373,9 @@ def hand_rout_mohm(params):
     return gms * (cascode.va_v / per_output) * (unit.va_v / per_output) / 1e6
 
 
-# The table's VA comes from |VDS| = 0.6 and 0.7 V and is held at its IC 10 value above IC 10. The mirror units
-# here run at 0.3 to 0.45 V, where ngspice gives the Itot unit a VA of 11 V against the table's 34 V, so a cell
-# may read up to about 4 times under the hand value and not much over it.
+# The table's VA is taken at |VDS| = 0.6 V and held at its IC 30 value above IC 30. The mirror units here run
+# at 0.3 to 0.45 V, where ngspice gives the Itot unit a VA of 11 V against the table's 31 V, so a cell may read
+# up to about 3 times under the hand value and not much over it.
 @pytest.mark.parametrize("cell", sorted(BY_NAME))
 def test_output_resistance_against_sizing(netlists, run_dir, cell):
     params = BY_NAME[cell]

@@ -82,10 +82,11 @@ def test_report_prints_the_paper_column():
     assert lines[3].split()[-4:] == ["none", "10", "to", "10"]
 
 
-# The verdicts that moved with the model's capacitance and the eight VA points, held to an operating point of the
-# same 100 uA device on its drawn fingers.
+# The verdicts that moved with the model's capacitance, the eight VA points and the centred gds, held to an
+# operating point of the same 100 uA device on its drawn fingers.
 VERDICT_CASES = [("gain", 1.0, 0.3, False), ("gain", 5.0, 30.0, True), ("fti", 1.0, 3.0, True),
-                 ("fti", 0.5, 0.1, True)]
+                 ("fti", 0.5, 0.1, True), ("gain", 1.0, 0.2, False), ("gain", 2.0, 10.0, False),
+                 ("gain", 3.0, 30.0, False)]
 
 
 @pytest.mark.parametrize("name, l_um, ic, met", VERDICT_CASES)

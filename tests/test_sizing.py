@@ -1,5 +1,6 @@
 import csv
 import math
+import re
 
 import numpy as np
 import pytest
@@ -8,8 +9,8 @@ from ovate_cells.sizing import KitError, SimulationError, SizingError, check_fin
 from ovate_cells.sizing import early_voltage, gate_capacitance
 from ovate_cells.sizing import extract as extraction
 from ovate_cells.sizing.core import EXTRACTED_IC, TABLE, gate_bulk_cap, gate_source_cap, read_table, vdsat
-from ovate_cells.sizing.extract import (SWEEP_START, SWEEP_STEP, SWEEP_STOP, SWEEP_VDS_STEP, extract, fit_i0_n,
-                                        gate_capacitances)
+from ovate_cells.sizing.extract import (GDS_RELTOL, GDS_STEP, SWEEP_FINGERS, SWEEP_START, SWEEP_STEP, SWEEP_STOP,
+                                        SWEEP_VDS, extract, fit_i0_n, gate_capacitances, polarity, sweep_deck)
 from ovate_cells.sizing.ngspice import read_wrdata, run_deck
 from ovate_cells.sizing.operating_point import simulate
 from ovate_cells.sizing.oxide import oxide_capacitance
@@ -279,23 +280,30 @@ SYNTHETIC_VA_V = 5.0
 SYNTHETIC_CAP_F = 20e-15      # on the 2 x 10 um by 1 um sweep device, so 1 fF/um2
 
 
-def _write_sweeps(folder, threshold=0.3, cgb_scale=0.0, early_v=SYNTHETIC_VA_V, rows=None, vds_rows=None,
-                  garble=None):
+def _write_sweeps(folder, threshold=0.3, cgb_scale=0.0, early_v=SYNTHETIC_VA_V, bend=0.0, rows=None, low_rows=None,
+                  high_rows=None, missing=None, garble=None):
     ut = thermal_voltage(27.0)
     vgs = SWEEP_START + SWEEP_STEP * np.arange(round((SWEEP_STOP - SWEEP_START) / SWEEP_STEP) + 1)
     q = np.logspace(-10, 1.6, 5000)
     charge = np.exp(np.interp(vgs, threshold + 1.3 * ut * (2 * q + np.log(q)), np.log(q)))
     current = 0.7e-6 * 20.0 * (charge * charge + charge)
-    current_vds = current * (1 + SWEEP_VDS_STEP / early_v)
+
+    # ID (1 + dV/VA - bend dV^2) about SWEEP_VDS, whose slope at SWEEP_VDS is ID/VA for any bend
+    def side(offset):
+        return current * (1 + offset / early_v - bend * offset ** 2)
     cgs = np.full_like(vgs, SYNTHETIC_CAP_F)
     cgb = cgs * cgb_scale
-    lines = [f" {v:.9e} {i:.9e} {v:.9e} {c:.9e} {v:.9e} {b:.9e}" for v, i, c, b in zip(vgs, current, cgs, cgb)]
+    files = {"sweep.txt": [f" {v:.9e} {i:.9e} {v:.9e} {c:.9e} {v:.9e} {b:.9e}"
+                           for v, i, c, b in zip(vgs, current, cgs, cgb)][:rows],
+             "sweep_low.txt": [f" {v:.9e} {i:.9e}" for v, i in zip(vgs, side(-GDS_STEP))][:low_rows],
+             "sweep_high.txt": [f" {v:.9e} {i:.9e}" for v, i in zip(vgs, side(GDS_STEP))][:high_rows]}
     if garble is not None:
-        lines[garble] = lines[garble].replace("e", "x", 1)
+        name, line = garble
+        files[name][line] = files[name][line].replace("e", "x", 1)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sweep.txt").write_text("\n".join(lines[:rows]) + "\n")
-    (folder / "sweep_vds.txt").write_text("".join(f" {v:.9e} {i:.9e}\n" for v, i in zip(vgs[:vds_rows],
-                                                                                        current_vds[:vds_rows])))
+    for name, lines in files.items():
+        if name != missing:
+            (folder / name).write_text("\n".join(lines) + "\n")
 
 
 @pytest.fixture
@@ -319,16 +327,25 @@ def test_extraction_of_written_sweeps(fake_sweeps, run_dir):
         assert float(row[f"cg_ic{ic:g}_ff_um2"]) == pytest.approx(1.0, rel=1e-3)
 
 
-def test_extraction_of_a_garbled_sweep(fake_sweeps, run_dir):
-    fake_sweeps["garble"] = 400
-    with pytest.raises(SimulationError, match="sweep.txt:401: unparsed line"):
+@pytest.mark.parametrize("name", ["sweep.txt", "sweep_low.txt", "sweep_high.txt"])
+def test_extraction_of_a_garbled_sweep(fake_sweeps, run_dir, name):
+    fake_sweeps["garble"] = (name, 400)
+    with pytest.raises(SimulationError, match=f"^{re.escape(name)}:401: unparsed line"):
         extract("sg13_lv_nmos", "mos_tt", 27.0, 1.0, run_dir, 10.0)
 
 
-@pytest.mark.parametrize("rows, vds_rows, message", [(12, 12, "too few points"), (None, 700, "differ in length"),
-                                                     (1, None, "holds 1 rows")])
-def test_extraction_of_a_short_sweep(fake_sweeps, run_dir, rows, vds_rows, message):
-    fake_sweeps.update(rows=rows, vds_rows=vds_rows)
+@pytest.mark.parametrize("name", ["sweep.txt", "sweep_low.txt", "sweep_high.txt"])
+def test_extraction_of_a_missing_sweep(fake_sweeps, run_dir, name):
+    fake_sweeps["missing"] = name
+    with pytest.raises(SimulationError, match=f"ngspice wrote no {re.escape(name)}$"):
+        extract("sg13_lv_nmos", "mos_tt", 27.0, 1.0, run_dir, 10.0)
+
+
+@pytest.mark.parametrize("rows, low_rows, high_rows, message", [
+    (12, 12, 12, "too few points"), (None, 700, None, "three sweeps .* differ in length"),
+    (None, None, 700, "three sweeps .* differ in length"), (1, None, None, "holds 1 rows")])
+def test_extraction_of_a_short_sweep(fake_sweeps, run_dir, rows, low_rows, high_rows, message):
+    fake_sweeps.update(rows=rows, low_rows=low_rows, high_rows=high_rows)
     with pytest.raises(SimulationError, match=message):
         extract("sg13_lv_nmos", "mos_tt", 27.0, 1.0, run_dir, 10.0)
 
@@ -352,6 +369,32 @@ def test_extraction_of_a_falling_output_current(fake_sweeps, run_dir):
     fake_sweeps["early_v"] = -SYNTHETIC_VA_V
     with pytest.raises(SimulationError, match="output conductance is not positive"):
         extract("sg13_lv_nmos", "mos_tt", 27.0, 1.0, run_dir, 10.0)
+
+
+# this bend makes a forward difference from SWEEP_VDS to 0.1 V above read VA 17 % high, or low with its sign turned
+FORWARD_BEND = (1 - 1 / 1.17) / (0.1 * SYNTHETIC_VA_V)
+
+
+@pytest.mark.parametrize("bend", [FORWARD_BEND, -FORWARD_BEND], ids=["falling", "rising"])
+def test_extraction_takes_gds_at_the_middle_sweep(fake_sweeps, run_dir, bend):
+    fake_sweeps["bend"] = bend
+    row = extract("sg13_lv_nmos", "mos_tt", 27.0, 1.0, run_dir, 10.0)
+    for ic in EXTRACTED_IC:
+        assert float(row[f"va_ic{ic:g}_v"]) == pytest.approx(SYNTHETIC_VA_V, rel=1e-3)
+
+
+@pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
+def test_sweep_deck_tightens_only_the_side_sweeps(model):
+    sign = polarity(model)
+    lines = sweep_deck(model, "mos_tt", 27.0, 1.0, 10.0).splitlines()
+    sweeps = [k for k, line in enumerate(lines) if line.startswith("dc VG ")]
+    written = [line.split()[1] for line in lines if line.startswith("wrdata ")]
+    assert f"VD d 0 {sign * SWEEP_VDS}" in lines
+    assert written == ["sweep.txt", "sweep_low.txt", "sweep_high.txt"]
+    assert len(sweeps) == 3
+    assert sweeps[0] < lines.index(f"option reltol={GDS_RELTOL:g}") < sweeps[1]
+    assert lines[sweeps[1] - 1] == f"alter VD {sign * (SWEEP_VDS - GDS_STEP):g}"
+    assert lines[sweeps[2] - 1] == f"alter VD {sign * (SWEEP_VDS + GDS_STEP):g}"
 
 
 def _ic_sweep(low, high):
@@ -476,6 +519,47 @@ def test_table_matches_fresh_extraction(run_dir):
         assert float(row[f"cg_ic{ic:g}_ff_um2"]) * 1e-3 == pytest.approx(tech.cg_f_m2[k], rel=0.01)
 
 
+def _model_early_voltages(run_dir, model, section, temp_c, l_um, w_finger_um, i0):
+    """ID / gds along the sweep at SWEEP_VDS, with gds the model's own, at each IC of EXTRACTED_IC."""
+    sign = polarity(model)
+    gds = f"@n.xm1.n{model}[gds]"
+    deck = f"""* {model} gds along the sweep
+.lib cornerMOSlv.lib {section}
+XM1 d g 0 0 {model} w={SWEEP_FINGERS * w_finger_um:.4f}u l={l_um}u ng={SWEEP_FINGERS}
+VD d 0 {sign * SWEEP_VDS}
+VG g 0 0
+.option temp={temp_c} tnom=27
+.control
+set num_threads=1
+save all {gds}
+dc VG {sign * SWEEP_START} {sign * SWEEP_STOP} {sign * SWEEP_STEP}
+wrdata gds.txt {"-i(VD)" if sign > 0 else "i(VD)"} {gds}
+.endc
+.end
+"""
+    vgs, (current, conductance) = read_wrdata(run_deck(deck, run_dir) / "gds.txt", 2)
+    order = np.argsort(sign * vgs)
+    current, conductance = current[order], conductance[order]
+    return extraction._along_sweep(current / (i0 * SWEEP_FINGERS * w_finger_um / l_um), current / conductance,
+                                   "model gds")
+
+
+# The forward difference to 0.7 V read these rows 2.5 to 23 % high. On the third, a side sweep at the default
+# reltol read VA at IC 0.1 17 % low.
+MODEL_GDS_ROWS = [("sg13_lv_pmos", "mos_tt", 27.0, 1.0, 10.0), ("sg13_lv_pmos", "mos_tt", 27.0, 5.0, 10.0),
+                  ("sg13_lv_pmos", "mos_tt", 85.0, 0.5, 0.5), ("sg13_lv_nmos", "mos_tt", 27.0, 1.0, 10.0)]
+
+
+@pytest.mark.parametrize("row", MODEL_GDS_ROWS, ids=lambda row: "_".join(f"{field:g}" if isinstance(field, float)
+                                                                          else field for field in row))
+def test_early_voltage_against_the_model_gds(tmp_path, row):
+    model, section, temp_c, l_um, w_finger_um = row
+    extracted = extract(model, section, temp_c, l_um, tmp_path / "extract", w_finger_um)
+    reference = _model_early_voltages(tmp_path / "model", *row, float(extracted["i0_ua"]) * 1e-6)
+    for ic, value in zip(EXTRACTED_IC, reference):
+        assert float(extracted[f"va_ic{ic:g}_v"]) == pytest.approx(value, rel=0.01), f"IC {ic:g}"
+
+
 OP_CASES = [(model, ic) for model in ("sg13_lv_nmos", "sg13_lv_pmos") for ic in (0.1, 1.0, 10.0)]
 
 
@@ -509,13 +593,10 @@ def test_paper_bandwidth_reads_under_the_model(model, ic, run_dir):
     assert 0.5 < ratio < 0.8
 
 
-# With VA at IC 0.1, 1 and 10 only, the nmos gain read 7 to 29 % off at these cases. The pmos misses come from
-# VA, taken as the 0.6 to 0.7 V forward difference, which reads high where gds still falls at 0.6 V, and at
-# IC 30 from gm/ID as well.
+# VA comes within 0.2 % of PSP at every case here. The remaining miss is gm/ID from the EKV relation, which
+# reads the pmos at IC 30 high by 5.6 % at L = 5 um and 7.9 % at L = 1 um.
 GAIN_MISSES = {
-    ("sg13_lv_pmos", 5.0, 0.3): "table gain 1628 V/V against PSP 1510 V/V (+7.8 %), VA 8 % high",
-    ("sg13_lv_pmos", 1.0, 30.0): "table gain 87.0 V/V against PSP 69.6 V/V (+25 %), VA 16 % and gm/ID 8 % high",
-    ("sg13_lv_pmos", 5.0, 30.0): "table gain 257 V/V against PSP 209 V/V (+23 %), VA 17 % and gm/ID 6 % high",
+    ("sg13_lv_pmos", 1.0, 30.0): "table gain 75.2 V/V against PSP 69.6 V/V (+8.0 %), VA +0.1 % and gm/ID 7.9 % high",
 }
 
 
@@ -533,3 +614,11 @@ def test_intrinsic_gain_between_table_points(model, l_um, ic, run_dir):
     size = size_mos(20e-6, l_um, ic, model=model)
     point = simulate(size, 0.6, run_dir)
     assert size.intrinsic_gain == pytest.approx(point.gm_s / point.gds_s, rel=0.07)
+
+
+# the forward difference to 0.7 V read these 3 to 17 % high
+@pytest.mark.parametrize("model, l_um, ic", [case.values for case in GAIN_CASES])
+def test_early_voltage_between_table_points(model, l_um, ic, run_dir):
+    size = size_mos(20e-6, l_um, ic, model=model)
+    point = simulate(size, 0.6, run_dir)
+    assert size.va_v == pytest.approx(point.ids_a / point.gds_s, rel=0.02)

@@ -22,12 +22,24 @@ SWEEP_START = -0.3          # below 0 V, where the steepest slope lies at fast a
 SWEEP_STOP = 1.2
 SWEEP_STEP = 0.002
 SWEEP_VDS = 0.6
-SWEEP_VDS_STEP = 0.1        # second sweep for the output conductance
+
+# gds is centred on SWEEP_VDS, from sweeps GDS_STEP below and above. At 25 mV the pmos gds at IC 30 reads at
+# most 0.3 % high against the model's own, where 50 mV left 1.3 % and 100 mV 5.6 %.
+GDS_STEP = 0.025
+
+# At the default reltol of 1e-3 a single sweep point can settle 0.1 % off, which moved one VA point by up to 17 %
+# across the 50 mV difference. The two side sweeps run tighter, after the SWEEP_VDS sweep, so n, I0 and the
+# capacitance keep the default.
+GDS_RELTOL = 1e-6
+
 TABLE = Path(__file__).parent / "tables" / "mos_i0_n.csv"
-METHOD = ("two VGS sweeps from -0.3 to 1.2 V (2 mV steps) of a two-finger device at |VDS| = 0.6 and 0.7 V; "
+METHOD = ("three VGS sweeps from -0.3 to 1.2 V (2 mV steps) of a two-finger device at |VDS| = "
+          f"{SWEEP_VDS:g}, {SWEEP_VDS - GDS_STEP:g} and {SWEEP_VDS + GDS_STEP:g} V; "
           "n from the steepest subthreshold slope, I0 the median of ID/(IC W/L) over 0.3 < IC < 3 "
-          "with IC from the EKV gm/ID relation; at IC = ID/(I0 W/L) of "
-          + ", ".join(f"{ic:g}" for ic in EXTRACTED_IC) + ": VA = ID/gds from the two sweeps and "
+          f"with IC from the EKV gm/ID relation, both along the |VDS| = {SWEEP_VDS:g} V sweep; at IC = ID/(I0 W/L) of "
+          + ", ".join(f"{ic:g}" for ic in EXTRACTED_IC) + f": VA = ID/gds at |VDS| = {SWEEP_VDS:g} V, with gds "
+          f"the centred difference of the {SWEEP_VDS - GDS_STEP:g} and {SWEEP_VDS + GDS_STEP:g} V sweeps "
+          f"(run at reltol {GDS_RELTOL:g}), and "
           "cg = (cgs + cgb)/(W L), the model's operating-point capacitances along the |VDS| = 0.6 V sweep; "
           "ioff the drain current per square at VGS = 0 and |VDS| = 0.6 V")
 
@@ -51,9 +63,13 @@ set num_threads=1
 save all {caps}
 dc VG {sign * SWEEP_START} {sign * SWEEP_STOP} {sign * SWEEP_STEP}
 wrdata sweep.txt {probe} {caps}
-alter VD {sign * (SWEEP_VDS + SWEEP_VDS_STEP)}
+option reltol={GDS_RELTOL:g}
+alter VD {sign * (SWEEP_VDS - GDS_STEP):g}
 dc VG {sign * SWEEP_START} {sign * SWEEP_STOP} {sign * SWEEP_STEP}
-wrdata sweep_vds.txt {probe}
+wrdata sweep_low.txt {probe}
+alter VD {sign * (SWEEP_VDS + GDS_STEP):g}
+dc VG {sign * SWEEP_START} {sign * SWEEP_STOP} {sign * SWEEP_STEP}
+wrdata sweep_high.txt {probe}
 .endc
 .end
 """
@@ -101,13 +117,16 @@ def _along_sweep(ic, values, name):
     return [float(np.interp(np.log(target), np.log(ic[used]), values[used])) for target in EXTRACTED_IC]
 
 
-def early_voltages(current, current_vds, i0, w_over_l):
-    """VA = ID / gds at each IC of EXTRACTED_IC, from two sweeps SWEEP_VDS_STEP apart."""
-    current = np.asarray(current, dtype=float)
-    current_vds = np.asarray(current_vds, dtype=float)
-    if len(current_vds) != len(current):
-        raise SimulationError("the two sweeps differ in length")
-    gds = (current_vds - current) / SWEEP_VDS_STEP
+def early_voltages(current, current_low, current_high, i0, w_over_l):
+    """VA = ID / gds at each IC of EXTRACTED_IC, with gds centred on the SWEEP_VDS sweep.
+
+    The pmos gds still falls steeply at 0.6 V, so a forward difference to 0.7 V read its VA up to 17 % high.
+    """
+    current, current_low, current_high = (np.asarray(values, dtype=float)
+                                          for values in (current, current_low, current_high))
+    if not len(current_low) == len(current_high) == len(current):
+        raise SimulationError("the three sweeps differ in length")
+    gds = (current_high - current_low) / (2 * GDS_STEP)
     with np.errstate(divide="ignore", invalid="ignore"):
         early = np.where(gds > 0, current / gds, -1.0)
     return _along_sweep(current / (i0 * w_over_l), early, "output conductance")
@@ -123,25 +142,26 @@ def gate_capacitances(current, cgs, cgb, i0, w_over_l, area_um2):
 
 
 def extract(model, section, temp_c, l_um, run_dir, w_finger_um=FINGER_WIDTHS_UM[-1]):
-    """One table row from two ngspice sweeps."""
+    """One table row from three ngspice sweeps."""
     check_model(model)
     check_section(section)
     folder = run_deck(sweep_deck(model, section, temp_c, l_um, w_finger_um), run_dir)
     vgs, (current, cgs, cgb) = read_wrdata(folder / "sweep.txt", 3)
-    _, (current_vds,) = read_wrdata(folder / "sweep_vds.txt", 1)
-    if len(current_vds) != len(current):
-        raise SimulationError(f"the two sweeps in {folder} differ in length")
+    _, (current_low,) = read_wrdata(folder / "sweep_low.txt", 1)
+    _, (current_high,) = read_wrdata(folder / "sweep_high.txt", 1)
+    if not len(current_low) == len(current_high) == len(current):
+        raise SimulationError(f"the three sweeps in {folder} differ in length")
 
     # pmos sweeps run downwards
     vgs = polarity(model) * vgs
     order = np.argsort(vgs)
-    vgs, current, current_vds, cgs, cgb = (vgs[order], current[order], current_vds[order], cgs[order],
-                                           cgb[order])
+    vgs, current, current_low, current_high, cgs, cgb = (vgs[order], current[order], current_low[order],
+                                                         current_high[order], cgs[order], cgb[order])
 
     w_over_l = w_finger_um * SWEEP_FINGERS / l_um
     i0, n = fit_i0_n(vgs, current, w_over_l, temp_c)
     try:
-        early = early_voltages(current, current_vds, i0, w_over_l)
+        early = early_voltages(current, current_low, current_high, i0, w_over_l)
         caps = gate_capacitances(current, cgs, cgb, i0, w_over_l, w_finger_um * SWEEP_FINGERS * l_um)
     except SimulationError as error:
         raise SimulationError(f"{folder}: {error}") from error

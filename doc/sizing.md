@@ -6,10 +6,14 @@ Every MOS in ovate-cells is sized from its drain current, channel length and inv
 
 `make sizing-tables` writes two committed tables from ngspice runs, one folder and one thread per run.
 
-- `ovate_cells/sizing/tables/mos_i0_n.csv` holds sg13_lv_nmos and sg13_lv_pmos in all five cornerMOSlv sections (mos_tt, mos_ss, mos_ff, mos_sf, mos_fs), at −40, 27 and 85 °C, for twelve lengths from 0.13 to 10 µm and six finger widths from 0.3 to 10 µm (2160 rows, 46 s on 6 jobs).
+- `ovate_cells/sizing/tables/mos_i0_n.csv` holds sg13_lv_nmos and sg13_lv_pmos in all five cornerMOSlv sections (mos_tt, mos_ss, mos_ff, mos_sf, mos_fs), at −40, 27 and 85 °C, for twelve lengths from 0.13 to 10 µm and six finger widths from 0.3 to 10 µm (2160 rows, 88 s on 4 jobs with `python -m ovate_cells.sizing.extract --jobs 4` on the commit that brings this table).
 - `ovate_cells/sizing/tables/npn13g2.csv` holds npn13G2 in hbt_typ, hbt_bcs and hbt_wcs at the same temperatures, for Nx = 1, 2 and 4 and collector currents from 10 µA to 1 mA.
 
-Each MOS row comes from two VGS sweeps of a two-finger device, from −0.3 to 1.2 V in 2 mV steps, at |VDS| = 0.6 and 0.7 V. n is taken from the steepest subthreshold slope, IC at each bias from the EKV relation gm/ID·n·UT = 2/(1 + sqrt(1 + 4·IC)), and I0 as the median of ID/(IC·W/L) between IC = 0.3 and 3. VA = ID/gds is read at IC 0.1, 1 and 10 from the two sweeps, and the off current per square at VGS = 0. The sweep starts below 0 V, because the steepest slope lies there at fast and hot corners. Started at 0 V, the same nmos at L = 1 µm read n 0.86 % high and I0 2.9 % high at mos_ff and 85 °C (a one-off run of `extract()` with the start moved to 0 V).
+Each MOS row comes from three VGS sweeps of a two-finger device, from −0.3 to 1.2 V in 2 mV steps, at |VDS| = 0.6 V and 25 mV either side of it. n, I0, the gate capacitance and the off current come from the 0.6 V sweep alone. n is taken from the steepest subthreshold slope, IC at each bias from the EKV relation gm/ID·n·UT = 2/(1 + sqrt(1 + 4·IC)), and I0 as the median of ID/(IC·W/L) between IC = 0.3 and 3. The off current per square is read at VGS = 0. The sweep starts below 0 V, because the steepest slope lies there at fast and hot corners. Started at 0 V, the same nmos at L = 1 µm read n 0.86 % high and I0 2.9 % high at mos_ff and 85 °C (a one-off run of `extract()` with the start moved to 0 V).
+
+gds is the centred difference of the 0.575 and 0.625 V sweeps, so VA = ID/gds belongs to |VDS| = 0.6 V, the bias of every other column. The forward difference from 0.6 to 0.7 V that the table used before measured gds near 0.65 V, and the pmos gds still falls steeply there (1.42 µS at 0.6 V, 1.21 µS at 0.65 V at L = 1 µm and IC 30), so its VA read up to 17 % high. We took the step from the model. Against PSP's own gds along the 0.6 V sweep (sg13_lv_pmos, mos_tt, 27 °C, L = 1 and 5 µm, 10 µm fingers), the centred difference reads VA at IC 30 0.2 to 0.3 % low at 25 mV, 1.0 to 1.3 % low at 50 mV and 4.0 to 5.4 % low at 100 mV. Below IC 30 the error at 25 mV stays under 0.1 %.
+
+The two side sweeps run at `reltol` 1e-6. At the default 1e-3 a single sweep point can settle 0.1 % off, which over the 50 mV difference put isolated VA points up to 17 % low (sg13_lv_pmos, mos_tt, 85 °C, L = 0.5 µm, 0.5 µm fingers, IC 0.1). The 0.6 V sweep runs first at the default, so the centred difference moved only the VA columns. Every n, I0, gate capacitance and off current in the table is the same as with the forward difference, digit for digit (a diff of the two tables). The VA columns fell by a median of 3 % for the nmos and 7 % for the pmos, and the pmos VA at IC 30 by up to 31 % (hot, long devices). A few points rose instead, where the old table held a point that had settled off (up to 57 % at sg13_lv_pmos, mos_ss, 85 °C, L = 1.5 µm, 0.3 µm fingers, IC 0.1).
 
 The module reads the table and never runs ngspice on a query. It interpolates bilinearly in log L and log finger width, then linearly in temperature (the off current in log). L, finger width, temperature and IC outside 0.13 to 10 µm, 0.3 to 10 µm, −40 to 85 °C and 0.01 to 100 are errors. Because I0 depends on the finger width, `size_mos` repeats the split until the finger count settles. Where the fingers are capped at the narrowest width the PCell draws (`max_finger_um = 0.3`), the split can round under it. The device is then drawn with the nearest whole number of 0.3 µm fingers, and its drawn IC, which `size_mos` reports, carries the difference (IC 0.98 for 1 µA asked at IC 1 and L = 1 µm). At L = 1 µm, mos_tt and 27 °C, the nmos I0 is 0.682 µA on 0.3 µm fingers and 0.774 µA on 10 µm fingers, and the pmos I0 moves the other way, from 0.256 to 0.202 µA.
 
@@ -17,36 +21,36 @@ The sg13_lv_nmos and sg13_lv_pmos figures at L = 1 µm and 10 µm fingers are li
 
 | Model | Section | T (°C) | n | I0 (µA) | VA at IC 0.1 / 1 / 10 (V) | Off current (nA/square) |
 |---|---|---|---|---|---|---|
-| sg13_lv_nmos | mos_tt | -40 | 1.217 | 0.692 | 1.35 / 1.64 / 3.27 | 0.0125 |
-| sg13_lv_nmos | mos_tt | 27 | 1.216 | 0.773 | 1.44 / 1.83 / 3.89 | 0.549 |
-| sg13_lv_nmos | mos_tt | 85 | 1.223 | 0.794 | 1.53 / 2 / 4.39 | 5.6 |
-| sg13_lv_nmos | mos_ss | -40 | 1.198 | 0.641 | 1.3 / 1.59 / 3.19 | 0.00189 |
-| sg13_lv_nmos | mos_ss | 27 | 1.198 | 0.718 | 1.38 / 1.76 / 3.8 | 0.128 |
-| sg13_lv_nmos | mos_ss | 85 | 1.207 | 0.739 | 1.46 / 1.92 / 4.29 | 1.68 |
-| sg13_lv_nmos | mos_ff | -40 | 1.231 | 0.749 | 1.4 / 1.7 / 3.35 | 0.066 |
-| sg13_lv_nmos | mos_ff | 27 | 1.225 | 0.827 | 1.5 / 1.9 / 3.98 | 2.01 |
-| sg13_lv_nmos | mos_ff | 85 | 1.228 | 0.838 | 1.6 / 2.07 / 4.47 | 16.4 |
-| sg13_lv_nmos | mos_sf | -40 | 1.207 | 0.665 | 1.32 / 1.61 / 3.23 | 0.0049 |
-| sg13_lv_nmos | mos_sf | 27 | 1.207 | 0.744 | 1.41 / 1.8 / 3.85 | 0.267 |
-| sg13_lv_nmos | mos_sf | 85 | 1.214 | 0.765 | 1.5 / 1.96 / 4.34 | 3.07 |
-| sg13_lv_nmos | mos_fs | -40 | 1.222 | 0.717 | 1.38 / 1.67 / 3.3 | 0.0288 |
-| sg13_lv_nmos | mos_fs | 27 | 1.222 | 0.802 | 1.47 / 1.87 / 3.94 | 1.05 |
-| sg13_lv_nmos | mos_fs | 85 | 1.226 | 0.816 | 1.56 / 2.03 / 4.43 | 9.61 |
-| sg13_lv_pmos | mos_tt | -40 | 1.195 | 0.151 | 27.4 / 12 / 13.1 | 0.000147 |
-| sg13_lv_pmos | mos_tt | 27 | 1.217 | 0.202 | 33.1 / 15.1 / 15.6 | 0.00205 |
-| sg13_lv_pmos | mos_tt | 85 | 1.246 | 0.253 | 37 / 17.5 / 17.3 | 0.0399 |
-| sg13_lv_pmos | mos_ss | -40 | 1.185 | 0.145 | 27.3 / 12 / 13 | 3.71e-05 |
-| sg13_lv_pmos | mos_ss | 27 | 1.207 | 0.192 | 33 / 15 / 15.6 | 0.000481 |
-| sg13_lv_pmos | mos_ss | 85 | 1.241 | 0.241 | 36.8 / 17.5 / 17.3 | 0.0136 |
-| sg13_lv_pmos | mos_ff | -40 | 1.214 | 0.161 | 27.1 / 11.9 / 13.2 | 0.000602 |
-| sg13_lv_pmos | mos_ff | 27 | 1.230 | 0.215 | 33 / 15 / 15.7 | 0.00927 |
-| sg13_lv_pmos | mos_ff | 85 | 1.252 | 0.267 | 37 / 17.5 / 17.3 | 0.135 |
-| sg13_lv_pmos | mos_sf | -40 | 1.202 | 0.155 | 27.3 / 12 / 13.1 | 0.000295 |
-| sg13_lv_pmos | mos_sf | 27 | 1.224 | 0.209 | 33 / 15 / 15.7 | 0.00436 |
-| sg13_lv_pmos | mos_sf | 85 | 1.249 | 0.260 | 37 / 17.5 / 17.3 | 0.0728 |
-| sg13_lv_pmos | mos_fs | -40 | 1.189 | 0.147 | 27.4 / 12 / 13 | 7.35e-05 |
-| sg13_lv_pmos | mos_fs | 27 | 1.212 | 0.197 | 33.1 / 15.1 / 15.6 | 0.000992 |
-| sg13_lv_pmos | mos_fs | 85 | 1.244 | 0.247 | 36.9 / 17.5 / 17.3 | 0.0228 |
+| sg13_lv_nmos | mos_tt | -40 | 1.217 | 0.692 | 1.32 / 1.6 / 3.14 | 0.0125 |
+| sg13_lv_nmos | mos_tt | 27 | 1.216 | 0.773 | 1.4 / 1.78 / 3.74 | 0.549 |
+| sg13_lv_nmos | mos_tt | 85 | 1.223 | 0.794 | 1.49 / 1.94 / 4.21 | 5.6 |
+| sg13_lv_nmos | mos_ss | -40 | 1.198 | 0.641 | 1.27 / 1.55 / 3.08 | 0.00189 |
+| sg13_lv_nmos | mos_ss | 27 | 1.198 | 0.718 | 1.35 / 1.72 / 3.65 | 0.128 |
+| sg13_lv_nmos | mos_ss | 85 | 1.207 | 0.739 | 1.43 / 1.86 / 4.11 | 1.68 |
+| sg13_lv_nmos | mos_ff | -40 | 1.231 | 0.749 | 1.37 / 1.65 / 3.22 | 0.066 |
+| sg13_lv_nmos | mos_ff | 27 | 1.225 | 0.827 | 1.46 / 1.85 / 3.81 | 2.01 |
+| sg13_lv_nmos | mos_ff | 85 | 1.228 | 0.838 | 1.56 / 2.01 / 4.28 | 16.4 |
+| sg13_lv_nmos | mos_sf | -40 | 1.207 | 0.665 | 1.29 / 1.57 / 3.11 | 0.0049 |
+| sg13_lv_nmos | mos_sf | 27 | 1.207 | 0.744 | 1.38 / 1.75 / 3.69 | 0.267 |
+| sg13_lv_nmos | mos_sf | 85 | 1.214 | 0.765 | 1.46 / 1.9 / 4.15 | 3.07 |
+| sg13_lv_nmos | mos_fs | -40 | 1.222 | 0.717 | 1.34 / 1.62 / 3.18 | 0.0288 |
+| sg13_lv_nmos | mos_fs | 27 | 1.222 | 0.802 | 1.43 / 1.82 / 3.78 | 1.05 |
+| sg13_lv_nmos | mos_fs | 85 | 1.226 | 0.816 | 1.52 / 1.98 / 4.24 | 9.61 |
+| sg13_lv_pmos | mos_tt | -40 | 1.195 | 0.151 | 25.6 / 11.1 / 12 | 0.000147 |
+| sg13_lv_pmos | mos_tt | 27 | 1.217 | 0.202 | 30.8 / 13.9 / 14.2 | 0.00205 |
+| sg13_lv_pmos | mos_tt | 85 | 1.246 | 0.253 | 34.4 / 16.2 / 15.6 | 0.0399 |
+| sg13_lv_pmos | mos_ss | -40 | 1.185 | 0.145 | 25.5 / 11.1 / 11.9 | 3.71e-05 |
+| sg13_lv_pmos | mos_ss | 27 | 1.207 | 0.192 | 30.8 / 13.9 / 14.2 | 0.000481 |
+| sg13_lv_pmos | mos_ss | 85 | 1.241 | 0.241 | 34.2 / 16.2 / 15.6 | 0.0136 |
+| sg13_lv_pmos | mos_ff | -40 | 1.214 | 0.161 | 25.3 / 11.1 / 12 | 0.000602 |
+| sg13_lv_pmos | mos_ff | 27 | 1.230 | 0.215 | 30.7 / 13.9 / 14.2 | 0.00927 |
+| sg13_lv_pmos | mos_ff | 85 | 1.252 | 0.267 | 34.5 / 16.2 / 15.5 | 0.135 |
+| sg13_lv_pmos | mos_sf | -40 | 1.202 | 0.155 | 25.5 / 11.1 / 12 | 0.000295 |
+| sg13_lv_pmos | mos_sf | 27 | 1.224 | 0.209 | 30.8 / 13.9 / 14.2 | 0.00436 |
+| sg13_lv_pmos | mos_sf | 85 | 1.249 | 0.260 | 34.5 / 16.2 / 15.5 | 0.0728 |
+| sg13_lv_pmos | mos_fs | -40 | 1.189 | 0.147 | 25.6 / 11.1 / 11.9 | 7.35e-05 |
+| sg13_lv_pmos | mos_fs | 27 | 1.212 | 0.197 | 30.8 / 13.9 / 14.2 | 0.000992 |
+| sg13_lv_pmos | mos_fs | 85 | 1.244 | 0.247 | 34.3 / 16.2 / 15.6 | 0.0228 |
 
 Note that the nmos Early voltage is low in this model, under 2 V at IC 1 and L = 1 µm, so an nmos reaches an intrinsic gain of 40 only at long L or low IC.
 
@@ -54,12 +58,12 @@ Note that the nmos Early voltage is low in this model, under 2 V at IC 1 and L =
 
 Each sized device (`MosSize`) gives gm/ID, VDSAT = 2·UT·sqrt(IC + 0.25) + 3·UT, VA, the intrinsic gain gm/ID·VA and the intrinsic bandwidth fTi = gm/(2π·(Cgs + Cgb)). VA and the gate capacitance come from the model through the table. The extraction reads both at eight inversion coefficients (IC 0.01, 0.03, 0.1, 0.3, 1, 3, 10 and 30, with IC = ID/(I0·W/L) on the row's own I0), interpolating between sweep points in log IC.
 
-- VA = ID/gds, with gds from the two sweeps 0.1 V apart.
+- VA = ID/gds, with gds the centred difference of the sweeps 25 mV either side of |VDS| = 0.6 V.
 - The capacitance is PSP's operating-point cgs + cgb per drawn gate area, in fF/µm² (columns `cg_ic…_ff_um2`), along the |VDS| = 0.6 V sweep.
 
-ngspice saves cgs and cgb of the OSDI device as vectors along a DC sweep (`save @n.xm1.nsg13_lv_nmos[cgs]` before `dc`), so the capacitance comes from the same two sweeps per row and the run count is unchanged. Along the 2 mV sweep both equal an `op` at the same bias to the printed digits. Note that this does not hold for gm. At 0.1 V steps the sweep's gm read 10 to 19 % above an `op` at VGS = 0.4 to 0.6 V, so the table takes no gm from a sweep.
+ngspice saves cgs and cgb of the OSDI device as vectors along a DC sweep (`save @n.xm1.nsg13_lv_nmos[cgs]` before `dc`), so the capacitance comes from the 0.6 V sweep and needs no run of its own. Along the 2 mV sweep both equal an `op` at the same bias to the printed digits. Note that this does not hold for gm. At 0.1 V steps the sweep's gm read 10 to 19 % above an `op` at VGS = 0.4 to 0.6 V, so the table takes no gm from a sweep.
 
-fTi = gm/ID·IC·I0/(2π·cg·L²), with gm/ID from the EKV relation, so W cancels. The module interpolates VA and cg in log IC, after the same interpolation in L, finger width and temperature as I0. The regenerated table kept every n, I0, off current and the VA at IC 0.1, 1 and 10 of the previous one, digit for digit.
+fTi = gm/ID·IC·I0/(2π·cg·L²), with gm/ID from the EKV relation, so W cancels. The module interpolates VA and cg in log IC, after the same interpolation in L, finger width and temperature as I0.
 
 The module accepts IC from 0.01 to 100. Every row starts below IC 0.001 and reaches at least IC 48 at VGS = 1.2 V (the lowest is sg13_lv_pmos at mos_ss, 85 °C, L = 0.13 µm and 0.3 µm fingers), so every row holds all eight points and no table value is extrapolated. Above IC 30 the module holds VA and cg at their IC 30 values, so gain and fTi between IC 30 and 100 are estimates, which the exploration does not judge. Outside IC 0.01 to 100, VA, cg, gain and fTi raise SizingError.
 
@@ -67,13 +71,15 @@ The module accepts IC from 0.01 to 100. Every row starts below IC 0.001 and reac
 
 | Figure | Agreement with PSP |
 |---|---|
-| gm/ID | within 2 % at L ≥ 1 µm up to IC 10, and the pmos 4 to 8 % high at IC 30. At L = 0.13 µm within 4 %, except the nmos at IC 10 (7 % low at mos_ff and 85 °C, 11 % low at mos_tt and 27 °C). |
+| gm/ID | within 2 % at L ≥ 1 µm, except the pmos at IC 10 (1 to 3 % high) and IC 30 (4 to 8 % high). At L = 0.13 µm within 4 %, except the nmos at IC 10 (7 % low at mos_ff and 85 °C, 11 % low at mos_tt and 27 °C). |
 | VDSAT | at L ≥ 1 µm within 5 % at IC 0.1, 2 to 7 % above vdss at IC 0.3 and 9 to 19 % above from IC 1. At L = 0.13 µm up to 15 % off either way. |
-| Intrinsic gain | nmos at L ≥ 1 µm 1 to 5 % high. pmos at L ≥ 1 µm 6 to 9 % high up to IC 3, 11 to 13 % at IC 10 and 16 to 25 % at IC 30. At L = 0.13 µm within 9 %. |
+| Intrinsic gain | within 2 % at L ≥ 1 µm, except the pmos at IC 10 (1 to 3 % high) and IC 30 (4 to 8 % high). At L = 0.13 µm within 4 %, except the nmos at IC 10 (8 and 11 % low). |
 | fTi | within 2 % at L ≥ 1 µm, except the pmos at IC 10 (up to 3 % high) and IC 30 (4 to 8 % high). At L = 0.13 µm within 4 %, except the nmos at IC 10 (7 and 11 % low). |
 | fTi from the paper's relation | 23 to 54 % below PSP at L ≥ 1 µm and 73 to 87 % below at L = 0.13 µm |
 
-Because both sides take the model's capacitance at the same bias, what remains of the fTi error is the gm/ID error. The pmos gain reads high mostly through VA. The forward difference from |VDS| = 0.6 to 0.7 V gives gds near 0.65 V, and the pmos gds still falls across that step (1.42 µS at 0.6 V, 1.21 µS at 0.65 V at L = 1 µm and IC 30), so VA reads 7 to 8 % high at IC 0.3 and 16 to 17 % high at IC 30 (L = 1 and 5 µm, mos_tt). `tests/test_sizing.py` holds the gain to 7 % at IC 0.3 and 30 at L = 1 and 5 µm, and lists the three pmos cases beyond that as expected failures.
+Because both sides take the model's capacitance at the same bias, what remains of the fTi error is the gm/ID error. The same holds for the gain, because VA agrees with PSP within 0.6 % at every drawn point of the run above. `tests/test_sizing.py` holds VA to 2 % and the gain to 7 % at IC 0.3 and 30 at L = 1 and 5 µm. The pmos at L = 1 µm and IC 30 stays listed as an expected failure, with its gain 8.0 % high, all of it from gm/ID.
+
+The pmos gm/ID error at IC 30 comes from the EKV relation, which holds n and I0 at their moderate-inversion values while PSP's pmos gm/ID falls further in strong inversion. At 200 µA on the drawn fingers (mos_tt, 27 °C, one-off runs of `operating_point.simulate`) it reads 5.6 % high at L = 5 µm, 6.9 % at 2 µm, 8.1 % at 1 µm, 8.8 % at 0.5 µm and 16.5 % at 0.13 µm. It is mostly not velocity saturation. Written as an effective IC·(1 + IC/ICcrit), the error needs ICcrit 236 at L = 5 µm and 162 at L = 1 µm, where velocity saturation alone would scale ICcrit with L² (a ratio of 25). The part that does not depend on L points to mobility reduction by the vertical field, and velocity saturation adds to it only at L = 0.13 µm. Raising |VDS| to 1.2 V lowers the error at L = 1 µm only from 7.9 to 6.6 %. The nmos gm/ID stays within 1.5 % at IC 30 from L = 0.3 µm.
 
 The paper's relation takes Cgs = Cox·W·L·qs(2qs + 3)/(3(qs + 1)²) with qs = sqrt(IC + 0.25) − 0.5, and Cgb = Cox·W·L·(n − 1)/n·(1 − Cgs/(Cox·W·L)), on drawn L. Cox is read from toxo and epsroxo of the kit's model card, with the corner section's toxo factor applied. The relation overstates Cgs + Cgb, because PSP puts the intrinsic charge on the electrical channel, which is shorter than drawn, behind a thicker electrical oxide than toxo. We print the paper's fTi beside the table's in `make bench-sizing` and `make exploration` and judge nothing on it. The table holds only the intrinsic Cgs + Cgb, so the gate and drain capacitance that a circuit sees, with overlaps and junctions, is still taken from the model's operating point (`ovate_cells.sizing.operating_point.simulate`).
 
@@ -109,24 +115,27 @@ A 40-sample fixed-seed ngspice Monte Carlo (seed 12) of a 1:1 nmos mirror at 50 
 |---|---|---|---|---|---|
 | 0.13 | none | IC 0.01 to 30 | none | IC 0.01 to 0.16 | IC 0.028 to 100 |
 | 0.5 | none | IC 0.1 to 30 | IC 0.01 to 0.089 | IC 0.01 to 2.2 | IC 0.40 to 100 |
-| 1 | IC 0.01 to 0.22 | IC 2.2 to 30 | IC 0.01 to 1 | IC 0.01 to 8.9 | IC 5.6 to 100 |
-| 2 | IC 0.01 to 14 | none | IC 0.01 to 100 | IC 0.01 to 32 | IC 89 to 100 |
-| 3 | IC 0.01 to 30 | none | IC 0.01 to 100 | IC 0.01 to 63 | none |
+| 1 | IC 0.01 to 0.16 | IC 2.2 to 30 | IC 0.01 to 1 | IC 0.01 to 8.9 | IC 5.6 to 100 |
+| 2 | IC 0.01 to 7.1 | none | IC 0.01 to 100 | IC 0.01 to 32 | IC 89 to 100 |
+| 3 | IC 0.01 to 25 | none | IC 0.01 to 100 | IC 0.01 to 63 | none |
 | 5 | IC 0.01 to 30 | none | IC 0.01 to 100 | IC 0.01 to 100 | none |
 | 10 | IC 0.01 to 30 | none | IC 0.01 to 100 | IC 0.01 to 100 | none |
 
-No L meets all four at once, which is the paper's own result for its 0.5 µm process: short L gives the bandwidth, long L the gain and the matching. On SG13G2 the gain target is the hardest, because the nmos Early voltage is low. The three low-frequency targets are met together from L = 0.75 µm at low IC (up to IC 0.045 there), and over the whole judged span (IC 0.01 to 30) from L = 3 µm, which the tool reports as its best L. With the model's capacitance the fTi target is met from IC 0.1 at L = 0.5 µm and from IC 2.2 at L = 1 µm, where the paper's relation needs IC 0.40 and 5.6. Gain and fTi still part at every L. At L = 1 µm the gain target ends at IC 0.22 and the fTi target starts at IC 2.2.
+No L meets all four at once, which is the paper's own result for its 0.5 µm process: short L gives the bandwidth, long L the gain and the matching. On SG13G2 the gain target is the hardest, because the nmos Early voltage is low. The three low-frequency targets are met together from L = 0.75 µm at low IC (up to IC 0.02 there), and over the whole judged span (IC 0.01 to 30) from L = 5 µm, which the tool reports as its best L. With the model's capacitance the fTi target is met from IC 0.1 at L = 0.5 µm and from IC 2.2 at L = 1 µm, where the paper's relation needs IC 0.40 and 5.6. Gain and fTi still part at every L. At L = 1 µm the gain target ends at IC 0.16 and the fTi target starts at IC 2.2.
 
 The verdicts that moved with the new table were held to ngspice operating points of the same 100 µA device on its drawn fingers (`tests/test_exploration.py`, the verdict test).
 
 | L (µm) | IC | Figure | Operating point | Exploration |
 |---|---|---|---|---|
-| 1 | 0.3 | gain | 38.5 V/V | 39.1 V/V, not met |
-| 5 | 30 | gain | 46.1 V/V | 48.7 V/V, met |
+| 1 | 0.3 | gain | 38.5 V/V | 38.1 V/V, not met |
+| 5 | 30 | gain | 46.1 V/V | 45.9 V/V, met |
 | 1 | 3 | fTi | 910 MHz | 915 MHz, met |
 | 0.5 | 0.1 | fTi | 866 MHz | 854 MHz, met |
+| 1 | 0.2 | gain | 39.7 V/V | 39.5 V/V, not met |
+| 2 | 10 | gain | 39.7 V/V | 39.4 V/V, not met |
+| 3 | 30 | gain | 39.7 V/V | 39.7 V/V, not met |
 
-At L = 0.5 and 1 µm the fTi boundary lies within one IC step of where an operating point crosses 800 MHz. The gain boundary at L = 1 µm does not, because the table's gain reads 2 % high there. It ends at IC 0.22, and an operating point crosses 40 V/V near IC 0.18.
+At L = 0.5 and 1 µm the fTi boundary lies within one IC step of where an operating point crosses 800 MHz. With the centred difference the gain boundaries at L = 0.75 to 3 µm moved down by 0.08 to 0.35 decade, and along them the table's gain lies within 1.1 % of the operating point either way, from gm/ID. Each lies within one IC step of where an operating point crosses 40 V/V (at L = 1 µm the target ends at IC 0.16, and an operating point crosses near IC 0.18), except at L = 2 µm, where the target ends at IC 7.1 and an operating point crosses near IC 8.9, two steps above.
 
 ## The VCO's first sizing
 
@@ -168,4 +177,4 @@ With every tail gate at 0 V at mos_ff and 85 °C, the off devices leak 22.7 µA 
 
 ## Speed
 
-`make bench-sizing` times 10,000 sizing queries over both models, five sections and three temperatures at 1.85 s (185 µs each), against 113 ms for one ngspice operating point with its bias search, so one operating point costs as much as about 600 queries.
+`make bench-sizing` times 10,000 sizing queries over both models, five sections and three temperatures at 2.38 s (238 µs each), against 130 ms for one ngspice operating point with its bias search, so one operating point costs as much as about 550 queries (on the commit that brings this table).
