@@ -207,3 +207,78 @@ The first cells were measured with our own decks beside the project's runs, and 
      - medium
      - The VCO's tails are drawn as two-dimensional common-centroid arrays.
      - Drawn (tail_mirror_main 97 × 90 µm, tail_mirror_latch 113 × 106 µm, both through signoff on commit 089c4b9), but together 1.7 times the 110 × 110 µm floorplan, so the row stays on the pending list as ``ovate:layout:tail_array_2d`` for the VCO study to move the sizing point or the floorplan.
+
+Review of the primitives
+------------------------
+
+The primitives were tried from a fresh clone with an empty HOME, the exploration was compared with an independent table of ngspice operating points and Monte Carlo runs at 100 µA, mos_tt and 27 °C, and our own checks were mutated in a copy and run against eleven layout faults planted at random in copies of the built cells. P1 to P9 are holes in our own checks, P10 and P11 faults in the sizing module, and P12 the test time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With the square split of the LU.b search turned off, every test still passed, because every planted worst point sat at a corner or a box centre. An N+ bar from x = 2 to 40 µm between ties at x = 1 and 44 µm is 21.5 µm from a tie at x = 22.5 µm, and the mutant read 20.0 µm, a pass.
+     - medium
+     - Cases whose worst point lies at neither: the bar, and a tie ring whose hole is centred 1 µm off the N+ box's centre.
+     - ``tests/test_lu_b.py``, with the mutant kept as ``tests/faults/lu_b_keep_none.patch``.
+   * - P2
+     - LU.b with the p-well taken as the cell less NWell and N+ as Activ less pSD (no PWell:block, DigiSub border or nSD:block) passed every test, because the test drawer could not draw those layers.
+     - medium
+     - The drawer and the test's own distance model take PWell:block, nSD:block and DigiSub, with N+ and ties under each and ties cut by a DigiSub edge.
+     - ``tests/test_lu_b.py``, with one deliberate test bug for each dropped layer.
+   * - P3
+     - The layout check never saw an active unit in the bottom row of an array, so checking only the top row passed.
+     - medium
+     - A bottom-row case, and the row count held to rows + 2 · dummies_per_end.
+     - ``tests/test_layout_check.py``.
+   * - P4
+     - The moved-unit tests of the MIM array shifted the centroid by 62 to 125 nm, so a tolerance ten times too loose passed.
+     - low
+     - One unit moved so that the centroid lands just inside and just outside one grid step.
+     - ``tests/test_mim_array_layout.py``.
+   * - P5
+     - With metal under the inductor marker dropped from the neighbours of TM2.bR as well as from the wide lines, a 4.9 µm space beside a marked neighbour read "none found".
+     - medium
+     - The marked neighbour case, and M1.f, Mn.f and TM2.bR at exactly their width and just past it.
+     - ``tests/test_wide_metal.py``, with ``tests/faults/wide_metal_ind_neighbours.patch``.
+   * - P6
+     - A GDS with shapes only on layers that a measurement does not read passed all eleven wide-metal rules and LU.b.
+     - medium
+     - Either measurement stops with exit 2 on a cell with no shape on any layer it reads. The MIM arrays hold no front-end layer, so make does not ask LU.b of them.
+     - ``tests/test_lu_b.py``, ``tests/test_wide_metal.py`` and ``tests/test_cells.py``.
+   * - P7
+     - The wide-metal script read a rule value of ``true`` as 1.0 µm and accepted the string "0.22". The rppd check skipped its unit comparison when ``units_per_load`` was missing or text, and the MIM check printed a missing unit size as 0.000 × 0.000 µm and crashed on text.
+     - medium
+     - Every rule value and parameter is read by type and refused with its name and value.
+     - The broken-table and garbled-parameter tests of each check.
+   * - P8
+     - The wide-metal test took its search window from the module it tests, and the LU.b drawing-order test passed with both outputs empty.
+     - low
+     - The window is the test's own number, and both drawing-order tests parse their outputs.
+     - ``tests/test_wide_metal.py`` and ``tests/test_lu_b.py``.
+   * - P9
+     - rppd_wide with its second dummy from the right moved 1 µm toward the end merged two dummy bodies and left 1.4 µm instead of 0.4 µm beside the last OUT2 unit, and the layout check, DRC and LVS all passed.
+     - medium
+     - The rppd, MIM and MOS checks hold the dummy count from the parameters and the unit pitch along every row, the rppd check the unit size and the level of its bodies, and the MOS check the dummies per end.
+     - The planted faults ``rppd_dummy_moved.patch``, ``rppd_dummy_raised.patch`` and ``mos_dummy_moved.patch``, and synthetic cases in each check's tests.
+   * - P10
+     - The paper's fTi relation on drawn L and toxo read 73 to 86 % under the PSP operating point at L = 0.13 µm and 23 to 54 % under at L ≥ 1 µm, so the exploration put 800 MHz at L = 1 µm only from IC 5.6, where an operating point gives about 920 MHz at IC 3.
+     - medium
+     - The table carries the model's Cgs + Cgb per gate area at eight IC points, and fTi is taken from it. The paper's figure is printed beside it.
+     - ``tests/test_sizing.py`` (fTi against an operating point at IC 0.1, 1 and 10, L = 0.13 and 1 µm, within 15 %) and ``tests/test_exploration.py`` (the verdicts at the compared points).
+   * - P11
+     - VA was interpolated between IC 0.1, 1 and 10 and held flat outside, so the gain verdicts moved by 10 to 15 %. At L = 1 µm an operating point gives 38.4 V/V at IC 0.3, where the module passed 40 V/V.
+     - medium
+     - VA at eight IC points from 0.01 to 30, with gds taken as a centred difference at |VDS| = 0.6 V, where the operating points are read. A forward difference to 0.7 V had read the pmos VA up to 17 % high at IC 30.
+     - ``tests/test_sizing.py`` (VA and gain against operating points at IC 0.3 and 30, L = 1 and 5 µm, both models) and ``tests/test_exploration.py``. The pmos gain at L = 1 µm and IC 30 reads 8.0 % high against a 7 % band and stands as a listed miss, because gm/ID from the EKV relation reads 7.9 % high there.
+   * - P12
+     - pytest ran on one core and took 6 min 22 s of ``make test`` on 8 cores.
+     - low
+     - pytest-xdist with one worker per core that make may use, each test file on one worker.
+     - The .ci/run wall times on 8 and 2 cores in the README.

@@ -117,7 +117,7 @@ The bench (`benches/cascode_mirror.sp`) feeds each reference its design current 
 | ss_cold | 0.415 % | 0.297 % | 1.58 MΩ | 2.17 MΩ |
 | ff_hot | 0.174 % | 1.14 % | 1.11 MΩ | 2.31 MΩ |
 
-The smallest output resistance is the Ix mirror's, whose 0.5 µm cascode has a low Early voltage. The largest error is the small stacked-diode mirror's at the high point. `tests/test_cascode_mirror.py` compares the Itot mirror's output resistance with (gm + gmb + gds,c + gds,m)/(gds,c·gds,m) from the operating point (10.4 against 10.5 MΩ) and with n·gm·ro² from the sizing module, which reads 0.28 to 0.81 of the bench because the table's VA is taken at a higher VDS than the units see.
+The smallest output resistance is the Ix mirror's, whose 0.5 µm cascode has a low Early voltage. The largest error is the small stacked-diode mirror's at the high point. `tests/test_cascode_mirror.py` compares the Itot mirror's output resistance with (gm + gmb + gds,c + gds,m)/(gds,c·gds,m) from the operating point (10.4 against 10.5 MΩ) and with n·gm·ro² from the sizing module. The bench reaches 0.35 (Itot), 0.63 (Ix) and 0.73 (S) of the module's figure, because the table's VA is taken at |VDS| = 0.6 V and the mirror units run at 0.3 to 0.45 V (`tests/test_cascode_mirror.py` on commit f088e3a).
 
 The mirror units sit in one common-centroid row with dummies at both ends, and the cascode units in a row above in the same order and at the same pitch, so each cascode unit stands over its mirror unit and each device's centroid coincides in both rows. Each column joins its mirror drain and cascode source on a Metal2 bar between the rows. The two gate lines have a bus each. With `stacked_diode` vias on the IREF columns tie the mirror gates to the reference's middle node and the cascode gates to IREF. With `lv_branch` the bias device sits in a compartment of its own to the right of the array, which keeps the array symmetric. The nmos cells sit in a substrate ring, and cascode_mirror_itot in an n-well ring on VDD with one pSD box over each row, because separate pSD boxes broke pSD.b on a short-L trial.
 
