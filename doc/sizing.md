@@ -6,7 +6,7 @@ Every MOS in ovate-cells is sized from its drain current, channel length and inv
 
 `make sizing-tables` writes two committed tables from ngspice runs, one folder and one thread per run.
 
-- `ovate_cells/sizing/tables/mos_i0_n.csv` holds sg13_lv_nmos and sg13_lv_pmos in all five cornerMOSlv sections (mos_tt, mos_ss, mos_ff, mos_sf, mos_fs), at −40, 27 and 85 °C, for twelve lengths from 0.13 to 10 µm and six finger widths from 0.3 to 10 µm (2160 rows, 88 s on 4 jobs with `python -m ovate_cells.sizing.extract --jobs 4` on the commit that brings this table).
+- `ovate_cells/sizing/tables/mos_i0_n.csv` holds sg13_lv_nmos and sg13_lv_pmos in all five cornerMOSlv sections (mos_tt, mos_ss, mos_ff, mos_sf, mos_fs), at −40, 27 and 85 °C, for twelve lengths from 0.13 to 10 µm and six finger widths from 0.3 to 10 µm (2160 rows, 88 s on 4 jobs with `python -m ovate_cells.sizing.extract --jobs 4` on commit f088e3a).
 - `ovate_cells/sizing/tables/npn13g2.csv` holds npn13G2 in hbt_typ, hbt_bcs and hbt_wcs at the same temperatures, for Nx = 1, 2 and 4 and collector currents from 10 µA to 1 mA.
 
 Each MOS row comes from three VGS sweeps of a two-finger device, from −0.3 to 1.2 V in 2 mV steps, at |VDS| = 0.6 V and 25 mV either side of it. n, I0, the gate capacitance and the off current come from the 0.6 V sweep alone. n is taken from the steepest subthreshold slope, IC at each bias from the EKV relation gm/ID·n·UT = 2/(1 + sqrt(1 + 4·IC)), and I0 as the median of ID/(IC·W/L) between IC = 0.3 and 3. The off current per square is read at VGS = 0. The sweep starts below 0 V, because the steepest slope lies there at fast and hot corners. Started at 0 V, the same nmos at L = 1 µm read n 0.86 % high and I0 2.9 % high at mos_ff and 85 °C (a one-off run of `extract()` with the start moved to 0 V).
@@ -67,7 +67,7 @@ fTi = gm/ID·IC·I0/(2π·cg·L²), with gm/ID from the EKV relation, so W cance
 
 The module accepts IC from 0.01 to 100. Every row starts below IC 0.001 and reaches at least IC 48 at VGS = 1.2 V (the lowest is sg13_lv_pmos at mos_ss, 85 °C, L = 0.13 µm and 0.3 µm fingers), so every row holds all eight points and no table value is extrapolated. Above IC 30 the module holds VA and cg at their IC 30 values, so gain and fTi between IC 30 and 100 are estimates, which the exploration does not judge. Outside IC 0.01 to 100, VA, cg, gain and fTi raise SizingError.
 
-`make bench-sizing` (`python -m ovate_cells.sizing.bench`) sizes a 20 µA device on its drawn finger split at IC 0.1 to 30 (at L = 0.13 µm, IC 30 would need fingers under 0.3 µm and is not drawn), biases it in ngspice at |VDS| = 0.6 V and reads the model's operating point. On the commit that brings this table it gives the following agreement.
+`make bench-sizing` (`python -m ovate_cells.sizing.bench`) sizes a 20 µA device on its drawn finger split at IC 0.1 to 30 (at L = 0.13 µm, IC 30 would need fingers under 0.3 µm and is not drawn), biases it in ngspice at |VDS| = 0.6 V and reads the model's operating point. On commit f088e3a it gives the following agreement.
 
 | Figure | Agreement with PSP |
 |---|---|
@@ -109,7 +109,7 @@ A 40-sample fixed-seed ngspice Monte Carlo (seed 12) of a 1:1 nmos mirror at 50 
 
 ## The paper's exploration
 
-`make exploration` repeats the paper's worked example on sg13_lv_nmos at ID = 100 µA, mos_tt and 27 °C. It sweeps the twelve extracted lengths and IC from 0.01 to 100 (0.05 decade steps, with the eight table points added) against four targets: intrinsic gain above 40 V/V, fTi above 800 MHz, 1 % mirror mismatch and 1.5 mV pair mismatch (1σ). Gain and fTi are judged up to IC 30, the top of the extraction, and a point above it does not meet either target. The paper's fTi is printed as a fifth column and takes no part in the verdict. The operating plane is written to build/exploration/operating_plane.png. On the commit that brings this table, `make exploration` prints the following.
+`make exploration` repeats the paper's worked example on sg13_lv_nmos at ID = 100 µA, mos_tt and 27 °C. It sweeps the twelve extracted lengths and IC from 0.01 to 100 (0.05 decade steps, with the eight table points added) against four targets: intrinsic gain above 40 V/V, fTi above 800 MHz, 1 % mirror mismatch and 1.5 mV pair mismatch (1σ). Gain and fTi are judged up to IC 30, the top of the extraction, and a point above it does not meet either target. The paper's fTi is printed as a fifth column and takes no part in the verdict. The operating plane is written to build/exploration/operating_plane.png. On commit f088e3a, `make exploration` prints the following.
 
 | L (µm) | Gain > 40 | fTi > 800 MHz | Mirror < 1 % | Pair < 1.5 mV | fTi > 800 MHz, paper's relation |
 |---|---|---|---|---|---|
@@ -177,4 +177,4 @@ With every tail gate at 0 V at mos_ff and 85 °C, the off devices leak 22.7 µA 
 
 ## Speed
 
-`make bench-sizing` times 10,000 sizing queries over both models, five sections and three temperatures at 2.38 s (238 µs each), against 130 ms for one ngspice operating point with its bias search, so one operating point costs as much as about 550 queries (on the commit that brings this table).
+`make bench-sizing` times 10,000 sizing queries over both models, five sections and three temperatures at 2.38 s (238 µs each), against 130 ms for one ngspice operating point with its bias search, so one operating point costs as much as about 550 queries (on commit f088e3a).
