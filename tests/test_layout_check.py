@@ -209,9 +209,12 @@ def test_centroid_one_grid_step(shifts, ok, tmp_path):
     assert text.startswith(f"centroid IREF dx={iref[0] / 1000 + 0.0:.3f} dy={iref[1] / 1000 + 0.0:.3f} um")
     assert passed is ok
     assert line(results, "centroid OUT1")[1] is ok
-    # a net moved along the row moves its units off the unit pitch by as much
-    along = any(dx for dx, _ in shifts.values())
-    assert line(results, "pitch row 1")[1] is (ok or not along)
+    # a net moved along the row moves its units off the unit pitch, and the steps then differ by up to twice
+    # the move
+    centres = sorted(column * PITCH + shifts.get(net, (0, 0))[0] for net, places in ROW.items()
+                     for column, _ in places)
+    steps = [right - left for left, right in zip(centres, centres[1:])]
+    assert line(results, "pitch row 1")[1] is (max(steps) - min(steps) <= 5)
     assert all(passed for text, passed in results.items() if not text.startswith(("centroid", "pitch")))
 
 

@@ -9,7 +9,7 @@ from conftest import ROOT, run_layout_script
 from ovate_cells.cells.cases import load_cases
 from ovate_cells.cells.mim_array.layout import ACTIVE, DUMMY, arrangement, check_params
 from ovate_cells.checks.layout import CheckError, check
-from ovate_cells.checks.mim_array import Unit, pitch_result, results, units
+from ovate_cells.checks.mim_array import Unit, pitch_line, results, units
 from ovate_cells.layout.common import LAYERS
 from ovate_cells.sizing.passives import cmim_capacitance
 
@@ -438,7 +438,7 @@ def pitch_units(pitches):
                                          ([4000, 3994, 4000, 4000], False)],
                          ids=["even", "wide_5", "narrow_5", "wide_6", "narrow_6"])
 def test_pitch_within_one_grid_step(pitches, ok):
-    result = pitch_result("x", pitch_units(pitches))
+    result = pitch_line("x", pitch_units(pitches))
     assert result.text.startswith(f"pitch in x {min(pitches) / 1000:.3f} to {max(pitches) / 1000:.3f} um over 4 pairs")
     assert result.ok is ok
 
@@ -453,11 +453,11 @@ def test_pitch_within_one_grid_step(pitches, ok):
     ([3970, 4000, 4000, 4000, 4020], "worst 3.970 um from (1.000, 1.000) um to (4.970, 1.000) um"),
 ], ids=["wide_last", "wide_first", "narrow_last", "narrow_first", "mixed_last", "mixed_first"])
 def test_pitch_worst_pair(pitches, worst):
-    result = pitch_result("x", pitch_units(pitches))
+    result = pitch_line("x", pitch_units(pitches))
     assert (result.text, result.ok) == (f"pitch in x {min(pitches) / 1000:.3f} to {max(pitches) / 1000:.3f} um over "
                                         f"5 pairs, {worst} (median 4.000 um)", False)
 
 
 def test_pitch_without_neighbours():
-    result = pitch_result("y", [])
+    result = pitch_line("y", [])
     assert (result.text, result.ok) == ("pitch in y no neighbouring units", True)

@@ -405,24 +405,25 @@ def count_result(devices, expected, sum_text):
     return Result(f"dummies {found} devices (expected {sum_text} = {expected})", found == expected)
 
 
-def pitch_result(label, positions, axis="x"):
-    """Steps between neighbouring positions (nm, in order along a row), each within one grid step of the
-    median step. The worst step is the first one farthest from the median. Needs two positions at least.
-
-    A unit one grid step off its place makes the steps on either side one step long and one step short, and
-    passes, as it does in the centroid check.
-    """
-    pairs = [(right - left, left, right) for left, right in zip(positions, positions[1:])]
+def pitch_result(label, pairs):
+    """Steps between neighbouring units, each (step in nm, from, to) with the two places as text, alike
+    within one grid step (widest less narrowest). The worst step is the first one farthest from the median."""
     steps = [step for step, _, _ in pairs]
     middle = statistics.median(steps)
+
     # Centroids carry float noise, so steps that agree to 1e-6 nm tie and the first of them is taken.
     far = max(abs(step - middle) for step in steps)
-    step, left, right = next(pair for pair in pairs if abs(pair[0] - middle) >= far - 1e-6)
-    ok = far <= TOLERANCE_NM + 1e-6
+    step, start, end = next(pair for pair in pairs if abs(pair[0] - middle) >= far - 1e-6)
+    ok = max(steps) - min(steps) <= TOLERANCE_NM + 1e-6
     text = f"{label} {um(min(steps))} to {um(max(steps))} um over {len(pairs)} pairs"
     if not ok:
-        text += f", worst {um(step)} um from {axis}={um(left)} to {axis}={um(right)} um (median {um(middle)} um)"
+        text += f", worst {um(step)} um from {start} to {end} (median {um(middle)} um)"
     return Result(text, ok)
+
+
+def along_x(positions):
+    """Neighbouring positions in x (nm, in order) as steps for pitch_result."""
+    return [(right - left, f"x={um(left)}", f"x={um(right)} um") for left, right in zip(positions, positions[1:])]
 
 
 def pitch_results(rows, matched):
@@ -441,7 +442,7 @@ def pitch_results(rows, matched):
                 continue
             centres = [sum(device.x * device.area for device in unit) / sum(device.area for device in unit)
                        for unit in units]
-            results.append(pitch_result(f"{label} y={y:.3f} um", centres))
+            results.append(pitch_result(f"{label} y={y:.3f} um", along_x(centres)))
     return results
 
 

@@ -1,10 +1,9 @@
-import statistics
 from dataclasses import dataclass
 
 from ovate_cells.layout.common import LAYERS
 
 from .common import CheckError, size_nm, whole
-from .layout import TOLERANCE_NM, Result, um
+from .layout import TOLERANCE_NM, Result, pitch_result, um
 
 CONDUCTORS = ("MIM", "Vmim", "TopMetal1", "TopVia1", "Metal5")
 TEXTS = {"TopMetal1": "TopMetal1.label", "Metal5": "Metal5.label"}
@@ -73,19 +72,11 @@ def index(groups, value):
 
 
 # CHECKS
-def pitch_result(axis, pairs):
-    """Neighbouring unit centres along one axis, all at one pitch within one grid step. pairs holds
-    (pitch, unit, unit), and the worst pair is the one farthest from the median pitch."""
+def pitch_line(axis, pairs):
+    """Neighbouring unit centres along one axis, pairs of (pitch, unit, unit) pooled over every row or column."""
     if not pairs:
         return Result(f"pitch in {axis} no neighbouring units", True)
-    pitches = [pitch for pitch, _, _ in pairs]
-    middle = statistics.median(pitches)
-    ok = max(pitches) - min(pitches) <= TOLERANCE_NM + 1e-6
-    text = f"pitch in {axis} {um(min(pitches))} to {um(max(pitches))} um over {len(pairs)} pairs"
-    if not ok:
-        pitch, first, second = max(pairs, key=lambda pair: abs(pair[0] - middle))
-        text += f", worst {um(pitch)} um from {first.where()} to {second.where()} (median {um(middle)} um)"
-    return Result(text, ok)
+    return pitch_result(f"pitch in {axis}", [(pitch, first.where(), second.where()) for pitch, first, second in pairs])
 
 
 def results(layout, top, params):
@@ -154,6 +145,6 @@ def results(layout, top, params):
     for number in range(len(columns)):
         line = sorted((unit for unit in found if index(columns, unit.x) == number), key=lambda unit: unit.y)
         along_columns += [(second.y - first.y, first, second) for first, second in zip(line, line[1:])]
-    out.append(pitch_result("x", along_rows))
-    out.append(pitch_result("y", along_columns))
+    out.append(pitch_line("x", along_rows))
+    out.append(pitch_line("y", along_columns))
     return out

@@ -2,7 +2,7 @@ import statistics
 from dataclasses import dataclass
 
 from ovate_cells.checks.common import CheckError, size_nm, whole
-from ovate_cells.checks.layout import PIN_TEXT, TOLERANCE_NM, Result, centroid, ties, um
+from ovate_cells.checks.layout import PIN_TEXT, TOLERANCE_NM, Result, along_x, centroid, pitch_result, ties, um
 from ovate_cells.layout.common import LAYERS
 
 DUMMY = "DUMMY"
@@ -230,15 +230,7 @@ def pitch_results(units):
         if len(row) < 2:
             results.append(Result(f"{label} one body, no pitch", True))
             continue
-        pairs = [(right.x - left.x, left, right) for left, right in zip(row, row[1:])]
-        pitches = [pitch for pitch, _, _ in pairs]
-        middle = statistics.median(pitches)
-        ok = max(pitches) - min(pitches) <= TOLERANCE_NM + 1e-6
-        text = f"{label} {um(min(pitches))} to {um(max(pitches))} um over {len(pairs)} pairs"
-        if not ok:
-            pitch, left, right = max(pairs, key=lambda pair: abs(pair[0] - middle))
-            text += f", worst {um(pitch)} um from x={um(left.x)} to x={um(right.x)} um (median {um(middle)} um)"
-        results.append(Result(text, ok))
+        results.append(pitch_result(label, along_x([unit.x for unit in row])))
     return results
 
 

@@ -249,14 +249,14 @@ Our own row rppd_hand holds the extracted loads within 1 % of the hand figure at
 - centroids: every device of a matched group (the mirror's IREF and outputs, the pair's D1 and D2, the cascoded mirror's units by output and level) has its gate-area centroid within one 5 nm grid step of every other in x and y;
 - dummies: the devices with source, gate and drain on one net are dummies, and the outermost `dummies_per_end` units at both ends of every row are dummies, as are that many whole rows at the top and bottom of an array, so an array of `rows` rows is drawn with exactly rows + 2 · dummies_per_end rows;
 - dummy count: the dummy gates found equal the ones the generator draws from the parameters (dummies · ng_unit for a tail mirror, 2 · dummies_per_end · (ng_unit + ng_cascode) for a cascoded mirror, 2 · dummies_per_end · ng_unit for a MOS pair);
-- unit pitch: the gates are grouped into units by the Activ that holds them, and every step between neighbouring units of a row lies within one grid step of the row's median step, so a unit or dummy moved along its row fails;
+- unit pitch: the gates are grouped into units by the Activ that holds them, and the steps between neighbouring units of a row agree within one grid step (widest less narrowest), so a unit or dummy moved along its row fails;
 - rings: the tie Activ of every ring is one polygon with one hole for each enclosed region (two for the HBT pair's eight), its Metal1 has the same holes, every other Activ lies in a hole, and no stretch of the ring is longer than two contact pitches (0.68 µm) without a contact.
 
 It exits 1 when a check fails and 2 when it cannot run (a missing or garbled GDS or parameter file, no kind, a wrong cell name, a `rows`, `dummies`, `dummies_per_end`, `ng_unit` or `ng_cascode` that is missing or not a whole number, the kit's rules unreadable). Four deliberate test bugs in `tests/faults` (a ring with a 0.5 µm cut, the last active unit of tail_mirror_s moved one pitch, its rightmost dummy left out, and that dummy drawn 1 µm to the left) are applied to a copy of the generators by `tests/test_layout_check.py`, and the check fails on each and passes on the unpatched copy. The test also compares the check's centroid of a 2 × 2 ABBA placement with one computed from the coordinates written in it.
 
 The check misses a cut through an inner bar of a MOS cell's ring that merges two holes while every device stays enclosed, because it fixes the hole count only for the HBT pair and the standalone rings. It also does not compare the number of matched gates with the units and fingers in the parameters.
 
-The passive arrays have checks of their own. In a MIM array each unit is a MIM shape, an active unit is one whose top plate reaches TOP, and the check holds the active units' centroid at the array's centre within one grid step, a dummy in every place of the outer ring, as many dummies as the `dummies` parameter, and the unit pitch along every row and every column within one grid step of its median. In an rppd load each unit is a resistor body of the parameters' unit size, named by the load its ends reach (an inner series node takes the name of the labelled net it leads to). The check holds both loads' centroids within one grid step, their unit counts equal, a dummy at both ends of the row, as many dummies as the `dummies` parameter, the body pitch along the row (widest less narrowest step at most one grid step), and the bottom and top edges of the bodies along the row within one grid step of each other, with the ring around every body. A body of another size, such as two dummy bodies merged by a moved dummy, is counted as neither a unit nor a dummy. A missing or garbled unit count, unit size or dummy count stops either check with exit 2. The deliberate test bug `rppd_dummy_moved.patch` moves the second dummy from the right of rppd_wide 1 µm toward the end, which merged two dummy bodies and passed every check, DRC and LVS before the count and the pitch were checked, and `rppd_dummy_raised.patch` raises the same dummy 50 nm, which fails only on the level line.
+The passive arrays have checks of their own. In a MIM array each unit is a MIM shape, an active unit is one whose top plate reaches TOP, and the check holds the active units' centroid at the array's centre within one grid step, a dummy in every place of the outer ring, as many dummies as the `dummies` parameter, and the unit pitch along every row and every column (widest less narrowest step at most one grid step). In an rppd load each unit is a resistor body of the parameters' unit size, named by the load its ends reach (an inner series node takes the name of the labelled net it leads to). The check holds both loads' centroids within one grid step, their unit counts equal, a dummy at both ends of the row, as many dummies as the `dummies` parameter, the body pitch along the row (widest less narrowest step at most one grid step), and the bottom and top edges of the bodies along the row within one grid step of each other, with the ring around every body. A body of another size, such as two dummy bodies merged by a moved dummy, is counted as neither a unit nor a dummy. A missing or garbled unit count, unit size or dummy count stops either check with exit 2. The deliberate test bug `rppd_dummy_moved.patch` moves the second dummy from the right of rppd_wide 1 µm toward the end, which merged two dummy bodies and passed every check, DRC and LVS before the count and the pitch were checked, and `rppd_dummy_raised.patch` raises the same dummy 50 nm, which fails only on the level line.
 
 ## Own measurements
 
