@@ -359,10 +359,12 @@ def test_real_limit():
 
 @pytest.mark.parametrize("change", [{"rules": {"LU_b": None}}, {"rules": {"LU_b": "twenty"}},
                                     {"rules": {"LU_b": 0}}, {"rules": {"LU_b": -20.0}},
-                                    {"rules": {"LU_b": True}},
+                                    {"rules": {"LU_b": True}}, {"rules": {"LU_b": "20.0"}},
+                                    {"rules": {"LU_b": float("inf")}},
                                     {"table_text": "{ not json"}, {"drop_layer": "psd_drw"},
                                     {"drop_layer": "cont_drw"}],
-                         ids=["no_lu_b", "text_lu_b", "zero_lu_b", "negative_lu_b", "bool_lu_b", "garbled_table",
+                         ids=["no_lu_b", "text_lu_b", "zero_lu_b", "negative_lu_b", "bool_lu_b", "quoted_lu_b",
+                              "infinite_lu_b", "garbled_table",
                               "no_psd", "no_cont"])
 def test_broken_kit_tables(change, tmp_path, monkeypatch, capsys):
     gds = write_case(BY_NAME["edge_19_5"], tmp_path / "case.gds")

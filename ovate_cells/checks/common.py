@@ -1,3 +1,4 @@
+import json
 import math
 import re
 import sys
@@ -48,6 +49,22 @@ def size_nm(params, key):
         raise CheckError(f"{key} = {value!r} in the parameters of {params.get('cell')} is not a positive length "
                          f"in um")
     return round(value * 1000)
+
+
+# KIT RULE VALUES
+def rule_length(name, value, path):
+    """A length (um) from the kit's rule table, as a float.
+
+    The type is tested before any conversion, because JSON true is a Python int and float() takes a quoted
+    number.
+    """
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise CheckError(f"{name} = {json.dumps(value)} in {path} is not a number")
+    if not math.isfinite(value):
+        raise CheckError(f"{name} = {json.dumps(value)} in {path} is not a finite number")
+    if not value > 0:
+        raise CheckError(f"{name} = {json.dumps(value)} in {path} is not a positive length")
+    return float(value)
 
 
 # GDS

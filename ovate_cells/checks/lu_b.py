@@ -4,7 +4,7 @@ import math
 import sys
 from dataclasses import dataclass
 
-from ovate_cells.checks.common import CheckError, drc_layers, read_gds, rule_decks
+from ovate_cells.checks.common import CheckError, drc_layers, read_gds, rule_decks, rule_length
 
 RULE = "LU_b"
 LAYER_NAMES = ("activ_drw", "psd_drw", "nsd_block", "nwell_drw", "pwell_block", "digisub_drw", "cont_drw",
@@ -50,9 +50,7 @@ def kit_rules(name):
         limit = json.loads(tables[0].read_text())["drc_rules"][RULE]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise CheckError(f"cannot read {RULE} from {tables[0]}: {error!r}") from error
-    if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not limit > 0:
-        raise CheckError(f"{RULE} = {limit!r} in {tables[0]} is not a distance in um")
-    return layers, float(limit)
+    return layers, rule_length(RULE, limit, tables[0])
 
 
 # INPUTS

@@ -1,11 +1,10 @@
 import argparse
 import bisect
 import json
-import math
 import sys
 from dataclasses import dataclass
 
-from ovate_cells.checks.common import CheckError, drc_layers, read_gds, report, rule_decks
+from ovate_cells.checks.common import CheckError, drc_layers, read_gds, report, rule_decks, rule_length
 from ovate_cells.checks.layout import Result
 
 RULE_TABLE = "sg13g2_tech_default.json"
@@ -67,16 +66,7 @@ def kit_rules(kit_name="ihp-sg13g2"):
         for name in (f"{key}_w", f"{key}_cr", key):
             if name not in table:
                 raise CheckError(f"the kit's rule table {path} has no {name}")
-            value = table[name]
-            # The type is tested before any conversion, because JSON true is a Python int and float() takes a
-            # quoted number.
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise CheckError(f"{name} = {json.dumps(value)} in {path} is not a number")
-            if not math.isfinite(value):
-                raise CheckError(f"{name} = {json.dumps(value)} in {path} is not a finite number")
-            if not value > 0:
-                raise CheckError(f"{name} = {json.dumps(value)} in {path} is not a positive length")
-            values.append(float(value))
+            values.append(rule_length(name, table[name], path))
         rules.append(Rule(layer, kit_layer, key, *values, excluded=excluded))
     return rules
 
