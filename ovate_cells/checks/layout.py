@@ -368,31 +368,35 @@ def units_of(row):
     return sorted(units.values(), key=lambda unit: min(device.x for device in unit))
 
 
-def dummy_results(rows, matched, array_rows, depth):
-    """Dummy units, depth deep, at both ends of every row with matched devices, and whole dummy rows, depth
-    deep, at the top and bottom of an array. A row part that holds neither a matched device nor a dummy (a
-    lone bias device in a compartment of its own) is not checked."""
-    results = []
+def checked_parts(rows, matched):
+    """Row index, label, mean y (um) and devices of every row part with a matched device or a dummy. A part
+    that holds neither (a lone bias device in a compartment of its own) is not checked."""
     for index, parts in enumerate(rows, 1):
         for number, row in enumerate(parts, 1):
-            if not any(device.dummy or device.name in matched for device in row):
-                continue
-            label = f"row {index}" if len(parts) == 1 else f"row {index}.{number}"
-            y = sum(device.y for device in row) / len(row) / 1000
-            if array_rows > 1 and (index <= depth or index > len(rows) - depth):
-                active = [device for device in row if not device.dummy]
-                results.append(Result(f"dummies {label} y={y:.3f} um {len(row) - len(active)} of {len(row)} "
-                                      f"devices dummy", not active))
-                continue
+            if any(device.dummy or device.name in matched for device in row):
+                label = f"row {index}" if len(parts) == 1 else f"row {index}.{number}"
+                yield index, label, sum(device.y for device in row) / len(row) / 1000, row
 
-            # the first device from the outside that is not a dummy names each end
-            units = units_of(row)
-            names = []
-            for end in (units[:depth], units[::-1][:depth]):
-                active = [device for unit in end for device in unit if not device.dummy]
-                names.append((active[0].name or "unnamed") if active else DUMMY)
-            results.append(Result(f"dummies {label} y={y:.3f} um ends {names[0]} {names[1]}",
-                                  names == [DUMMY, DUMMY]))
+
+def dummy_results(rows, matched, array_rows, depth):
+    """Dummy units, depth deep, at both ends of every row with matched devices, and whole dummy rows, depth
+    deep, at the top and bottom of an array."""
+    results = []
+    for index, label, y, row in checked_parts(rows, matched):
+        if array_rows > 1 and (index <= depth or index > len(rows) - depth):
+            active = [device for device in row if not device.dummy]
+            results.append(Result(f"dummies {label} y={y:.3f} um {len(row) - len(active)} of {len(row)} "
+                                  f"devices dummy", not active))
+            continue
+
+        # the first device from the outside that is not a dummy names each end
+        units = units_of(row)
+        names = []
+        for end in (units[:depth], units[::-1][:depth]):
+            active = [device for unit in end for device in unit if not device.dummy]
+            names.append((active[0].name or "unnamed") if active else DUMMY)
+        results.append(Result(f"dummies {label} y={y:.3f} um ends {names[0]} {names[1]}",
+                              names == [DUMMY, DUMMY]))
     if array_rows > 1:
         expected = array_rows + 2 * depth
         results.append(Result(f"dummies {len(rows)} rows for a {array_rows}-row array (expected {expected})",
@@ -427,22 +431,16 @@ def along_x(positions):
 
 
 def pitch_results(rows, matched):
-    """Gate centroid of every unit against its neighbours along each row part. Row parts are those that
-    the dummy check reads."""
+    """Gate centroid of every unit against its neighbours along each row part that the dummy check reads."""
     results = []
-    for index, parts in enumerate(rows, 1):
-        for number, row in enumerate(parts, 1):
-            if not any(device.dummy or device.name in matched for device in row):
-                continue
-            label = f"pitch row {index}" if len(parts) == 1 else f"pitch row {index}.{number}"
-            y = sum(device.y for device in row) / len(row) / 1000
-            units = units_of(row)
-            if len(units) < 2:
-                results.append(Result(f"{label} y={y:.3f} um one unit, no pitch", True))
-                continue
-            centres = [sum(device.x * device.area for device in unit) / sum(device.area for device in unit)
-                       for unit in units]
-            results.append(pitch_result(f"{label} y={y:.3f} um", along_x(centres)))
+    for _, label, y, row in checked_parts(rows, matched):
+        units = units_of(row)
+        if len(units) < 2:
+            results.append(Result(f"pitch {label} y={y:.3f} um one unit, no pitch", True))
+            continue
+        centres = [sum(device.x * device.area for device in unit) / sum(device.area for device in unit)
+                   for unit in units]
+        results.append(pitch_result(f"pitch {label} y={y:.3f} um", along_x(centres)))
     return results
 
 
