@@ -253,7 +253,7 @@ The primitives were tried from a fresh clone with an empty HOME, the exploration
      - Either measurement stops with exit 2 on a cell with no shape on any layer it reads. The MIM arrays hold no front-end layer, so make does not ask LU.b of them.
      - ``tests/test_lu_b.py``, ``tests/test_wide_metal.py`` and ``tests/test_cells.py``.
    * - P7
-     - The wide-metal script read a rule value of ``true`` as 1.0 µm and accepted the string "0.22". The rppd check skipped its unit comparison when ``units_per_load`` was missing or text, and the MIM check printed a missing unit size as 0.000 × 0.000 µm and crashed on text.
+     - The wide-metal script read a rule value of ``true`` as 1.0 µm and accepted the string "0.22", and LU.b took an infinite limit, which passes every cell. The rppd check skipped its unit comparison when ``units_per_load`` was missing or text, and the MIM check printed a missing unit size as 0.000 × 0.000 µm and crashed on text.
      - medium
      - Every rule value and parameter is read by type and refused with its name and value.
      - The broken-table and garbled-parameter tests of each check.
