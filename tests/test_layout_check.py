@@ -321,6 +321,14 @@ def test_array_row_count(drawing, changes, text, ok, tmp_path):
     assert [(found, passed) for found, passed in results.items() if " rows for a " in found] == [(text, ok)]
 
 
+def test_array_with_a_row_too_many_fails(tmp_path):
+    # a fifth row of dummies on top, inside the same ring, fails on the row count alone
+    frame = FRAME + [(column, 4) for column in range(4)]
+    results = run_check(array_drawing(ABBA, frame), tmp_path, dict(ARRAY, dummies=len(frame)))
+    assert [text for text, ok in results.items() if not ok] == ["dummies 5 rows for a 2-row array (expected 4)"]
+    assert count_line(results) == ("dummies 16 devices (expected 16 dummies x 1 gates = 16)", True)
+
+
 # D D A B B A D D against D A D B B D A D, which keeps every centroid, the count and the pitch
 @pytest.mark.parametrize("dummies, ends", [
     ([(0, 0), (1, 0), (6, 0), (7, 0)], "DUMMY DUMMY"),

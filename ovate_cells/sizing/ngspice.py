@@ -1,5 +1,6 @@
 import csv
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -13,24 +14,67 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run_deck(deck_text, run_dir, kit="ihp-sg13g2", timeout=300):
-    """Run one ngspice deck in batch mode in its own folder and return the folder."""
+# NGSPICE COUNTS
+# ngspice 45 defaults, written into every deck so that a run states the counts it ran under. NIiter raises
+# any Newton limit below 100 to 100, so itl2 and itl4 act as 100 iterations a solve.
+ITERATION_LIMITS = {"itl1": 100, "itl2": 50, "itl4": 10}
+POINT_LIMIT = 100000        # points of one analysis: a transient's time points, a sweep's steps
+STOPPED = re.compile(r"condition met: stop\s+after \d+")
+UNSOLVED = re.compile(r"^.*(?:timestep too small|iteration limit reached).*$", re.I | re.M)
+
+
+def bounded(deck_text, point_limit=POINT_LIMIT):
+    """The deck with the iteration limits after its title and a stop past point_limit points in its control
+    section. ngspice 45 accepts itl5 and limpts but ignores them, so a breakpoint counts the points."""
+    title, *body = deck_text.splitlines() or [""]
+    stop = f"stop after {point_limit + 1}"
+    options = " ".join(f"{name}={value}" for name, value in ITERATION_LIMITS.items())
+    bounded_lines = [title, f".options {options}"]
+    control = found = False
+    for line in body:
+        bounded_lines.append(line)
+        word = line.strip().lower()
+        if word == ".control":
+            control = found = True
+            bounded_lines.append(stop)
+        elif word == ".endc":
+            control = False
+        elif control and word == "reset":
+            # reset loads a fresh copy of the circuit, which drops the breakpoints of the old one
+            bounded_lines.append(line[:len(line) - len(line.lstrip())] + stop)
+    if not found:
+        raise SimulationError("the deck has no .control section, so ngspice cannot stop it at a point count")
+    return "\n".join(bounded_lines) + "\n"
+
+
+def run_deck(deck_text, run_dir, kit="ihp-sg13g2", point_limit=POINT_LIMIT):
+    """Run one ngspice deck in batch mode in its own folder, bounded by ngspice's iteration limits and
+    point_limit points an analysis, and return the folder."""
     root = kit_root(kit)
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
+    deck_text = bounded(deck_text, point_limit)
 
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     shutil.copy(spiceinit(kit), run_dir / ".spiceinit")
     (run_dir / "deck.sp").write_text(deck_text)
 
+    # A hung run is left to the CI job's own limit.
     env = dict(os.environ, PDK=kit, PDK_ROOT=str(root.parent), OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, env=env,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"ngspice timed out in {run_dir}") from error
-    (run_dir / "ngspice.log").write_text(result.stdout + result.stderr)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, env=env, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (run_dir / "ngspice.log").write_text(log)
+
+    # A stopped analysis leaves the script running, and ngspice then exits 0.
+    if STOPPED.search(log):
+        raise SimulationError(f"an analysis went past its limit of {point_limit} points in {run_dir}, "
+                              f"see ngspice.log")
+    unsolved = UNSOLVED.search(log)
+    if unsolved:
+        limits = ", ".join(f"{name} {value}" for name, value in ITERATION_LIMITS.items())
+        raise SimulationError(f"ngspice found no solution within its iteration limits ({limits}) in {run_dir}: "
+                              f"{unsolved.group(0).strip()}, see ngspice.log")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} in {run_dir}, see ngspice.log")
     return run_dir
