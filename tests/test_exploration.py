@@ -79,14 +79,35 @@ def test_report_prints_the_paper_column():
     assert results[1.0]["fti"] == [3.0, 10.0] and results[1.0]["fti_paper"] == [10.0]
     lines = report(results).splitlines()
     assert lines[1].endswith("fti (paper)")
-    assert lines[3].split()[-4:] == ["none", "10", "to", "10"]
+    assert lines[3].split()[-7:] == ["none", "0.1", "to", "0.1", "10", "to", "10"]
 
 
-# The verdicts that moved with the model's capacitance, the eight VA points and the centred gds, held to an
-# operating point of the same 100 uA device on its drawn fingers.
+def test_report_prints_the_ekv_gain_beside_the_table_gain():
+    # at L = 1 um and IC 0.178 the EKV gm/ID reads the gain 39.87 V/V, the table 40.33 V/V and PSP 40.01 V/V
+    ic = 10 ** -0.75
+    results = explore(lengths=(1.0,), ics=(0.1, ic))
+    assert results[1.0]["gain"] == [0.1, ic] and results[1.0]["gain_ekv"] == [0.1]
+    lines = report(results).splitlines()
+    assert lines[1].split()[-4:] == ["gain", "(EKV)", "fti", "(paper)"]
+    assert lines[2].split()[1:4] == ["0.1", "to", "0.178"]
+    assert lines[2].split()[-4:] == ["0.1", "to", "0.1", "none"]
+
+
+# The verdicts that moved with the model's capacitance, the eight VA points, the centred gds and the table's
+# gm/ID, held to an operating point of the same 100 uA device on its drawn fingers.
 VERDICT_CASES = [("gain", 1.0, 0.3, False), ("gain", 5.0, 30.0, True), ("fti", 1.0, 3.0, True),
                  ("fti", 0.5, 0.1, True), ("gain", 1.0, 0.2, False), ("gain", 2.0, 10.0, False),
-                 ("gain", 3.0, 30.0, False)]
+                 ("gain", 3.0, 30.0, False), ("fti", 0.3, 10 ** -1.6, True), ("gain", 0.75, 10 ** -1.65, True),
+                 ("gain", 1.0, 10 ** -0.75, True), ("gain", 2.0, 10 ** 0.9, True), ("gain", 2.0, 10 ** 0.95, True),
+                 ("gain", 3.0, 10 ** 1.45, True)]
+
+# Both sit within 0.01 V/V of the target, where VA between table points reads high and gm/ID is within 0.13 %.
+VERDICT_MISSES = {
+    ("gain", 0.75, 10 ** -1.6): "exploration 40.01 V/V against PSP 39.98 V/V (+0.08 %), VA +0.09 %",
+    ("gain", 1.0, 10 ** -0.7): "exploration 40.00 V/V against PSP 39.71 V/V (+0.74 %), VA +0.85 %, gm/ID -0.12 %",
+}
+VERDICT_CASES += [pytest.param(name, l_um, ic, False, marks=pytest.mark.xfail(strict=True, reason=reason))
+                  for (name, l_um, ic), reason in VERDICT_MISSES.items()]
 
 
 @pytest.mark.parametrize("name, l_um, ic, met", VERDICT_CASES)

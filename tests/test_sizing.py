@@ -8,7 +8,8 @@ import pytest
 from ovate_cells.sizing import KitError, SimulationError, SizingError, check_finger, gm_over_id, size_mos, technology
 from ovate_cells.sizing import early_voltage, gate_capacitance
 from ovate_cells.sizing import extract as extraction
-from ovate_cells.sizing.core import EXTRACTED_IC, TABLE, gate_bulk_cap, gate_source_cap, read_table, vdsat
+from ovate_cells.sizing.core import (EXTRACTED_IC, TABLE, gate_bulk_cap, gate_source_cap, read_table,
+                                     transconductance_efficiency, vdsat)
 from ovate_cells.sizing.extract import (GDS_RELTOL, GDS_STEP, SWEEP_FINGERS, SWEEP_START, SWEEP_STEP, SWEEP_STOP,
                                         SWEEP_VDS, extract, fit_i0_n, gate_capacitances, polarity, sweep_deck)
 from ovate_cells.sizing.ngspice import read_wrdata, run_deck
@@ -135,6 +136,8 @@ def test_table_point_read_back():
     assert tech.n == pytest.approx(float(row["n"]), rel=1e-6)
     assert tech.i0_a == pytest.approx(float(row["i0_ua"]) * 1e-6, rel=1e-6)
     for k, ic in enumerate(EXTRACTED_IC):
+        assert transconductance_efficiency(ic, tech, 85.0) == pytest.approx(float(row[f"gm_id_ic{ic:g}_per_v"]),
+                                                                            rel=1e-6)
         assert tech.va_v[k] == pytest.approx(float(row[f"va_ic{ic:g}_v"]), rel=1e-6)
         assert tech.cg_f_m2[k] == pytest.approx(float(row[f"cg_ic{ic:g}_ff_um2"]) * 1e-3, rel=1e-6)
     assert tech.ioff_a_sq == pytest.approx(float(row["ioff_pa_sq"]) * 1e-12, rel=1e-6)
@@ -187,7 +190,8 @@ def _drop_column(name):
     return edit
 
 
-@pytest.mark.parametrize("name", ["va_ic30_v", "cg_ic0.01_ff_um2", "cg_ic30_ff_um2"])
+@pytest.mark.parametrize("name", ["gm_id_ic0.01_per_v", "gm_id_ic30_per_v", "va_ic30_v", "cg_ic0.01_ff_um2",
+                                  "cg_ic30_ff_um2"])
 def test_table_without_a_new_column(tmp_path, name):
     with pytest.raises(SizingError, match=f"header: {name} missing"):
         technology("sg13_lv_nmos", 1.0, table=_copy_table(tmp_path, _drop_column(name)))
@@ -281,12 +285,17 @@ SYNTHETIC_CAP_F = 20e-15      # on the 2 x 10 um by 1 um sweep device, so 1 fF/u
 
 
 def _write_sweeps(folder, threshold=0.3, cgb_scale=0.0, early_v=SYNTHETIC_VA_V, bend=0.0, rows=None, low_rows=None,
-                  high_rows=None, missing=None, garble=None):
+                  high_rows=None, missing=None, garble=None, settled_off=None):
     ut = thermal_voltage(27.0)
     vgs = SWEEP_START + SWEEP_STEP * np.arange(round((SWEEP_STOP - SWEEP_START) / SWEEP_STEP) + 1)
     q = np.logspace(-10, 1.6, 5000)
     charge = np.exp(np.interp(vgs, threshold + 1.3 * ut * (2 * q + np.log(q)), np.log(q)))
     current = 0.7e-6 * 20.0 * (charge * charge + charge)
+    middle = current.copy()
+    if settled_off is not None:
+        ic, error = settled_off
+        point = np.argmin(abs(charge * charge + charge - ic))
+        middle[point] *= 1 + error
 
     # ID (1 + dV/VA - bend dV^2) about SWEEP_VDS, whose slope at SWEEP_VDS is ID/VA for any bend
     def side(offset):
@@ -294,7 +303,7 @@ def _write_sweeps(folder, threshold=0.3, cgb_scale=0.0, early_v=SYNTHETIC_VA_V, 
     cgs = np.full_like(vgs, SYNTHETIC_CAP_F)
     cgb = cgs * cgb_scale
     files = {"sweep.txt": [f" {v:.9e} {i:.9e} {v:.9e} {c:.9e} {v:.9e} {b:.9e}"
-                           for v, i, c, b in zip(vgs, current, cgs, cgb)][:rows],
+                           for v, i, c, b in zip(vgs, middle, cgs, cgb)][:rows],
              "sweep_low.txt": [f" {v:.9e} {i:.9e}" for v, i in zip(vgs, side(-GDS_STEP))][:low_rows],
              "sweep_high.txt": [f" {v:.9e} {i:.9e}" for v, i in zip(vgs, side(GDS_STEP))][:high_rows]}
     if garble is not None:
@@ -325,6 +334,22 @@ def test_extraction_of_written_sweeps(fake_sweeps, run_dir):
     for ic in EXTRACTED_IC:
         assert float(row[f"va_ic{ic:g}_v"]) == pytest.approx(SYNTHETIC_VA_V, rel=1e-3)
         assert float(row[f"cg_ic{ic:g}_ff_um2"]) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_gm_over_id_of_written_sweeps(fake_sweeps, run_dir):
+    # the charge-based curve follows the EKV relation exactly, on the true I0 of 0.7 uA
+    row = extract("sg13_lv_nmos", "mos_tt", 27.0, 1.0, run_dir, 10.0)
+    scale = float(row["i0_ua"]) / 0.7
+    for ic in EXTRACTED_IC:
+        assert float(row[f"gm_id_ic{ic:g}_per_v"]) == pytest.approx(gm_over_id(ic * scale, 1.3), rel=1e-3), f"IC {ic:g}"
+
+
+def test_gm_over_id_passes_over_a_point_settled_off(fake_sweeps, run_dir):
+    # 0.1 % on the sweep point above IC 0.1 moves the slope of the SWEEP_VDS sweep there by 0.8 %
+    clean = extract("sg13_lv_nmos", "mos_tt", 27.0, 1.0, run_dir / "clean", 10.0)
+    fake_sweeps["settled_off"] = (0.105, 1e-3)
+    settled = extract("sg13_lv_nmos", "mos_tt", 27.0, 1.0, run_dir / "settled", 10.0)
+    assert float(settled["gm_id_ic0.1_per_v"]) == pytest.approx(float(clean["gm_id_ic0.1_per_v"]), rel=1e-4)
 
 
 @pytest.mark.parametrize("name", ["sweep.txt", "sweep_low.txt", "sweep_high.txt"])
@@ -488,6 +513,37 @@ def test_table_values_held_above_the_top_point(relation, column):
     assert relation(100.0, tech) == pytest.approx(top, rel=1e-12)
 
 
+def test_gm_over_id_along_ic():
+    tech = technology("sg13_lv_pmos", 1.0)
+    ratios = tech.gm_over_id_ratio
+    for ic, ratio in zip(EXTRACTED_IC, ratios):
+        assert transconductance_efficiency(ic, tech) == pytest.approx(ratio * gm_over_id(ic, tech.n), rel=1e-9)
+    between = math.sqrt(0.3 * 1.0)
+    assert transconductance_efficiency(between, tech) == pytest.approx(
+        math.sqrt(ratios[3] * ratios[4]) * gm_over_id(between, tech.n), rel=1e-9)
+    assert transconductance_efficiency(100.0, tech) == pytest.approx(ratios[-1] * gm_over_id(100.0, tech.n), rel=1e-12)
+
+
+@pytest.mark.parametrize("ic", [0.0099, 100.1])
+def test_gm_over_id_past_the_ic_range(ic):
+    # a drawn IC rounds past the range that size_mos accepts, and gm/ID must still read there
+    tech = technology("sg13_lv_nmos", 10.0)
+    held = tech.gm_over_id_ratio[0 if ic < 1 else -1]
+    assert transconductance_efficiency(ic, tech) == pytest.approx(held * gm_over_id(ic, tech.n), rel=1e-12)
+
+
+def test_drawn_ic_past_the_top():
+    size = size_mos(50e-6, 10.0, 100.0)
+    assert size.ic > 100.0
+    assert size.gm_over_id == pytest.approx(transconductance_efficiency(size.ic, size.tech), rel=1e-12)
+
+
+@pytest.mark.parametrize("ic", [0.0, -1.0])
+def test_gm_over_id_of_no_current(ic):
+    with pytest.raises(SizingError, match="must be positive"):
+        transconductance_efficiency(ic, technology("sg13_lv_nmos", 1.0))
+
+
 @pytest.mark.parametrize("relation", [early_voltage, gate_capacitance])
 @pytest.mark.parametrize("ic", [0.0099, 100.1])
 def test_table_values_outside_the_ic_range(relation, ic):
@@ -515,6 +571,7 @@ def test_table_matches_fresh_extraction(run_dir):
     assert float(row["i0_ua"]) * 1e-6 == pytest.approx(tech.i0_a, rel=0.01)
     assert float(row["n"]) == pytest.approx(tech.n, rel=0.01)
     for k, ic in enumerate(EXTRACTED_IC):
+        assert float(row[f"gm_id_ic{ic:g}_per_v"]) == pytest.approx(transconductance_efficiency(ic, tech), rel=0.01)
         assert float(row[f"va_ic{ic:g}_v"]) == pytest.approx(tech.va_v[k], rel=0.01)
         assert float(row[f"cg_ic{ic:g}_ff_um2"]) * 1e-3 == pytest.approx(tech.cg_f_m2[k], rel=0.01)
 
@@ -573,6 +630,18 @@ def test_relations_against_ngspice(model, ic, run_dir):
     assert size.intrinsic_gain == pytest.approx(point.gm_s / point.gds_s, rel=0.15)
 
 
+# The EKV relation read these 0.897, 0.915, 1.073 and 1.026 of the model's gm/ID.
+SHORT_CASES = [(model, section, temp_c) for model in ("sg13_lv_nmos", "sg13_lv_pmos")
+               for section, temp_c in (("mos_ss", -40.0), ("mos_ff", 85.0))]
+
+
+@pytest.mark.parametrize("model, section, temp_c", SHORT_CASES)
+def test_gm_over_id_at_the_shortest_length(model, section, temp_c, run_dir):
+    size = size_mos(100e-6, 0.13, 10.0, model=model, section=section, temp_c=temp_c)
+    point = simulate(size, 0.6, run_dir)
+    assert size.gm_over_id == pytest.approx(point.gm_over_id, rel=0.03)
+
+
 # The gate capacitance comes from the model, so fTi must come within 15 % of the operating point's. The paper's
 # relation on drawn L and toxo read 0.13 to 0.71 of it over these cases.
 FTI_CASES = [(model, l_um, ic) for model in ("sg13_lv_nmos", "sg13_lv_pmos") for l_um in (0.13, 1.0)
@@ -593,19 +662,8 @@ def test_paper_bandwidth_reads_under_the_model(model, ic, run_dir):
     assert 0.5 < ratio < 0.8
 
 
-# VA comes within 0.2 % of PSP at every case here. The remaining miss is gm/ID from the EKV relation, which
-# reads the pmos at IC 30 high by 5.6 % at L = 5 um and 7.9 % at L = 1 um.
-GAIN_MISSES = {
-    ("sg13_lv_pmos", 1.0, 30.0): "table gain 75.2 V/V against PSP 69.6 V/V (+8.0 %), VA +0.1 % and gm/ID 7.9 % high",
-}
-
-
-def _gain_case(model, l_um, ic):
-    reason = GAIN_MISSES.get((model, l_um, ic))
-    return pytest.param(model, l_um, ic, marks=[pytest.mark.xfail(strict=True, reason=reason)] if reason else [])
-
-
-GAIN_CASES = [_gain_case(model, l_um, ic) for model in ("sg13_lv_nmos", "sg13_lv_pmos") for l_um in (1.0, 5.0)
+# The EKV gm/ID read the pmos at L = 1 um and IC 30 7.9 % high, and its gain 8.0 % high.
+GAIN_CASES = [(model, l_um, ic) for model in ("sg13_lv_nmos", "sg13_lv_pmos") for l_um in (1.0, 5.0)
               for ic in (0.3, 30.0)]
 
 
@@ -617,7 +675,7 @@ def test_intrinsic_gain_between_table_points(model, l_um, ic, run_dir):
 
 
 # the forward difference to 0.7 V read these 3 to 17 % high
-@pytest.mark.parametrize("model, l_um, ic", [case.values for case in GAIN_CASES])
+@pytest.mark.parametrize("model, l_um, ic", GAIN_CASES)
 def test_early_voltage_between_table_points(model, l_um, ic, run_dir):
     size = size_mos(20e-6, l_um, ic, model=model)
     point = simulate(size, 0.6, run_dir)

@@ -16,11 +16,12 @@ TEMP_MIN_C = -40.0
 TEMP_MAX_C = 85.0
 IC_MIN = 0.01
 IC_MAX = 100.0
-EXTRACTED_IC = (0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 30.0)     # VA and gate capacitance columns
+EXTRACTED_IC = (0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 30.0)     # gm/ID, VA and gate capacitance columns
+GM_COLUMNS = tuple(f"gm_id_ic{ic:g}_per_v" for ic in EXTRACTED_IC)
 VA_COLUMNS = tuple(f"va_ic{ic:g}_v" for ic in EXTRACTED_IC)
 CAP_COLUMNS = tuple(f"cg_ic{ic:g}_ff_um2" for ic in EXTRACTED_IC)
-COLUMNS = ("model", "section", "temp_c", "l_um", "w_finger_um", "n", "i0_ua", *VA_COLUMNS, *CAP_COLUMNS,
-           "ioff_pa_sq")
+COLUMNS = ("model", "section", "temp_c", "l_um", "w_finger_um", "n", "i0_ua", *GM_COLUMNS, *VA_COLUMNS,
+           *CAP_COLUMNS, "ioff_pa_sq")
 
 
 class SizingError(ValueError):
@@ -31,6 +32,7 @@ class SizingError(ValueError):
 class Technology:
     i0_a: float
     n: float
+    gm_over_id_ratio: tuple     # gm/ID over the EKV relation at EXTRACTED_IC
     va_v: tuple             # at EXTRACTED_IC
     cg_f_m2: tuple          # (Cgs + Cgb) / (W L) at EXTRACTED_IC
     ioff_a_sq: float        # drain current per square at VGS = 0, |VDS| = 0.6 V
@@ -66,6 +68,10 @@ class MosSize:
 
     @property
     def gm_over_id(self):
+        return transconductance_efficiency(self.ic, self.tech, self.temp_c)
+
+    @property
+    def ekv_gm_over_id(self):
         return gm_over_id(self.ic, self.n, self.temp_c)
 
     @property
@@ -147,8 +153,12 @@ def _load(path, mtime):
         temp_c, l_um, w_finger_um, n, i0_ua, *rest = values
         if not (n > 0.5 and i0_ua > 0 and min(rest) > 0):
             raise SizingError(f"sizing table {path}: implausible value in row {number}")
+
+        # gm/ID enters the interpolation as its ratio to the EKV relation, which carries the 1/T and IC shape
+        ratios = [value / gm_over_id(ic, n, temp_c) for ic, value in zip(EXTRACTED_IC, rest[:count])]
         groups.setdefault((row["model"], row["section"], temp_c), {})[(l_um, w_finger_um)] = (
-            i0_ua * 1e-6, n, *rest[:count], *(value * 1e-3 for value in rest[count:2 * count]), rest[-1] * 1e-12)
+            i0_ua * 1e-6, n, *ratios, *rest[count:2 * count], *(value * 1e-3 for value in rest[2 * count:3 * count]),
+            rest[-1] * 1e-12)
 
     grids = {}
     for key, points in groups.items():
@@ -189,7 +199,7 @@ def _bilinear(grid, l_um, w_finger_um):
 
 
 def technology(model, l_um, section="mos_tt", temp_c=27.0, w_finger_um=FINGER_MAX_UM, table=TABLE):
-    """I0, n, VA, gate capacitance and leakage at one L and finger width, interpolated between extracted points.
+    """I0, n, gm/ID, VA, gate capacitance and leakage at one L and finger width, interpolated between extracted points.
 
     Bilinear in log L and log finger width, then linear in temperature (leakage in log).
     """
@@ -215,8 +225,10 @@ def technology(model, l_um, section="mos_tt", temp_c=27.0, w_finger_um=FINGER_MA
         value[-1] = math.exp((1 - t) * math.log(low[-1]) + t * math.log(high[-1]))
     count = len(EXTRACTED_IC)
     return Technology(i0_a=float(value[0]), n=float(value[1]),
-                      va_v=tuple(float(v) for v in value[2:2 + count]),
-                      cg_f_m2=tuple(float(v) for v in value[2 + count:2 + 2 * count]), ioff_a_sq=float(value[-1]))
+                      gm_over_id_ratio=tuple(float(v) for v in value[2:2 + count]),
+                      va_v=tuple(float(v) for v in value[2 + count:2 + 2 * count]),
+                      cg_f_m2=tuple(float(v) for v in value[2 + 2 * count:2 + 3 * count]),
+                      ioff_a_sq=float(value[-1]))
 
 
 # RELATIONS
@@ -242,6 +254,17 @@ def _along_ic(ic, values):
     return float(np.exp(np.interp(math.log(ic), np.log(EXTRACTED_IC), np.log(values))))
 
 
+def transconductance_efficiency(ic, tech, temp_c=27.0):
+    """gm/ID (1/V) from the sweeps, as the EKV relation times the table's ratio to it in log IC.
+
+    Outside the extracted points the ratio is held, so that gm/ID keeps falling above IC 30. Unlike VA and cg it
+    takes any positive IC, as the EKV relation did, because the drawn IC of a device sized at IC_MAX can round
+    past it (IC 100.07 for 50 uA at L = 10 um).
+    """
+    ekv = gm_over_id(ic, tech.n, temp_c)
+    return ekv * float(np.exp(np.interp(math.log(ic), np.log(EXTRACTED_IC), np.log(tech.gm_over_id_ratio))))
+
+
 def early_voltage(ic, tech):
     """VA from the sweeps, interpolated in log IC and held at its IC 30 value above."""
     return _along_ic(ic, tech.va_v)
@@ -253,9 +276,9 @@ def gate_capacitance(ic, tech):
 
 
 def intrinsic_bandwidth(ic, l_um, tech, temp_c=27.0):
-    """fTi = gm / (2 pi (Cgs + Cgb)) with the model's capacitance, in which W cancels."""
+    """fTi = gm / (2 pi (Cgs + Cgb)) with the model's gm/ID and capacitance, in which W cancels."""
     length = l_um * 1e-6
-    gm_per_w_over_l = ic * tech.i0_a * gm_over_id(ic, tech.n, temp_c)
+    gm_per_w_over_l = ic * tech.i0_a * transconductance_efficiency(ic, tech, temp_c)
     return gm_per_w_over_l / (2 * math.pi * gate_capacitance(ic, tech) * length ** 2)
 
 

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from ..kit import KitError
-from .core import EXTRACTED_IC, SizingError, early_voltage, gm_over_id, intrinsic_bandwidth, paper_bandwidth, technology
+from .core import (EXTRACTED_IC, SizingError, early_voltage, gm_over_id, intrinsic_bandwidth, paper_bandwidth,
+                   technology, transconductance_efficiency)
 from .extract import LENGTHS_UM
 from .mismatch import mirror_sigma, pair_sigma_v
 
@@ -36,17 +37,19 @@ TARGETS = (
 
 
 def figures(l_um, ic, id_a=DRAIN_CURRENT_A, model=MODEL, section="mos_tt", temp_c=27.0):
-    """The four figures of merit at one point of the operating plane (finger width 10 um), and the paper's fTi.
+    """The four figures of merit at one point of the operating plane (finger width 10 um), the gain from the EKV
+    gm/ID and the paper's fTi.
 
     Gain and fTi are NaN above the top extracted IC, so that no target is met on a held table value.
     """
     tech = technology(model, l_um, section, temp_c)
     w_um = id_a * l_um / (tech.i0_a * ic)
-    ratio = gm_over_id(ic, tech.n, temp_c)
+    ratio = transconductance_efficiency(ic, tech, temp_c)
     extracted = ic <= EXTRACTED_IC[-1] * (1 + 1e-9)
     return {
         "w_um": w_um,
         "gain": ratio * early_voltage(ic, tech) if extracted else math.nan,
+        "gain_ekv": gm_over_id(ic, tech.n, temp_c) * early_voltage(ic, tech) if extracted else math.nan,
         "fti": intrinsic_bandwidth(ic, l_um, tech, temp_c) if extracted else math.nan,
         "mirror": mirror_sigma(model, ratio, w_um, w_um, l_um),
         "pair": pair_sigma_v(model, ratio, w_um, l_um),
@@ -57,13 +60,16 @@ def figures(l_um, ic, id_a=DRAIN_CURRENT_A, model=MODEL, section="mos_tt", temp_
 def explore(lengths=LENGTHS_UM, ics=IC_POINTS, **point):
     """For each L, the IC points at which each target and all targets together are met.
 
-    fti_paper lists where the paper's relation would meet the fTi target, for the printout only.
+    gain_ekv and fti_paper list where the EKV gm/ID would meet the gain target and the paper's relation the fTi
+    target, for the printout only.
     """
+    gain = next(target for target in TARGETS if target.name == "gain")
     fti = next(target for target in TARGETS if target.name == "fti")
     results = {}
     for l_um in lengths:
         met = {target.name: [] for target in TARGETS}
         met["all"] = []
+        met["gain_ekv"] = []
         met["fti_paper"] = []
         for ic in ics:
             values = figures(l_um, ic, **point)
@@ -73,6 +79,8 @@ def explore(lengths=LENGTHS_UM, ics=IC_POINTS, **point):
                     met[target.name].append(float(ic))
             if all(passed):
                 met["all"].append(float(ic))
+            if gain.met(values["gain_ekv"]):
+                met["gain_ekv"].append(float(ic))
             if fti.met(values["fti_paper"]):
                 met["fti_paper"].append(float(ic))
         results[l_um] = met
@@ -105,10 +113,11 @@ def report(results):
     lines = [f"{MODEL}, ID = {DRAIN_CURRENT_A * 1e6:g} uA, mos_tt, 27 C, IC {IC_POINTS[0]:g} to {IC_POINTS[-1]:g}, "
              f"gain and fti judged up to IC {EXTRACTED_IC[-1]:g}",
              f"{'L (um)':>7}  " + "  ".join(f"{target.name:>18}" for target in TARGETS) + f"  {'all four':>18}"
-             + f"  {'fti (paper)':>18}"]
+             + f"  {'gain (EKV)':>18}  {'fti (paper)':>18}"]
     for l_um, met in results.items():
         lines.append(f"{l_um:7g}  " + "  ".join(f"{_span(met[target.name]):>18}" for target in TARGETS)
-                     + f"  {_span(met['all']):>18}  {_span(met.get('fti_paper', [])):>18}")
+                     + f"  {_span(met['all']):>18}  {_span(met.get('gain_ekv', [])):>18}"
+                     + f"  {_span(met.get('fti_paper', [])):>18}")
     best = best_length(results)
     if results[best]["all"]:
         lines.append(f"best L = {best:g} um, all four met at IC {_span(results[best]['all'])}")

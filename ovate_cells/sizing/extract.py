@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from ..kit import FINGER_MAX_UM, FINGER_MIN_UM, L_MAX_UM, L_MIN_UM
-from .core import CAP_COLUMNS, COLUMNS, EXTRACTED_IC, VA_COLUMNS, SizingError
+from .core import CAP_COLUMNS, COLUMNS, EXTRACTED_IC, GM_COLUMNS, VA_COLUMNS, SizingError
 from ..kit import MOS_MODELS, MOS_SECTIONS, KitError, check_model, check_section
 from .ngspice import SimulationError, read_wrdata, run_deck, write_generated_table
 from .physics import thermal_voltage
@@ -37,7 +37,9 @@ METHOD = ("three VGS sweeps from -0.3 to 1.2 V (2 mV steps) of a two-finger devi
           f"{SWEEP_VDS:g}, {SWEEP_VDS - GDS_STEP:g} and {SWEEP_VDS + GDS_STEP:g} V; "
           "n from the steepest subthreshold slope, I0 the median of ID/(IC W/L) over 0.3 < IC < 3 "
           f"with IC from the EKV gm/ID relation, both along the |VDS| = {SWEEP_VDS:g} V sweep; at IC = ID/(I0 W/L) of "
-          + ", ".join(f"{ic:g}" for ic in EXTRACTED_IC) + f": VA = ID/gds at |VDS| = {SWEEP_VDS:g} V, with gds "
+          + ", ".join(f"{ic:g}" for ic in EXTRACTED_IC) + f": gm/ID = d ln ID/dVGS at |VDS| = {SWEEP_VDS:g} V, "
+          f"from the mean of ln ID of the {SWEEP_VDS - GDS_STEP:g} and {SWEEP_VDS + GDS_STEP:g} V sweeps, "
+          f"VA = ID/gds at |VDS| = {SWEEP_VDS:g} V, with gds "
           f"the centred difference of the {SWEEP_VDS - GDS_STEP:g} and {SWEEP_VDS + GDS_STEP:g} V sweeps "
           f"(run at reltol {GDS_RELTOL:g}), and "
           "cg = (cgs + cgb)/(W L), the model's operating-point capacitances along the |VDS| = 0.6 V sweep; "
@@ -132,6 +134,22 @@ def early_voltages(current, current_low, current_high, i0, w_over_l):
     return _along_sweep(current / (i0 * w_over_l), early, "output conductance")
 
 
+def gm_over_id_points(vgs, current, current_low, current_high, i0, w_over_l):
+    """gm/ID (1/V) at each IC of EXTRACTED_IC, with IC read on the SWEEP_VDS sweep.
+
+    The slope is taken on the mean of ln ID of the two side sweeps, which run at GDS_RELTOL. On the SWEEP_VDS sweep,
+    at the default reltol, one point that settled off read gm/ID 1.1 % low.
+    """
+    vgs, current, current_low, current_high = (np.asarray(values, dtype=float)
+                                               for values in (vgs, current, current_low, current_high))
+    if not len(vgs) == len(current_low) == len(current_high) == len(current):
+        raise SimulationError("the three sweeps differ in length")
+    if np.any(current_low <= 0) or np.any(current_high <= 0):
+        raise SimulationError("a side sweep has a non-positive drain current")
+    slope = np.gradient(0.5 * (np.log(current_low) + np.log(current_high)), vgs)
+    return _along_sweep(current / (i0 * w_over_l), slope, "gm/ID")
+
+
 def gate_capacitances(current, cgs, cgb, i0, w_over_l, area_um2):
     """The model's Cgs + Cgb per gate area (fF/um2) at each IC of EXTRACTED_IC."""
     current = np.asarray(current, dtype=float)
@@ -161,6 +179,7 @@ def extract(model, section, temp_c, l_um, run_dir, w_finger_um=FINGER_WIDTHS_UM[
     w_over_l = w_finger_um * SWEEP_FINGERS / l_um
     i0, n = fit_i0_n(vgs, current, w_over_l, temp_c)
     try:
+        gm_over_id = gm_over_id_points(vgs, current, current_low, current_high, i0, w_over_l)
         early = early_voltages(current, current_low, current_high, i0, w_over_l)
         caps = gate_capacitances(current, cgs, cgb, i0, w_over_l, w_finger_um * SWEEP_FINGERS * l_um)
     except SimulationError as error:
@@ -168,6 +187,7 @@ def extract(model, section, temp_c, l_um, run_dir, w_finger_um=FINGER_WIDTHS_UM[
     ioff = float(np.interp(0.0, vgs, current)) / w_over_l
     row = {"model": model, "section": section, "temp_c": f"{temp_c:g}", "l_um": f"{l_um:g}",
            "w_finger_um": f"{w_finger_um:g}", "n": f"{n:.4f}", "i0_ua": f"{i0 * 1e6:.4f}"}
+    row.update({name: f"{value:.4g}" for name, value in zip(GM_COLUMNS, gm_over_id)})
     row.update({name: f"{value:.4g}" for name, value in zip(VA_COLUMNS, early)})
     row.update({name: f"{value:.4g}" for name, value in zip(CAP_COLUMNS, caps)})
     row["ioff_pa_sq"] = f"{ioff * 1e12:.4g}"
@@ -215,7 +235,8 @@ def _extract_all(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="extract I0, n, VA, gate capacitance and leakage from ngspice sweeps")
+    parser = argparse.ArgumentParser(
+        description="extract I0, n, gm/ID, VA, gate capacitance and leakage from ngspice sweeps")
     parser.add_argument("--model", action="append", choices=sorted(MOS_MODELS))
     parser.add_argument("--section", action="append", choices=MOS_SECTIONS)
     parser.add_argument("--temp", action="append", type=float)
