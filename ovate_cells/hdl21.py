@@ -88,7 +88,7 @@ def netlist(cell, about):
 
 
 def write(params, out):
-    schematic = importlib.import_module(f"ovate_cells.cells.{params['kind']}.schematic")
+    schematic = importlib.import_module(params.get("schematic", f"ovate_cells.cells.{params['kind']}.schematic"))
     cell = schematic.build(params)
     path = Path(out) / f"{params['cell']}.spice"
     path.write_text(netlist(cell, schematic.ABOUT))

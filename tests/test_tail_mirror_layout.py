@@ -118,19 +118,27 @@ def test_main_tail_case():
     outputs = params["units"]["OUT1"]
     assert params["section"] == "mos_ss" and params["temp_c"] == -40
     assert params["w_unit_um"] * outputs == pytest.approx(183, abs=1)
-    assert params["id_out_a"] == pytest.approx(113e-6)
-    assert params["id_ref_a"] == pytest.approx(56.5e-6)
+    assert params["id_out_a"] == pytest.approx(128.5e-6)
+    assert params["id_ref_a"] == pytest.approx(64.25e-6)
     assert outputs == 2 * params["units"]["IREF"]
-    unit = size_mos(113e-6 / outputs, 3.2, 2.9, section="mos_ss", temp_c=-40)
+    unit = size_mos(128.5e-6 / outputs, 3.2, 3.3, section="mos_ss", temp_c=-40)
     assert (params["w_unit_um"], params["ng_unit"]) == (unit.w_um, unit.ng)
 
 
 def test_latch_tail_case():
     params = CASES["tail_mirror_latch"]
-    assert params["id_out_a"] == pytest.approx(193e-6)
-    assert params["id_ref_a"] == pytest.approx(24.125e-6)
+    assert params["id_out_a"] == pytest.approx(177.5e-6)
+    assert params["id_ref_a"] == pytest.approx(22.1875e-6)
     assert params["units"]["OUT1"] == 8 * params["units"]["IREF"]
-    assert params["w_unit_um"] * params["units"]["OUT1"] == pytest.approx(311.7, abs=1)
+    assert params["w_unit_um"] * params["units"]["OUT1"] == pytest.approx(257.3, abs=1)
+
+
+def test_buffer_tail_case():
+    params = CASES["tail_mirror_buffer"]
+    assert params["ports"] == ["IREF", "OUT1", "VSS"]
+    assert params["id_out_a"] == pytest.approx(225e-6)
+    assert params["units"]["OUT1"] == 8 * params["units"]["IREF"]
+    assert params["w_unit_um"] * params["units"]["OUT1"] == pytest.approx(298.2, abs=1)
 
 
 def test_sizing_point_reaches_size_mos():
@@ -247,7 +255,8 @@ def test_drawn_row_as_before(cell, drawn):
     assert grid == [[net if net != DUMMY else "VSS" for net in ROW]]
 
 
-@pytest.mark.parametrize("cell, rows, columns", [("tail_mirror_main", 5, 9), ("tail_mirror_latch", 6, 11)])
+@pytest.mark.parametrize("cell, rows, columns", [("tail_mirror_main", 5, 9), ("tail_mirror_latch", 6, 11),
+                                                 ("tail_mirror_buffer", 3, 6)])
 def test_vco_arrays(cell, rows, columns, drawn):
     grid, _, _ = drawn[cell]
     assert (len(grid), len(grid[0])) == (rows + 2, columns + 2)

@@ -35,8 +35,8 @@ def test_subtraction_factors_scale_the_references():
     devices = read_sizing()
     terms, used, left = mismatch_split(devices)
     factors = {name: factor for name, _, factor in terms}
-    assert factors["Itot reference mirror"] == pytest.approx(2.7, rel=0.01)
-    assert factors["Ix reference mirror"] == pytest.approx(1.7, rel=0.01)
+    assert factors["Itot reference mirror"] == pytest.approx(1 / 0.42, rel=0.01)
+    assert factors["Ix reference mirror"] == pytest.approx(0.58 / 0.42, rel=0.01)
     assert used**2 + left**2 == pytest.approx(0.008**2)
 
 
@@ -80,7 +80,7 @@ def test_missing_table(tmp_path):
 
 def test_garbled_row(tmp_path):
     with pytest.raises(SizingError, match="unparsed"):
-        read_sizing(_edited(tmp_path, "main_tail,main,sg13_lv_nmos,4,113,", "main_tail,main,sg13_lv_nmos,4,1l3,"))
+        read_sizing(_edited(tmp_path, "main_tail,main,sg13_lv_nmos,4,128.5,", "main_tail,main,sg13_lv_nmos,4,12l.5,"))
 
 
 def test_wrong_header(tmp_path):
@@ -90,7 +90,7 @@ def test_wrong_header(tmp_path):
 
 def test_reference_not_a_whole_fraction(tmp_path):
     with pytest.raises(SizingError, match="whole fraction"):
-        read_sizing(_edited(tmp_path, "latch_ref,latch,sg13_lv_nmos,1,24.125,", "latch_ref,latch,sg13_lv_nmos,1,24.1,"))
+        read_sizing(_edited(tmp_path, "latch_ref,latch,sg13_lv_nmos,1,22.1875,", "latch_ref,latch,sg13_lv_nmos,1,22.1,"))
 
 
 def test_reference_of_an_unknown_unit(tmp_path):

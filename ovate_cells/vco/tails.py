@@ -11,11 +11,15 @@ from ..sizing.monte_carlo import mirror_monte_carlo
 from ..sizing.operating_point import leakage, simulate
 
 TABLE = Path(__file__).resolve().parents[2] / "design" / "vco" / "sizing.csv"
-COLUMNS = ("device", "line", "model", "count", "id_ua", "l_um", "ic", "section", "temp_c", "unit_of")
+COLUMNS = ("device", "line", "model", "count", "id_ua", "l_um", "ic", "section", "temp_c", "unit_of", "cell", "nx",
+           "w_um", "units")
+MOS_FIELDS = ("id_ua", "l_um", "ic", "temp_c")
+PART_FIELDS = {"npn13G2": ("nx",), "rppd": ("w_um", "l_um", "units"), "cap_cmim": ("w_um", "l_um", "units")}
 
 BUDGET = 0.008              # root-sum-square of the whole chain at -40 C
-ITOT_OVER_IM = 1 / 0.37     # Im = Itot - Ix with the Ix cap at 0.63 Itot
-IX_OVER_IM = 0.63 / 0.37
+IX_CAP = 0.58               # Ix cap as a fraction of Itot, 80 % of the lowest stop point
+ITOT_OVER_IM = 1 / (1 - IX_CAP)     # Im = Itot - Ix at the cap
+IX_OVER_IM = IX_CAP / (1 - IX_CAP)
 LINE_TAU_S = 24e-9          # settling target of a buffered gate line
 FOLLOWER_GM_OVER_ID = 25.0  # line follower in moderate inversion
 OFF_VDS_V = 0.75            # an off tail's drain with the loads pulled to VDD
@@ -33,9 +37,8 @@ class Device:
 
 
 # TABLE
-def read_sizing(path=TABLE):
-    """Every device of the table, sized; a row with unit_of shares that device's finger and takes
-    whole fingers in proportion to its current."""
+def read_table(path=TABLE):
+    """Every row of the table, typed; MOS rows carry current, L and IC, the others the part's own fields."""
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"VCO sizing table {path} is missing")
@@ -45,15 +48,28 @@ def read_sizing(path=TABLE):
             raise SizingError(f"{path}: header must be {','.join(COLUMNS)}")
         rows = {}
         for number, row in enumerate(reader, 2):
+            model = row["model"]
+            fields = MOS_FIELDS if model in MOS_MODELS else PART_FIELDS.get(model)
+            if fields is None:
+                raise SizingError(f"{path}: row {number} has the unknown model '{model}'")
             try:
                 row["count"] = int(row["count"])
-                for key in ("id_ua", "l_um", "ic", "temp_c"):
-                    row[key] = float(row[key])
+                for key in fields:
+                    row[key] = int(row[key]) if key in ("nx", "units") else float(row[key])
             except (TypeError, ValueError) as error:
                 raise SizingError(f"{path}: unparsed row {number}") from error
             if row["count"] < 1 or row["device"] in rows:
                 raise SizingError(f"{path}: row {number} has count {row['count']} or repeats {row['device']}")
+            if not row["cell"]:
+                raise SizingError(f"{path}: row {number} names no cell that draws {row['device']}")
             rows[row["device"]] = row
+    return rows
+
+
+def read_sizing(path=TABLE):
+    """Every MOS of the table, sized; a row with unit_of shares that device's finger and takes
+    whole fingers in proportion to its current."""
+    rows = {name: row for name, row in read_table(path).items() if row["model"] in MOS_MODELS}
 
     # finger counts of the units that references share
     multiples = {name: 1 for name in rows}

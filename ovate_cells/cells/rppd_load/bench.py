@@ -4,7 +4,7 @@ from ...sizing.passives import rppd_resistance
 from ..cases import template
 
 NAME = "rppd_load"
-LOAD_DROP_V = 0.32          # ring swing, 340 uA in 0.94 kohm
+LOAD_DROP_V = 0.30          # ring swing, 340 uA in 0.90 kohm
 
 
 def deck(resolved):

@@ -1,7 +1,7 @@
 [[rppd_load]]
-name = "rppd_ring"          # ring load, 0.94 kohm per side
+name = "rppd_ring"          # ring load, 0.90 kohm per side
 unit_w_um = 1.0
-unit_l_um = 1.555
+unit_l_um = 1.47
 series = 2
 parallel = 1
 

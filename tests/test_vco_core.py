@@ -1,0 +1,172 @@
+import re
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from ovate_cells.cells.cases import load_cases
+from ovate_cells.sizing.core import SizingError
+from ovate_cells.sizing.ngspice import read_wrdata
+from ovate_cells.vco import bench, core, study
+from ovate_cells.vco.tails import TABLE, read_table
+
+CASES = ROOT / "tests" / "cases" / "primitives"
+STOPPED_IX = 0.98           # latch tails take 0.98 of Itot, far past every corner's stop point
+
+
+def _edited(tmp_path, old, new):
+    path = tmp_path / "sizing.csv"
+    text = TABLE.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+# PARTS
+def test_parts_are_the_primitive_cases():
+    params = core.resolve()
+    drawn = {case["cell"]: case for case in load_cases(CASES)}
+    for role, part in params["parts"].items():
+        assert part == drawn[part["cell"]], role
+    assert params["ports"] == ["VDD", "VSS", "IMAIN", "ILATCH", "IBUF", "OUTP", "OUTN"]
+
+
+def test_every_core_device_is_in_the_table():
+    rows = read_table()
+    for device in list(core.PARTS.values()) + [name for pair in core.TAILS.values() for name in pair]:
+        assert device in rows
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("main_pair,ring,npn13G2,4,,,,,,,hbt_pair_nx2,2,", "main_pair,ring,npn13G2,4,,,,,,,hbt_pair_nx2,3,", "Nx 2 against 3"),
+    ("ring_load,ring,rppd,4,,1.47,", "ring_load,ring,rppd,4,,1.6,", "unit 1 x 1.47 um"),
+    ("node_cap,ring,cap_cmim,8,,1.5,,,,,mim_node,,1.5,4", "node_cap,ring,cap_cmim,8,,1.5,,,,,mim_node,,1.5,6", "4 units against 6"),
+    ("buffer_load,buffer,rppd,1,,2.415,,,,,rppd_buffer,,1.0,2", "buffer_load,buffer,rppd,1,,2.415,,,,,rppd_buffer,,1.0,4",
+     "2 units against 4"),
+    ("main_ref,main,sg13_lv_nmos,1,64.25,", "main_ref,main,sg13_lv_nmos,1,32.125,", "ratio"),
+    ("latch_tail,latch,sg13_lv_nmos,4,", "latch_tail,latch,sg13_lv_nmos,3,", "counts 3"),
+    ("main_pair,ring,npn13G2,4,,,,,,,hbt_pair_nx2", "main_pair,ring,npn13G2,4,,,,,,,hbt_pair_nx9", "no case"),
+    ("buffer_ref,buffer,sg13_lv_nmos,1,28.125,1.3,1.5,mos_ss,-40,buffer_tail,tail_mirror_buffer",
+     "buffer_ref,buffer,sg13_lv_nmos,1,28.125,1.3,1.5,mos_ss,-40,buffer_tail,tail_mirror_latch", "one cell"),
+])
+def test_table_and_case_disagree(tmp_path, old, new, words):
+    with pytest.raises(core.CoreError, match=re.escape(words)):
+        core.resolve(_edited(tmp_path, old, new), CASES)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("id_out_ua = 128.5", "id_out_ua = 129", "129 uA per output against 128.5 uA"),
+    ("name = \"tail_mirror_main\"   # reference half a tail\nid_out_ua = 128.5\nl_um = 3.2",
+     "name = \"tail_mirror_main\"   # reference half a tail\nid_out_ua = 128.5\nl_um = 3.0", "l_um 3.0 against 3.2"),
+    ("l_um = 3.2\nic = 3.3", "l_um = 3.2\nic = 2.9", "tail width"),
+    ("units_out = 16\nunits_ref = 2\nrows = 6", "units_out = 16\nunits_ref = 4\nrows = 4", "ratio 1:4 against 1:8"),
+])
+def test_case_and_table_disagree(tmp_path, old, new, words):
+    folder = tmp_path / "cases"
+    folder.mkdir()
+    for path in CASES.glob("*.toml"):
+        text = path.read_text()
+        if path.name == "tail_mirror.toml":
+            assert old in text
+            text = text.replace(old, new, 1)
+        (folder / path.name).write_text(text)
+    with pytest.raises(core.CoreError, match=re.escape(words)):
+        core.resolve(TABLE, folder)
+
+
+def test_core_needs_every_part(tmp_path):
+    path = tmp_path / "sizing.csv"
+    path.write_text("".join(line + "\n" for line in TABLE.read_text().splitlines() if not line.startswith("node_cap")))
+    with pytest.raises(core.CoreError, match="no node_cap row"):
+        core.resolve(path, CASES)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("hbt_pair_nx2,2,", "hbt_pair_nx2,two,", "unparsed"),
+    ("ring_load,ring,rppd,4,,1.47,", "ring_load,ring,rppd,4,,,", "unparsed"),
+    ("ring_load,ring,rppd,", "ring_load,ring,rpnd,", "unknown model"),
+    ("ring_load,ring,rppd,4,,1.47,,,,,rppd_ring,", "ring_load,ring,rppd,4,,1.47,,,,,,", "names no cell"),
+    ("unit_of,cell,nx", "unit_of,cell,emitters", "header"),
+])
+def test_garbled_part_rows(tmp_path, old, new, words):
+    with pytest.raises(SizingError, match=words):
+        read_table(_edited(tmp_path, old, new))
+
+
+def test_missing_case_folder(tmp_path):
+    with pytest.raises(core.CoreError, match="missing"):
+        core.resolve(TABLE, tmp_path / "none")
+
+
+# BENCH TEXT
+def test_bench_probes_every_unit_of_one_tail():
+    params = core.resolve()
+    text = bench.deck(params)
+    for role in ("main_tails", "latch_tails", "buffer_tail"):
+        count = params["parts"][role]["units"]["OUT1"]
+        assert len(re.findall(rf"^\.save @n\.xdut\.x{role}\.xmout1_\d+\.nsg13_lv_nmos\[ids\]$", text, re.M)) == count
+
+
+def test_with_params_sets_one_line():
+    text = study.with_params(bench.deck(core.resolve()), ix=0.5)
+    assert re.search(r"^\.param ix = 0\.5\s", text, re.M)
+    with pytest.raises(study.StudyError, match="no single .param nothing"):
+        study.with_params(text, nothing=1)
+
+
+def test_figures_need_frequency_and_stopped():
+    assert study.figures("f_ghz = 2.5\nstopped = 0\nswing_mvpp = 610\n")["swing_mvpp"] == 610
+    with pytest.raises(study.StudyError):
+        study.figures("f_ghz = 2.5\n")
+    with pytest.raises(study.StudyError):
+        study.figures("")
+
+
+@pytest.mark.parametrize("sweep, point", [
+    ([(0.7, False), (0.72, True), (0.74, True)], 0.72),
+    ([(0.74, True), (0.72, True), (0.7, False)], 0.72),
+    ([(0.7, False), (0.72, False)], None),
+])
+def test_stop_point_in_both_orders(sweep, point):
+    assert study.stop_point(sweep) == point
+
+
+def test_corners_of_the_signoff_configuration():
+    found = study.corners()
+    assert set(found) == {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"}
+    assert found["ss_cold"] == {"sections": {"mos": "mos_ss", "hbt": "hbt_wcs", "res": "res_wcs", "cap": "cap_wcs"},
+                                "vdd": 1.08, "temp": -40}
+    assert found["tt"]["sections"]["hbt"] == "hbt_typ"
+
+
+# RING RUNS
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    return study.netlist(core.resolve(), tmp_path_factory.mktemp("vco_core"))
+
+
+def _crossing_times(time, value):
+    """Rising zero crossings by linear interpolation between samples."""
+    index = np.nonzero((value[:-1] <= 0) & (value[1:] > 0))[0]
+    return time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+
+
+def test_frequency_against_interpolated_crossings(tmp_path, netlist):
+    params = core.resolve()
+    job = study.job({}, params, netlist, study.corners()["tt"], tmp_path / "run", ix=0.0)
+    job["deck"] = bench.deck(params, wrdata="stage1.txt")
+    result = study._run(job)
+    assert "error" not in result and result["stopped"] == 0
+    time, (difference,) = read_wrdata(tmp_path / "run" / "stage1.txt", 1)
+    crossings = _crossing_times(time, difference)
+    crossings = crossings[crossings >= bench.START_NS * 1e-9]
+    slope = np.polyfit(np.arange(len(crossings)), crossings, 1)[0]
+    assert len(crossings) > 20
+    assert result["f_ghz"] == pytest.approx(1e-9 / slope, rel=0.003)
+
+
+def test_latched_ring_prints_zero(tmp_path, netlist):
+    job = study.job({}, core.resolve(), netlist, study.corners()["tt"], tmp_path / "run", ix=STOPPED_IX)
+    result = study._run(job)
+    assert "error" not in result
+    assert result["f_ghz"] == 0 and result["stopped"] == 1
