@@ -50,7 +50,7 @@ def agreement(run_root):
 
     fTi is printed from the table, from the paper's relation and from PSP, in that order.
     """
-    lines = ["| Device | Section, T, L | IC | gm/ID EKV / PSP | VDSAT EKV / PSP vdss | gain table / PSP "
+    lines = ["| Device | Section, T, L | IC | gm/ID table / EKV / PSP | VDSAT EKV / PSP vdss | gain table / PSP "
              "| fTi table / paper / PSP |",
              "|---|---|---|---|---|---|---|"]
     for model, (section, temp_c, l_um), ic in itertools.product(("sg13_lv_nmos", "sg13_lv_pmos"), AGREEMENT_POINTS,
@@ -62,7 +62,7 @@ def agreement(run_root):
             lines.append(f"{label} not drawn: {error} | | | | |")
             continue
         point = simulate(size, 0.6, Path(run_root) / f"{model}_{section}_{temp_c:g}_{l_um:g}_{ic:g}")
-        lines.append(f"{label} {size.gm_over_id:.2f} / {point.gm_over_id:.2f} | "
+        lines.append(f"{label} {size.gm_over_id:.2f} / {size.ekv_gm_over_id:.2f} / {point.gm_over_id:.2f} | "
                      f"{size.vdsat_v * 1e3:.0f} / {point.vdsat_v * 1e3:.0f} mV | "
                      f"{size.intrinsic_gain:.1f} / {point.gm_s / point.gds_s:.1f} | "
                      f"{_frequencies(size.fti_hz, size.paper_fti_hz, point.fti_hz)} |")

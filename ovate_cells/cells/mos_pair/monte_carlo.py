@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from ...benches import schematic_deck
-from ...sizing import SizingError, gm_over_id, pair_sigma_v, technology
+from ...sizing import SizingError, pair_sigma_v, technology
+from ...sizing.core import transconductance_efficiency
 from ...sizing.ngspice import SimulationError, read_wrdata, run_deck
 from ..cases import DEFAULT_CASES, load_cases
 from .bench import render
@@ -19,7 +20,7 @@ def pelgrom_sigma_mv(params, section="mos_tt", temp_c=27.0):
     """The sizing module's pair offset sigma, at gm/ID of the drawn unit in the given section and temperature."""
     tech = technology(params["model"], params["l_um"], section, temp_c, params["w_finger_um"])
     unit_ic = params["id_a"] / params["units"] * params["l_um"] / (tech.i0_a * params["w_unit_um"])
-    ratio = gm_over_id(unit_ic, tech.n, temp_c)
+    ratio = transconductance_efficiency(unit_ic, tech, temp_c)
     return pair_sigma_v(params["model"], ratio, params["w_side_um"], params["l_um"]) * 1e3
 
 
