@@ -148,7 +148,7 @@ views: netlists
 	cp build/netlist/*.spice design/primitives/
 	cp build/benches/*.sp benches/
 	cp build/vco/vco_core.spice design/vco/
-	cp build/vco/vco_core.sp benches/
+	cp build/vco/vco_core.sp benches/vco/
 
 # TESTS AND SIGN-OFF
 test: all pytest signoff

@@ -4,7 +4,7 @@ The primitives are the cells the VCO is built from. Each kind has a folder in `o
 
 | Kind | Cells | Layout |
 |---|---|---|
-| tail_mirror | tail_mirror_s, tail_mirror_t, tail_mirror_main, tail_mirror_latch | common-centroid row or array |
+| tail_mirror | tail_mirror_s, tail_mirror_t, tail_mirror_main, tail_mirror_latch, tail_mirror_buffer | common-centroid row or array |
 | hbt_pair | hbt_pair_nx1, hbt_pair_nx2 | mirrored about one axis |
 | cascode_mirror | cascode_mirror_itot, cascode_mirror_ix, cascode_mirror_s | common-centroid mirror row with the cascode row above |
 | mos_pair | mos_pair_vtoi, mos_pair_p25, mos_pair_n40 | interdigitated row, ABBA or ABAB |
@@ -68,25 +68,31 @@ The low-VDS row fails. The reference sits at its own VGS, well above 0.17 V, so 
 
 With `rows` above 1 the units are placed in an array. The row sequence is folded into the rows line by line, which maps every slot onto its image through the centre of the array, so every device's centroid lies at the centre in x and in y, and a device with an odd count takes the centre slot. A ring of dummy units closes the array (a dummy at both ends of every row and a full row of dummies above and below). Each row has its own gate bar and bus, the drains reach Metal3 tracks laid over the row's units, and side buses on Metal2 take every net to the port tracks below the ring. Every row's VSS rail is a substrate tie, because the first array failed LU.b with the ring alone, which left the middle more than 20 µm from a tie.
 
-The VCO's tails are drawn from the sizing table at mos_ss and −40 °C (Sizing note, The VCO's first sizing).
+The VCO's tails are drawn from the sizing table at mos_ss and −40 °C (Sizing note, The VCO's sizing).
 
 | Cell | ID per output | Units per output / reference | Unit W (fingers), L | Array | Size | Area |
 |---|---|---|---|---|---|---|
-| tail_mirror_main | 113 µA, reference 56.5 µA | 10 / 5 | 18.28 µm (2 × 9.14), 3.2 µm | 5 × 9 active, 7 × 11 with dummies | 97.06 × 89.89 µm | 8725 µm² |
-| tail_mirror_latch | 193 µA, reference 24.1 µA | 16 / 2 | 19.48 µm (2 × 9.74), 3.2 µm | 6 × 11 active, 8 × 13 with dummies | 113.18 × 106.45 µm | 12048 µm² |
+| tail_mirror_main | 128.5 µA, reference 64.25 µA | 10 / 5 | 18.28 µm (2 × 9.14), 3.2 µm | 5 × 9 active, 7 × 11 with dummies | 97.06 × 89.89 µm | 8725 µm² |
+| tail_mirror_latch | 177.5 µA, reference 22.2 µA | 16 / 2 | 16.08 µm (2 × 8.04), 1.3 µm | 6 × 11 active, 8 × 13 with dummies | 63.78 × 92.85 µm | 5922 µm² |
+| tail_mirror_buffer | 225 µA, reference 28.1 µA | 16 / 2 | 18.64 µm (2 × 9.32), 1.3 µm | 3 × 6 active, 5 × 8 with dummies | 38.88 × 63.67 µm | 2476 µm² |
 
-Together the two arrays take 20,773 µm², 1.7 times the 110 × 110 µm floorplan the plan gives the whole VCO, and their gate area alone is 56 % of it. No drawing style closes that gap, because the active units without dummies already take about 10,800 µm². The VCO study must move the tails' sizing point (a higher IC at the mismatch point, or a smaller main reference ratio) or the floorplan, and the row stands on the pending list. The fold spreads each output's units unevenly over the columns (in tail_mirror_main OUT4 has 6 of its 10 units in the two edge columns), so a linear gradient cancels for every output but a bowl-shaped one does not cancel equally.
+The three arrays take 17,123 µm², 1.4 times the 110 × 110 µm floorplan the plan gives the whole VCO. The latch and buffer tails moved to L = 1.3 µm in the VCO study (VCO note, Latch and buffer tails), which took the latch array from 12,048 to 5922 µm², while the main tails' gate area is held by the mismatch row, so the row stands on the pending list. The fold spreads each output's units unevenly over the columns (in tail_mirror_main OUT4 has 6 of its 10 units in the two edge columns), so a linear gradient cancels for every output but a bowl-shaped one does not cancel equally.
 
-`signoff run signoff/primitives.toml` on commit 089c4b9 gave, on the extracted netlists with wire resistance:
+`signoff run signoff/primitives.toml` on commit 89a37dd gave, on the extracted netlists with wire resistance:
 
 | Cell | Corner | Equal VDS (limit 1 %) | Outputs at 0.17 V (limit 5 %) |
 |---|---|---|---|
-| tail_mirror_main | tt | 0.019 % | 5.56 % |
-| tail_mirror_main | ss_cold | 0.020 % | 9.15 % |
-| tail_mirror_main | ff_hot | 0.022 % | 3.02 % |
-| tail_mirror_latch | tt | 0.049 % | 5.45 % |
-| tail_mirror_latch | ss_cold | 0.073 % | 9.01 % |
-| tail_mirror_latch | ff_hot | 0.023 % | 2.95 % |
+| tail_mirror_main | tt | 0.020 % | 5.77 % |
+| tail_mirror_main | ss_cold | 0.021 % | 9.15 % |
+| tail_mirror_main | ff_hot | 0.023 % | 3.53 % |
+| tail_mirror_latch | tt | 0.039 % | 7.22 % |
+| tail_mirror_latch | ss_cold | 0.065 % | 13.60 % |
+| tail_mirror_latch | ff_hot | 0.017 % | 1.77 % |
+| tail_mirror_buffer | tt | 0.024 % | 7.15 % |
+| tail_mirror_buffer | ss_cold | 0.012 % | 13.32 % |
+| tail_mirror_buffer | ff_hot | 0.037 % | 1.92 % |
+
+At L = 1.3 µm the latch and buffer mirrors lose more at 0.17 V than at 3.2 µm, because the shorter devices' output conductance is higher. The replica references of the VCO hold each reference drain at its tails' voltage, so this loss does not reach the VCO.
 
 ![tail_mirror_main](pictures/tail_mirror_main.png)
 
@@ -226,19 +232,21 @@ The rppd load is a matched pair of loads from VDD to OUT1 and OUT2, each built f
 
 | Cell | Unit | Series × parallel | Row | Size | Area | Stands for |
 |---|---|---|---|---|---|---|
-| rppd_ring | 1 × 1.555 µm | 2 × 1 | DUMMY A B B A DUMMY | 10.90 × 9.91 µm | 108 µm² | the ring load, near 0.94 kΩ per side at 340 µA |
+| rppd_ring | 1 × 1.47 µm | 2 × 1 | DUMMY A B B A DUMMY | 10.90 × 9.82 µm | 107 µm² | the ring load, 0.90 kΩ per side at 340 µA |
 | rppd_buffer | 1 × 2.415 µm | 2 × 1 | DUMMY A B B A DUMMY | 10.90 × 10.77 µm | 117 µm² | the buffer load, 1.38 kΩ per side |
 | rppd_wide | 2 × 4 µm | 3 × 2 | two dummies, ABABAB BABABA, two dummies | 40.90 × 15.01 µm | 614 µm² | a wider unit in series and parallel |
 
-The bench (`benches/rppd_load.sp`) holds each output 0.32 V below VDD, prints R = ΔV/I for each load and, as `rppd_error_pct`, the largest difference from the hand figure. The hand figure is rsh_rppd × L/(W + 0.012 µm) + 2 × rzspec/W per unit, at res_typ and 27 °C. The width offset is twice the kit's 0.006 µm, because the subcircuit widens W by that much and the r3_cmc model widens it again by its own xw. `signoff sim signoff/primitives.toml rppd_load --schematic` on commit 51ca0e5 and `signoff run signoff/primitives.toml` on commit 1468c47 (extracted, with wire resistance) gave:
+The bench (`benches/rppd_load.sp`) holds each output 0.30 V below VDD, prints R = ΔV/I for each load and, as `rppd_error_pct`, the largest difference from the hand figure. The hand figure is rsh_rppd × L/(W + 0.012 µm) + 2 × rzspec/W per unit, at res_typ and 27 °C. The width offset is twice the kit's 0.006 µm, because the subcircuit widens W by that much and the r3_cmc model widens it again by its own xw. `signoff sim signoff/primitives.toml rppd_load --schematic` on commit 51ca0e5 and `signoff run signoff/primitives.toml` on commit 1468c47 (extracted, with wire resistance) gave:
 
 | Cell | Hand at res_typ, 27 °C | Schematic, tt | Extracted, tt (OUT1, OUT2) | Schematic, ss_cold | Schematic, ff_hot |
 |---|---|---|---|---|---|
-| rppd_ring | 939.0 Ω | 939.0 Ω | 946.8, 946.6 Ω | 1019.4 Ω | 859.5 Ω |
+| rppd_ring | 895.3 Ω | 895.4 Ω | 903.1, 902.9 Ω | 971.8 Ω | 819.7 Ω |
 | rppd_buffer | 1380.9 Ω | 1380.9 Ω | 1388.7, 1388.5 Ω | 1500.8 Ω | 1261.6 Ω |
 | rppd_wide | 827.8 Ω | 827.9 Ω | 832.4, 832.4 Ω | 900.5 Ω | 755.2 Ω |
 
-Our own row rppd_hand holds the extracted loads within 1 % of the hand figure at tt, where the hand figure is taken. The worst is rppd_ring at 0.83 %. The first drawing read 1.36 %, because the extraction counts every Via1 cut at 9 Ω and the stubs carried 2 × 2 cuts. Wider stubs and 3 × 3 cuts on the VDD and inner tracks brought it to 0.83 % (the outputs keep 0.7 µm tracks, which hold their wire capacitance to 4.5 and 5.7 fF). Of the 7.8 Ω that remain on the ring's OUT1, 4.5 Ω is Via1, 0.6 Ω metal and 2.7 Ω the PCell's contact heads. The model already leaves rqrc/W of each head to the extraction (postsim = 1), so only about 0.7 Ω per end, 0.29 % of the ring load, is counted twice. The end term is 15 % of the ring load, so the test's 0.5 % band on the schematic would catch it missing, and a swapped series and parallel count moves rppd_wide by a factor of 2.25.
+The rppd_ring row is from the same two commands on commit 89a37dd, after the ring load moved to 1 × 1.47 µm units in the VCO study.
+
+Our own row rppd_hand holds the extracted loads within 1 % of the hand figure at tt, where the hand figure is taken. The worst is rppd_ring, at 0.83 % when drawn at 1.555 µm and 0.87 % at 1.47 µm. The first drawing read 1.36 %, because the extraction counts every Via1 cut at 9 Ω and the stubs carried 2 × 2 cuts. Wider stubs and 3 × 3 cuts on the VDD and inner tracks brought it to 0.83 % (the outputs keep 0.7 µm tracks, which hold their wire capacitance to 4.5 and 5.7 fF). Of the 7.8 Ω that remain on the ring's OUT1, 4.5 Ω is Via1, 0.6 Ω metal and 2.7 Ω the PCell's contact heads. The model already leaves rqrc/W of each head to the extraction (postsim = 1), so only about 0.7 Ω per end, 0.29 % of the ring load, is counted twice. The end term is 15 % of the ring load, so the test's 0.5 % band on the schematic would catch it missing, and a swapped series and parallel count moves rppd_wide by a factor of 2.25.
 
 ![rppd_wide](pictures/rppd_wide.png)
 
@@ -281,8 +289,9 @@ Every size of every primitive passes the kit's DRC and LVS with sizes through `s
 |---|---|---|---|
 | tail_mirror_s | tail_mirror | 50 µA outputs, L 1 µm, IC 1.5, one row | 1173 µm² |
 | tail_mirror_t | tail_mirror | 190 µA outputs, L 1.5 µm, IC 2, one row | 4704 µm² |
-| tail_mirror_main | tail_mirror | the VCO's main tails, 4 × 113 µA, L 3.2 µm, array | 8725 µm² |
-| tail_mirror_latch | tail_mirror | the VCO's latch tails, 4 × 193 µA, L 3.2 µm, array | 12048 µm² |
+| tail_mirror_main | tail_mirror | the VCO's main tails, 4 × 128.5 µA, L 3.2 µm, array | 8725 µm² |
+| tail_mirror_latch | tail_mirror | the VCO's latch tails, 4 × 177.5 µA, L 1.3 µm, array | 5922 µm² |
+| tail_mirror_buffer | tail_mirror | the VCO's buffer tail, 225 µA, L 1.3 µm, array | 2476 µm² |
 | cascode_mirror_itot | cascode_mirror | pmos, 2 × 153 µA, lv_branch | 5288 µm² |
 | cascode_mirror_ix | cascode_mirror | nmos, 2 × 96.5 µA, lv_branch | 5530 µm² |
 | cascode_mirror_s | cascode_mirror | nmos, 1:2 from 10 µA, stacked_diode | 1066 µm² |
@@ -293,7 +302,7 @@ Every size of every primitive passes the kit's DRC and LVS with sizes through `s
 | hbt_pair_nx2 | hbt_pair | Nx 2 | 115.2 µm² |
 | mim_node | mim_array | 4 × 1.5 × 1.5 µm | 157 µm² |
 | mim_wide | mim_array | 8 × 5 × 4 µm | 876 µm² |
-| rppd_ring | rppd_load | 2 × 1 × 1.555 µm a load | 108 µm² |
+| rppd_ring | rppd_load | 2 × 1 × 1.47 µm a load | 107 µm² |
 | rppd_buffer | rppd_load | 2 × 1 × 2.415 µm a load | 117 µm² |
 | rppd_wide | rppd_load | 3 × 2 × 2 × 4 µm a load | 614 µm² |
 
@@ -301,6 +310,6 @@ guard_ring_ptap (220 µm²) and guard_ring_ntap (133 µm²) are drawn and checke
 
 ## Sign-off
 
-`signoff run signoff/primitives.toml` runs the kit's DRC, LVS with device sizes and extraction (with wire resistance on the tail mirrors and the rppd loads) on the seventeen drawn cells, the mirror bench at tt, ss_cold and ff_hot, and the rebuilt check of the committed schematics in `design/primitives` and of the benches in `benches`. The rppd bench holds our own row rppd_hand and the MIM bench our own row mim_node_load. The cascoded mirror, MOS pair and HBT pair benches have no row, so signoff lists them as not run and they are run with `signoff sim` as above. On commit 1468c47 every check passed except the low-VDS mirror row, which stands on the pending list, so `make test` ends SIGNOFF OPEN for the primitives. Antenna and density rules are not run by it.
+`signoff run signoff/primitives.toml` runs the kit's DRC, LVS with device sizes and extraction (with wire resistance on the tail mirrors and the rppd loads) on the eighteen drawn cells, the mirror bench at tt, ss_cold and ff_hot, and the rebuilt check of the committed schematics in `design/primitives` and of the benches in `benches`. The rppd bench holds our own row rppd_hand and the MIM bench our own row mim_node_load. The cascoded mirror, MOS pair and HBT pair benches have no row, so signoff lists them as not run and they are run with `signoff sim` as above. On commit COMMIT every check passed except the low-VDS mirror row, which stands on the pending list, so `make test` ends SIGNOFF OPEN for the primitives. Antenna and density rules are not run by it.
 
 The limits of what the PCells draw (L from 0.13 to 10 µm, fingers from 0.3 to 10 µm on a 10 nm grid, npn13G2 with Nx from 1 to 10 and the 0.9 × 0.07 µm emitter, rppd W and L from 0.5 µm and cap_cmim W and L from 1.14 µm on the 5 nm grid) are kept in one table in `ovate_cells/kit.py`. The sizing core, the case readers and the layout generators check against it, and the tests run each case reader one step past every limit. A case with an unknown key, a value of the wrong type or no dummies stops `make` with one message naming the case and the file.

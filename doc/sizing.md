@@ -151,43 +151,43 @@ The verdicts that moved with the new table were held to ngspice operating points
 
 At L = 0.5 and 1 µm the fTi boundary lies within one IC step of where an operating point crosses 800 MHz. With the table's gm/ID the gain boundaries at L = 0.75 to 3 µm moved up by one or two IC steps. At L = 2 and 3 µm they now end in the step where an operating point crosses 40 V/V, where the EKV gm/ID ended two steps (L = 2 µm) and one step (L = 3 µm) lower. At L = 0.75 and 1 µm they end one step above the crossing, at IC 0.025 and 0.20. There gm/ID lies within 0.13 % of the operating point, and the excess comes from VA between the table points, which reads 0.09 % high at L = 0.75 µm and 0.85 % high at L = 1 µm. The EKV gm/ID read 0.6 and 1.2 % low at these two points and hid that error. The other verdicts that moved are the fTi target at L = 0.3 µm, which now starts at IC 0.025, the mirror target at L = 0.5 µm, which now ends at IC 0.079, and the pair target at L = 0.2 µm, which now ends at IC 0.40.
 
-## The VCO's first sizing
+## The VCO's sizing
 
-`design/vco/sizing.csv` lists every MOS of the VCO's tail chain with its current, L and IC at the mismatch point (mos_ss, −40 °C, VCTRL = 0.2 V, Itot 306 µA with the Ix cap at 0.63 Itot, so the main tail carries 113 µA). A reference takes whole fingers of its tail's unit, so the ratio is exact in fingers. `make vco-sizing` prints the following.
+`design/vco/sizing.csv` lists every device of the VCO's core and tail chain. Each MOS row gives its current, L and IC at the mismatch point (mos_ss, −40 °C, VCTRL = 0.2 V, Itot 306 µA with the Ix cap at 0.58 Itot, so the main tail carries 128.5 µA), and a reference takes whole fingers of its tail's unit, so the ratio is exact in fingers. The main tail is the narrow one of the VCO note's main-tail trade, and the latch and buffer tails are sized for headroom, line capacitance and area (VCO note, Latch and buffer tails). `make vco-sizing` on commit 89a37dd prints the following.
 
 | Device | Count | ID (µA) | L (µm) | IC | W (fingers × µm) | Gate area (µm²) |
 |---|---|---|---|---|---|---|
-| main_tail | 4 | 113 | 3.2 | 2.90 | 182.8 (20 × 9.14) | 585 |
-| main_ref | 1 | 56.5 | 3.2 | 2.90 | 91.4 (10 × 9.14) | 292 |
-| latch_tail | 4 | 193 | 3.2 | 2.90 | 311.7 (32 × 9.74) | 997 |
-| latch_ref | 1 | 24.1 | 3.2 | 2.90 | 39.0 (4 × 9.74) | 125 |
-| buffer_tail | 1 | 225 | 1.6 | 2.90 | 188.2 (24 × 7.84) | 301 |
-| buffer_ref | 1 | 28.1 | 1.6 | 2.90 | 23.5 (3 × 7.84) | 38 |
+| main_tail | 4 | 128.5 | 3.2 | 3.30 | 182.8 (20 × 9.14) | 585 |
+| main_ref | 1 | 64.25 | 3.2 | 3.30 | 91.4 (10 × 9.14) | 292 |
+| latch_tail | 4 | 177.5 | 1.3 | 1.38 | 257.3 (32 × 8.04) | 334 |
+| latch_ref | 1 | 22.2 | 1.3 | 1.38 | 32.2 (4 × 8.04) | 42 |
+| buffer_tail | 1 | 225 | 1.3 | 1.50 | 298.2 (32 × 9.32) | 388 |
+| buffer_ref | 1 | 28.1 | 1.3 | 1.50 | 37.3 (4 × 9.32) | 48 |
 | itot_mirror (pmos) | 2 | 153 | 3.2 | 40 | 87.9 (9 × 9.77) | 281 |
 | ix_mirror | 2 | 96.5 | 10 | 40 | 35.0 (4 × 8.76) | 350 |
 
-The main tail is the narrow candidate of the ovate-cells architecture (The VCO), W about 184 µm at L = 3.2 µm. Its mismatch at the mismatch row's point splits as follows, with the Im = Itot − Ix subtraction multiplying the Itot reference's error by 2.7 and the Ix reference's by 1.7.
+The main tail's mismatch at the mismatch row's point splits as follows, with the Im = Itot − Ix subtraction multiplying the Itot reference's error by 1/0.42 and the Ix reference's by 0.58/0.42.
 
 | Contributor | σ | Factor | In Im |
 |---|---|---|---|
-| main tail against its reference (1:2) | 0.521 % | 1 | 0.521 % |
-| Itot reference mirror (pmos, strong inversion) | 0.145 % | 2.7 | 0.391 % |
-| Ix reference mirror (nmos, strong inversion) | 0.191 % | 1.7 | 0.325 % |
-| Root-sum-square | | | 0.728 % |
+| main tail against its reference (1:2) | 0.499 % | 1 | 0.499 % |
+| Itot reference mirror (pmos, strong inversion) | 0.145 % | 2.38 | 0.345 % |
+| Ix reference mirror (nmos, strong inversion) | 0.191 % | 1.38 | 0.264 % |
+| Root-sum-square | | | 0.661 % |
 
-That leaves 0.33 % of the 0.8 % budget for RREF, the core reference and the V-to-I, which an rppd RREF of about 27 µm² at 2 µm width meets on its own. A 40-sample Monte Carlo of the main tail against its reference at mos_ss and −40 °C gave 0.555 % (mean +0.04 %) against the module's 0.521 %. Drawn as above, the tail pair reads between 0.521 % (mos_ss) and 0.537 % (mos_ff) over the five sections at −40 °C. The latch tail at the Ix cap reads 0.713 % with its reference and the Ix mirror.
+That leaves 0.45 % of the 0.8 % budget for RREF, the core reference and the V-to-I, which an rppd RREF of about 15 µm² at 2 µm width meets on its own. A 40-sample Monte Carlo of the main tail against its reference at mos_ss and −40 °C gave 0.531 % (mean +0.04 %) against the module's 0.499 %. Drawn as above, the tail pair reads between 0.499 % (mos_ss) and 0.514 % (mos_ff) over the five sections at −40 °C. The latch tail at the Ix cap reads 1.532 % with its reference and the Ix mirror, which no row holds.
 
-The nmos Ix mirror cannot reach 0.15 % within L = 10 µm in strong inversion (it needs about 680 µm² at gm/ID 6, which at IC 40 wants an L near 13 µm). The 0.191 % it reaches still closes the budget, but the VCO study should show whether a steering V-to-I that makes Im directly is worth its current.
+The nmos Ix mirror cannot reach 0.15 % within L = 10 µm in strong inversion. The 0.191 % it reaches still closes the budget, but the VCO study should show whether a steering V-to-I that makes Im directly is worth its current.
 
 | Line | Ratio | Gate area | Line capacitance, −40 / 85 °C | τ on the reference alone, −40 / 85 °C | Follower for 24 ns |
 |---|---|---|---|---|---|
-| main | 1:2 | 2632 µm² | 15.9 / 15.5 pF | 15 / 22 ns | 0.66 mS, 26 µA at gm/ID 25 |
-| latch | 1:8 | 4114 µm² | 24.8 / 24.2 pF | 56 / 82 ns | 1.03 mS, 41 µA |
-| buffer | 1:8 | 339 µm² | 2.06 / 2.01 pF | 4 / 6 ns | 0.09 mS, 3 µA |
+| main | 1:2 | 2632 µm² | 16.3 / 15.9 pF | 14 / 21 ns | 0.68 mS, 27 µA at gm/ID 25 |
+| latch | 1:8 | 1380 µm² | 7.0 / 6.8 pF | 14 / 20 ns | 0.29 mS, 12 µA |
+| buffer | 1:8 | 436 µm² | 2.28 / 2.20 pF | 4 / 5 ns | 0.09 mS, 4 µA |
 
-The line capacitance is the model's gate capacitance (cgg and both overlaps) at mos_ss. A transient of a 1 % step in the main reference current, with the four main tails on the line, settled to 63 % in 14.6 ns against the 15.3 ns above (`tests/test_vco_tails.py`, the line time-constant test), and an AC run of the main tail's drain gave 120 fF against 116 fF from the operating point. The main tail's drain carries 116 fF (40 fF junction and 76 fF gate-drain overlap at VDS = 0.17 V, mos_ss, −40 °C, and the same within 1 fF at 85 °C and at mos_tt), which lies at the low end of the 0.12 to 0.2 pF that the top of the span can carry.
+The line capacitance is the model's gate capacitance (cgg and both overlaps) at mos_ss. A transient of a 1 % step in the main reference current, with the four main tails on the line, holds the 63 % settling time to C/gm of the reference within 25 % (`tests/test_vco_tails.py`, the line time-constant test), and an AC run of the main tail's drain holds the operating point's drain capacitance within 15 %. The main tail's drain carries 116 fF (40 fF junction and 76 fF gate-drain overlap at VDS = 0.17 V, mos_ss, −40 °C, and the same within 1 fF at 85 °C and at mos_tt).
 
-With every tail gate at 0 V at mos_ff and 85 °C, the off devices leak 22.7 µA at VDS = 0.75 V in ngspice (21.2 µA from the table at 0.6 V), 18.5 µA of it in the four latch tails and the four main tails. That is more than eleven times the 2 µA limit, and six to eleven times the estimate in the Design review (R9), so the stacked cut-off device under each tail group is required and not a refinement. Its leakage at ff_hot must be shown before the power-down budget of 0.5 µA can be believed.
+With every tail gate at 0 V at mos_ff and 85 °C, the off devices leak 28.2 µA at VDS = 0.75 V in ngspice (26.1 µA from the table at 0.6 V), 14.7 µA of it in the four latch tails, whose shorter L raises their W/L. That is fourteen times the 2 µA limit, so the stacked cut-off device under each tail group is required and not a refinement. Its leakage at ff_hot must be shown before the power-down budget of 0.5 µA can be believed.
 
 ## Speed
 
