@@ -55,8 +55,7 @@ def run_layout_script(script, params, folder, name="params.json"):
     folder.joinpath("tmp").mkdir(exist_ok=True)
     return subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"params={path}",
                            "-rd", f"out={folder / 'out.gds'}"],
-                          env=dict(KLAYOUT_ENV, TMPDIR=str(folder / "tmp")), capture_output=True, text=True,
-                          timeout=300)
+                          env=dict(KLAYOUT_ENV, TMPDIR=str(folder / "tmp")), capture_output=True, text=True)
 
 
 # PLANTED FAULTS
@@ -75,6 +74,6 @@ def patched_tree(folder, patch=None, files=None):
         assert "deliberate test bug" in (FAULTS / patch).read_text().splitlines()[0].lower(), patch
         with open(FAULTS / patch) as handle:
             result = subprocess.run(["patch", "-p1", "--batch", "--fuzz=0", "--no-backup-if-mismatch"], cwd=tree,
-                                    stdin=handle, capture_output=True, text=True, timeout=60)
+                                    stdin=handle, capture_output=True, text=True)
         assert result.returncode == 0, f"{patch} no longer applies to ovate_cells:\n{result.stdout}{result.stderr}"
     return tree

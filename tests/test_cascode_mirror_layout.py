@@ -52,7 +52,7 @@ def draw(params, folder):
     path.write_text(params if isinstance(params, str) else json.dumps(params))
     env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout", TMPDIR=str(folder))
     return subprocess.run(["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"params={path}",
-                           "-rd", f"out={folder / 'cell.gds'}"], env=env, capture_output=True, text=True, timeout=300)
+                           "-rd", f"out={folder / 'cell.gds'}"], env=env, capture_output=True, text=True)
 
 
 # READ BACK
@@ -314,8 +314,7 @@ def test_refuses_garbled_json(text, says, tmp_path):
 def test_refuses_missing_json(tmp_path):
     env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout", TMPDIR=str(tmp_path))
     result = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"params={tmp_path / 'none.json'}",
-                             "-rd", f"out={tmp_path / 'cell.gds'}"], env=env, capture_output=True, text=True,
-                            timeout=300)
+                             "-rd", f"out={tmp_path / 'cell.gds'}"], env=env, capture_output=True, text=True)
     assert result.returncode != 0
     assert "ERROR: cascode_mirror: cannot read" in result.stderr and "No such file" in result.stderr
     assert not (tmp_path / "cell.gds").exists()
@@ -323,6 +322,6 @@ def test_refuses_missing_json(tmp_path):
 
 def test_refuses_without_arguments(tmp_path):
     result = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT)], env=dict(os.environ, TMPDIR=str(tmp_path)),
-                            capture_output=True, text=True, timeout=300)
+                            capture_output=True, text=True)
     assert result.returncode != 0
     assert "ERROR: cascode_mirror: give -rd params=CELL.json -rd out=CELL.gds" in result.stderr

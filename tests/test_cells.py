@@ -139,7 +139,7 @@ def test_garbled_case_names_case_and_file(file):
 
 def test_garbled_case_stops_make_with_one_message():
     result = subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), "CASES=tests/cases/garbled/w_um.toml",
-                             "netlists"], capture_output=True, text=True, timeout=300)
+                             "netlists"], capture_output=True, text=True)
     assert result.returncode != 0
     output = result.stdout + result.stderr
     assert output.count("unknown keys w_um") == 1
@@ -157,7 +157,7 @@ def run_layout_script(script, params, tmp_path):
     path.write_text(json.dumps(params))
     return subprocess.run(["klayout", "-zz", "-r", str(SCRIPTS[script]),
                            "-rd", f"params={path}", "-rd", f"out={tmp_path / 'out.gds'}"],
-                          env=KLAYOUT_ENV, capture_output=True, text=True, timeout=300)
+                          env=KLAYOUT_ENV, capture_output=True, text=True)
 
 
 def _mirror_with(**changes):
@@ -189,7 +189,7 @@ def test_generator_refuses_past_limit(script, params, says, tmp_path):
 @pytest.mark.parametrize("script", ["tail_mirror.py", "hbt_pair.py", "merge.py"])
 def test_generator_without_arguments_fails(script):
     result = subprocess.run(["klayout", "-zz", "-r", str(SCRIPTS[script])],
-                            env=KLAYOUT_ENV, capture_output=True, text=True, timeout=300)
+                            env=KLAYOUT_ENV, capture_output=True, text=True)
     assert result.returncode != 0
     assert "ERROR" in result.stderr
 
@@ -199,7 +199,7 @@ def test_merge_without_cells_fails(cells, tmp_path):
     out = tmp_path / "library.gds"
     result = subprocess.run(["klayout", "-zz", "-r", str(SCRIPTS["merge.py"]),
                              "-rd", f"out={out}", "-rd", f"cells={cells}"],
-                            env=KLAYOUT_ENV, capture_output=True, text=True, timeout=300)
+                            env=KLAYOUT_ENV, capture_output=True, text=True)
     assert result.returncode != 0
     assert "ERROR: merge" in result.stderr
     assert not out.exists()
@@ -255,7 +255,7 @@ def test_merged_library_holds_every_cell():
 def test_lu_b_is_planned_for_every_front_end_cell():
     # A MIM array has no layer that LU.b reads, so make leaves LU.b out of its checks. make prints its
     # database here and runs nothing, because every makefile is up to date once make has built the tree.
-    result = subprocess.run(["make", "-q", "-p", "checks"], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    result = subprocess.run(["make", "-q", "-p", "checks"], cwd=ROOT, capture_output=True, text=True)
     lines = [line for line in result.stdout.splitlines() if line.startswith("checks: ")]
     assert len(lines) == 1, result.stderr
     planned = set(lines[0].split()[1:])

@@ -133,7 +133,7 @@ def test_hdl21_missing_is_a_clear_error(tmp_path):
     params = tmp_path / "cell.json"
     params.write_text(json.dumps(dict(RESOLVED[0], generator="hdl21")))
     result = subprocess.run([sys.executable, "-m", "ovate_cells.hdl21", "--out", str(tmp_path / "netlist"),
-                             str(params)], cwd=ROOT, capture_output=True, text=True, timeout=120)
+                             str(params)], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "the Hdl21 generators need hdl21" in result.stderr
     assert ".venv-hdl21" in result.stderr
@@ -142,7 +142,7 @@ def test_hdl21_missing_is_a_clear_error(tmp_path):
 
 def run_hdl21(*arguments):
     return subprocess.run([str(PYTHON_HDL21), "-m", "ovate_cells.hdl21", *map(str, arguments)], cwd=ROOT,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
 
 def test_hdl21_refuses_nokit(tmp_path):

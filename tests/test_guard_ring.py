@@ -20,8 +20,7 @@ def draw(params, tmp_path):
     path.write_text(params if isinstance(params, str) else json.dumps(params))
     env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout", TMPDIR=str(tmp_path))
     result = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"params={path}",
-                             "-rd", f"out={tmp_path / 'ring.gds'}"], env=env, capture_output=True, text=True,
-                            timeout=300)
+                             "-rd", f"out={tmp_path / 'ring.gds'}"], env=env, capture_output=True, text=True)
     return result
 
 

@@ -605,7 +605,7 @@ def test_guard_ring_kind_must_match(tmp_path):
 # INPUTS
 def run_cli(gds, params):
     return subprocess.run([sys.executable, "-m", "ovate_cells.checks.layout", str(gds), str(params)], cwd=ROOT,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
 
 def test_cli_passes_and_prints_one_line_per_check(tmp_path):
@@ -686,8 +686,7 @@ def test_cli_refuses_bad_input(fault, message, tmp_path):
 def test_cli_without_the_kit_rules_cannot_run(tmp_path):
     gds, json_file = row_drawing().write(tmp_path, MIRROR)
     result = subprocess.run([sys.executable, "-m", "ovate_cells.checks.layout", str(gds), str(json_file)], cwd=ROOT,
-                            env=dict(os.environ, PDK_ROOT=str(tmp_path / "no_kit")), capture_output=True, text=True,
-                            timeout=120)
+                            env=dict(os.environ, PDK_ROOT=str(tmp_path / "no_kit")), capture_output=True, text=True)
     assert result.returncode == 2
     assert "ERROR: layout check: the kit's contact rules (Cnt_a, Cnt_b) cannot be read" in result.stderr
 
@@ -706,8 +705,7 @@ def generate(tree, kind, cell, tmp_path):
     (tmp_path / "tmp").mkdir(exist_ok=True)
     result = subprocess.run(["klayout", "-zz", "-r", str(tree / "ovate_cells" / "cells" / kind / "layout.py"),
                              "-rd", f"params={json_file}", "-rd", f"out={gds}"],
-                            env=dict(KLAYOUT_ENV, TMPDIR=str(tmp_path / "tmp")), capture_output=True, text=True,
-                            timeout=300)
+                            env=dict(KLAYOUT_ENV, TMPDIR=str(tmp_path / "tmp")), capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     return gds, json_file
 

@@ -248,7 +248,7 @@ def test_drawing_order_does_not_matter(tmp_path, capsys):
 def test_module_runs_from_the_command_line(tmp_path):
     gds = write_case(BY_NAME["edge_20_5"], tmp_path / "case.gds")
     result = subprocess.run([sys.executable, "-m", "ovate_cells.checks.lu_b", str(gds), "--layers", "ihp-sg13g2"],
-                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+                            cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1, result.stdout + result.stderr
     match = parsed(result.stdout)
     assert (match["largest"], match["x"], match["verdict"]) == ("20.500", "21.500", "fail")

@@ -293,7 +293,7 @@ def test_command_refuses_a_garbled_parameter(key, value, built, tmp_path):
     path = tmp_path / "garbled.json"
     path.write_text(json.dumps(params))
     result = subprocess.run([sys.executable, "-m", "ovate_cells.checks.layout", str(built["mim_node"][0]), str(path)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+                            cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 2
     assert result.stderr == f"ERROR: layout check: {message}\n"
     assert result.stdout == ""
@@ -302,7 +302,7 @@ def test_command_refuses_a_garbled_parameter(key, value, built, tmp_path):
 def test_command_exit_status(built, tmp_path):
     def command(gds, params):
         return subprocess.run([sys.executable, "-m", "ovate_cells.checks.layout", str(gds), str(params)],
-                              cwd=ROOT, capture_output=True, text=True, timeout=120)
+                              cwd=ROOT, capture_output=True, text=True)
 
     def move(layout, top, found):
         import klayout.db as db

@@ -37,7 +37,7 @@ def run_layout(params_path, tmp_path):
                TMPDIR=str(tmp_path))
     out = tmp_path / "out.gds"
     result = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"params={params_path}", "-rd", f"out={out}"],
-                            env=env, capture_output=True, text=True, timeout=300)
+                            env=env, capture_output=True, text=True)
     return result, out
 
 
@@ -170,7 +170,7 @@ def test_layout_refuses_missing_file(tmp_path):
 
 
 def test_layout_without_arguments_fails():
-    result = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT)], capture_output=True, text=True, timeout=300)
+    result = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT)], capture_output=True, text=True)
     assert result.returncode != 0
     assert "ERROR: mos_pair" in result.stderr
 

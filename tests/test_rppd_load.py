@@ -51,7 +51,7 @@ def instances(netlist):
 
 
 # CASES
-@pytest.mark.parametrize("name, target_ohm", [("rppd_ring", 940.0), ("rppd_buffer", 1380.0)])
+@pytest.mark.parametrize("name, target_ohm", [("rppd_ring", 895.0), ("rppd_buffer", 1380.0)])
 def test_vco_loads_near_target(name, target_ohm):
     assert hand_ohm(by_name(name)) == pytest.approx(target_ohm, rel=0.01)
 

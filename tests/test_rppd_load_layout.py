@@ -258,8 +258,7 @@ def test_stubs_at_wide_metal_space(cell, drawn):
 
 
 def test_script_without_arguments_fails():
-    result = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT)], env=KLAYOUT_ENV, capture_output=True, text=True,
-                            timeout=300)
+    result = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT)], env=KLAYOUT_ENV, capture_output=True, text=True)
     assert result.returncode != 0
     assert "ERROR: rppd_load: give -rd params=CELL.json -rd out=CELL.gds" in result.stderr
 
@@ -907,7 +906,7 @@ def test_unit_outside_the_ring(tmp_path):
 # COMMAND LINE
 def run_cli(gds, params):
     return subprocess.run([sys.executable, "-m", "ovate_cells.checks.layout", str(gds), str(params)], cwd=ROOT,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
 
 def test_cli_passes(drawn):

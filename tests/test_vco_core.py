@@ -151,18 +151,58 @@ def _crossing_times(time, value):
     return time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
 
 
-def test_frequency_against_interpolated_crossings(tmp_path, netlist):
+@pytest.fixture(scope="module")
+def ring_at_tt(tmp_path_factory, netlist):
+    """One run at tt and Ix = 0 with its waveforms written out: the figures and (time, columns)."""
+    folder = tmp_path_factory.mktemp("ring") / "run"
     params = core.resolve()
-    job = study.job({}, params, netlist, study.corners()["tt"], tmp_path / "run", ix=0.0)
-    job["deck"] = bench.deck(params, wrdata="stage1.txt")
+    job = study.job({}, params, netlist, study.corners()["tt"], folder, ix=0.0)
+    job["deck"] = bench.deck(params, wrdata="waves.txt")
     result = study._run(job)
     assert "error" not in result and result["stopped"] == 0
-    time, (difference,) = read_wrdata(tmp_path / "run" / "stage1.txt", 1)
+    return result, read_wrdata(folder / "waves.txt", 3 + params["stages"])
+
+
+def _cycles(time, difference):
     crossings = _crossing_times(time, difference)
     crossings = crossings[crossings >= bench.START_NS * 1e-9]
+    return crossings, (time >= crossings[0]) & (time <= crossings[-1])
+
+
+def test_frequency_against_interpolated_crossings(ring_at_tt):
+    result, (time, columns) = ring_at_tt
+    crossings, _ = _cycles(time, columns[0])
     slope = np.polyfit(np.arange(len(crossings)), crossings, 1)[0]
     assert len(crossings) > 20
     assert result["f_ghz"] == pytest.approx(1e-9 / slope, rel=0.003)
+
+
+def test_swing_and_lowest_drain_against_the_waveform(ring_at_tt):
+    result, (time, columns) = ring_at_tt
+    _, inside = _cycles(time, columns[0])
+    output = columns[1][inside]
+    assert result["swing_mvpp"] == pytest.approx((output.max() - output.min()) * 1e3, rel=0.01)
+    stage = columns[0][inside]
+    assert result["swing1_mvpp"] == pytest.approx((stage.max() - stage.min()) * 1e3, rel=0.01)
+    lowest = min(column[inside].min() for column in columns[3:])
+    assert result["vds_main_mv"] == pytest.approx(lowest * 1e3, rel=0.01)
+
+
+def test_mean_tail_current_against_the_waveform(ring_at_tt):
+    result, (time, columns) = ring_at_tt
+    _, inside = _cycles(time, columns[0])
+    current = columns[2][inside]
+    span = time[inside]
+    mean = np.sum((current[1:] + current[:-1]) / 2 * np.diff(span)) / (span[-1] - span[0])
+    assert result["imain_ua"] == pytest.approx(mean * 1e6, rel=0.005)
+
+
+def test_set_currents_by_hand(ring_at_tt):
+    # At tt the 1/R scaling is 1, so each set value is the bench's tt current times the drawn ratio over it
+    result, _ = ring_at_tt
+    assert result["imain_set_ua"] == pytest.approx(bench.ITOT_UA, rel=0.005)
+    assert result["ibuf_set_ua"] == pytest.approx(bench.IBUF_UA, rel=0.005)
+    assert result["ilatch_set_ua"] == 0
 
 
 def test_latched_ring_prints_zero(tmp_path, netlist):
@@ -170,3 +210,48 @@ def test_latched_ring_prints_zero(tmp_path, netlist):
     result = study._run(job)
     assert "error" not in result
     assert result["f_ghz"] == 0 and result["stopped"] == 1
+
+
+# MAIN-TAIL TRADE
+@pytest.fixture(scope="module")
+def base_tail():
+    from ovate_cells.vco.tails import read_sizing, tail_pair_sigma
+    devices = read_sizing()
+    return devices["main_tail"].size, tail_pair_sigma(devices["main_tail"].size, devices["main_ref"].size)
+
+
+@pytest.mark.parametrize("target_f", [0.12e-12, 0.2e-12])
+def test_trade_candidate_holds_share_and_drain(tmp_path, base_tail, target_f):
+    from ovate_cells.vco import trade
+    base, share = base_tail
+    found = trade.candidate(target_f, share, base, tmp_path)
+    assert found.sigma == pytest.approx(share, rel=0.02)
+    assert found.drain_cap_f == pytest.approx(target_f, rel=0.03)
+    assert found.tail.ng % (2 * trade.UNIT_FINGERS) == 0 and found.reference.ng * 2 == found.tail.ng
+
+
+def test_trade_candidate_out_of_reach(tmp_path, base_tail):
+    from ovate_cells.vco import trade
+    base, share = base_tail
+    with pytest.raises(SizingError, match="holds"):
+        trade.candidate(0.2e-12, share / 3, base, tmp_path)
+
+
+def test_main_tail_case_resolves_to_whole_units(base_tail):
+    from ovate_cells.cells.tail_mirror.params import resolve as resolve_mirror
+    base, _ = base_tail
+    params = resolve_mirror(study.main_tail_case(base))
+    assert params["units"]["OUT1"] == 2 * params["units"]["IREF"] == base.ng // 2
+    assert params["w_unit_um"] * params["units"]["OUT1"] == pytest.approx(base.w_um, rel=0.02)
+
+
+def test_bench_writer_needs_the_parameters(tmp_path, capsys):
+    assert bench.main([str(tmp_path / "none.json"), "--out", str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_core_writer_stops_on_a_bad_table(tmp_path, capsys):
+    path = _edited(tmp_path, "hbt_pair_nx2,2,", "hbt_pair_nx2,3,")
+    assert core.main(["--table", str(path), "--out", str(tmp_path / "out")]) == 1
+    assert "Nx 2 against 3" in capsys.readouterr().err
+    assert not (tmp_path / "out" / "vco_core.json").exists()

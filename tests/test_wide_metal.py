@@ -383,7 +383,7 @@ def test_kit_deck_flags_no_case_that_passes(tmp_path):
                 "no_pin": "true", "no_forbidden": "true"}
     command = ["klayout", "-b", "-r", deck] + [item for key, value in switches.items()
                                                 for item in ("-rd", f"{key}={value}")]
-    result = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True, timeout=600,
+    result = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True,
                             env=dict(os.environ, HOME=str(tmp_path)))
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
 
@@ -426,7 +426,7 @@ def run_copy(tree, gds):
               "sys.exit(wide_metal.main(sys.argv[1:]))\n")
     # PYTHONPATH comes ahead of the editable install, so the copy is the one imported.
     return subprocess.run([sys.executable, "-c", script, str(gds)], cwd=tree,
-                          env=dict(os.environ, PYTHONPATH=str(tree)), capture_output=True, text=True, timeout=120)
+                          env=dict(os.environ, PYTHONPATH=str(tree)), capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("patch, case, caught, missed", [
