@@ -14,6 +14,15 @@ def run_dir(tmp_path):
     return tmp_path / "run"
 
 
+def edited_copy(source, folder, old, new):
+    """A copy of a text file in folder with the first old replaced by new, which must be there."""
+    text = Path(source).read_text()
+    assert old in text, f"{old!r} is not in {source}"
+    path = Path(folder) / Path(source).name
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
 # HDL21 SCHEMATICS
 PYTHON_HDL21 = ROOT / ".venv-hdl21" / "bin" / "python"
 

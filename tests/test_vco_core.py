@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, edited_copy
 from ovate_cells.cells.cases import load_cases
 from ovate_cells.sizing.core import SizingError
 from ovate_cells.sizing.ngspice import read_wrdata
@@ -15,11 +15,7 @@ STOPPED_IX = 0.98           # latch tails take 0.98 of Itot, far past every corn
 
 
 def _edited(tmp_path, old, new):
-    path = tmp_path / "sizing.csv"
-    text = TABLE.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
-    return path
+    return edited_copy(TABLE, tmp_path, old, new)
 
 
 # PARTS

@@ -4,6 +4,8 @@ import re
 import numpy as np
 import pytest
 
+from conftest import edited_copy
+
 from ovate_cells.sizing import SizingError, size_mos
 from ovate_cells.sizing.mismatch import mirror_sigma
 from ovate_cells.sizing.ngspice import run_deck
@@ -66,11 +68,7 @@ def test_committed_table_sizes():
 
 
 def _edited(tmp_path, old, new):
-    path = tmp_path / "sizing.csv"
-    text = TABLE.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
-    return path
+    return edited_copy(TABLE, tmp_path, old, new)
 
 
 def test_missing_table(tmp_path):

@@ -310,6 +310,6 @@ guard_ring_ptap (220 µm²) and guard_ring_ntap (133 µm²) are drawn and checke
 
 ## Sign-off
 
-`signoff run signoff/primitives.toml` runs the kit's DRC, LVS with device sizes and extraction (with wire resistance on the tail mirrors and the rppd loads) on the eighteen drawn cells, the mirror bench at tt, ss_cold and ff_hot, and the rebuilt check of the committed schematics in `design/primitives` and of the benches in `benches`. The rppd bench holds our own row rppd_hand and the MIM bench our own row mim_node_load. The cascoded mirror, MOS pair and HBT pair benches have no row, so signoff lists them as not run and they are run with `signoff sim` as above. On commit COMMIT every check passed except the low-VDS mirror row, which stands on the pending list, so `make test` ends SIGNOFF OPEN for the primitives. Antenna and density rules are not run by it.
+`signoff run signoff/primitives.toml` runs the kit's DRC, LVS with device sizes and extraction (with wire resistance on the tail mirrors and the rppd loads) on the eighteen drawn cells, the mirror bench at tt, ss_cold and ff_hot, and the rebuilt check of the committed schematics in `design/primitives` and of the benches in `benches`. The rppd bench holds our own row rppd_hand and the MIM bench our own row mim_node_load. The cascoded mirror, MOS pair and HBT pair benches have no row, so signoff lists them as not run and they are run with `signoff sim` as above. On commit 3a062fb every check passed except the low-VDS mirror row, which stands on the pending list, so `make test` ends SIGNOFF OPEN for the primitives. Antenna and density rules are not run by it.
 
 The limits of what the PCells draw (L from 0.13 to 10 µm, fingers from 0.3 to 10 µm on a 10 nm grid, npn13G2 with Nx from 1 to 10 and the 0.9 × 0.07 µm emitter, rppd W and L from 0.5 µm and cap_cmim W and L from 1.14 µm on the 5 nm grid) are kept in one table in `ovate_cells/kit.py`. The sizing core, the case readers and the layout generators check against it, and the tests run each case reader one step past every limit. A case with an unknown key, a value of the wrong type or no dummies stops `make` with one message naming the case and the file.

@@ -80,7 +80,7 @@ At each corner Ix was swept from 0.40 to 0.96 of Itot in steps of 0.02 (`make vc
 
 The frequencies at the cap and at Ix = 0 are from `make vco-corners` (below).
 
-Near the stop the ring is bistable. At ss_hot it latched at 0.76 and ran again from 0.78 to 0.84, and at ff_hot it latched at 0.74 and ran again at 0.76, 0.80 and 0.82, so the lowest stopped point is taken. The lowest stop is 0.74 Itot at ff_hot, and the Ix cap is set at 0.58 Itot, 78 % of it.
+Near the stop the ring is bistable. At ss_hot it latched at 0.76 and ran again from 0.78 to 0.84, and at ff_hot it latched at 0.74 and ran again at 0.76, 0.80 and 0.82, so the lowest stopped point is taken. The lowest stop is 0.74 Itot at ff_hot, and the Ix cap is set at 0.58 Itot, 78 % of it. Every point that ran had at least 664 mVpp on stage 1, so no oscillation that was still dying out in the window was counted as running.
 
 ## Corners
 
