@@ -135,6 +135,15 @@ def test_corners_of_the_signoff_configuration():
     assert found["tt"]["sections"]["hbt"] == "hbt_typ"
 
 
+def test_corners_need_a_configuration_with_corners(tmp_path):
+    with pytest.raises(study.StudyError, match="missing"):
+        study.corners(tmp_path / "none.toml")
+    empty = tmp_path / "empty.toml"
+    empty.write_text('[[cell]]\nname = "vco"\n')
+    with pytest.raises(study.StudyError, match="names no corner"):
+        study.corners(empty)
+
+
 # RING RUNS
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):

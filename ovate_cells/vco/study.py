@@ -30,10 +30,12 @@ class StudyError(RuntimeError):
 # CORNERS
 def corners(config=CONFIG):
     """Model sections, supply and temperature of every corner that the sign-off runs."""
-    text = Path(config).read_text()
-    included = tomllib.loads((ROOT / tomllib.loads(text)["include"]).read_text()) if "include" in text else {}
+    if not Path(config).is_file():
+        raise StudyError(f"{config} is missing")
+    data = tomllib.loads(Path(config).read_text())
+    included = tomllib.loads((ROOT / data["include"]).read_text()) if "include" in data else {}
     found = {}
-    for entry in included.get("corner", []) + tomllib.loads(text).get("corner", []):
+    for entry in included.get("corner", []) + data.get("corner", []):
         sections = {"mos": f"mos_{entry['process']}"}
         for group in ("hbt", "res", "cap"):
             sections[group] = f"{group}_{entry.get(group, 'typ')}"
