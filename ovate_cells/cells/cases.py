@@ -41,14 +41,14 @@ def has_front_end(kind):
 
 
 # JINJA2 SCHEMATICS
-def _environment():
+def _environment(folder=CELLS_DIR):
     import jinja2
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(CELLS_DIR), undefined=jinja2.StrictUndefined,
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(folder), undefined=jinja2.StrictUndefined,
                               keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
 
 
-def template(name):
-    return _environment().get_template(name)
+def template(name, folder=CELLS_DIR):
+    return _environment(folder).get_template(name)
 
 
 def render(params):

@@ -3,8 +3,7 @@ import json
 import sys
 from pathlib import Path
 
-import jinja2
-
+from ..cells.cases import template
 from ..sizing.passives import rppd_resistance
 
 NAME = "vco_core"
@@ -46,10 +45,7 @@ def deck(params, wrdata=None):
               {"name": "latch", "nodes": [f"xdut.elatch{k}" for k in stages]},
               {"name": "buffer", "nodes": ["xdut.ebuf"]}]
 
-    environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True, trim_blocks=True,
-                                     lstrip_blocks=True)
-    template = environment.from_string(TEMPLATE.read_text())
-    return template.render(
+    return template(TEMPLATE.name, TEMPLATE.parent).render(
         itot_ua=f"{ITOT_UA:g}", ibuf_ua=f"{IBUF_UA:g}", rl_ohm=f"{rl_ohm:.6g}", kick_mv=f"{KICK_MV:g}",
         cload_ff=f"{CLOAD_FF:g}", load_cell=load["cell"], main_ratio=f"{_ratio(parts['main_tails']):.6g}",
         latch_ratio=f"{_ratio(parts['latch_tails']):.6g}", buffer_ratio=f"{_ratio(parts['buffer_tail']):.6g}",

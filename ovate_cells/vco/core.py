@@ -106,7 +106,7 @@ def resolve(table=TABLE, cases=DEFAULT_CASES):
             raise CoreError(f"case {case['cell']} does not draw row {device}: " + "; ".join(problems))
         parts[role] = case
     return {"cell": "vco_core", "kind": "vco_core", "generator": "hdl21", "schematic": "ovate_cells.vco.schematic",
-            "ports": PORTS, "stages": STAGES, "parts": parts}
+            "sources": "design/vco/sizing.csv and tests/cases", "ports": PORTS, "stages": STAGES, "parts": parts}
 
 
 def main(argv=None):
