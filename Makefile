@@ -53,7 +53,7 @@ $(CELLS_MAKEFILE): $(CASE_FILES) $(SOURCES) $(VENV)/.installed
 		printf 'CELLS_ALL := %s\nCELLS := %s\n%s\n' "$$all" "$$drawn" "$$rules" > $@
 
 .PHONY: all netlists layouts checks pictures views test pytest signoff signoff-primitives signoff-vco sizing-tables exploration \
-	bench-sizing vco-sizing vco-trade vco-corners vco-stop clean distclean
+	bench-sizing vco-sizing vco-trade vco-corners vco-stop vco-loops vco-offsets clean distclean
 
 all: netlists layouts build/gds/primitives.gds checks
 
@@ -74,7 +74,7 @@ build/benches/.stamp: $(CASE_FILES) $(SOURCES) $(VENV)/.installed
 # The VCO core takes its parts from the primitive cases and holds each to design/vco/sizing.csv.
 build/vco/.stamp: build/cells/.stamp design/vco/sizing.csv $(CASE_FILES) $(SOURCES) $(VENV)/.installed \
 		$(VENV_HDL21)/.installed
-	rm -f build/vco/vco_core.json build/vco/vco_core.spice build/vco/vco_core.sp
+	rm -f build/vco/vco_core.json build/vco/vco_core.spice build/vco/vco_core.sp build/vco/replica_*.sp
 	$(PYTHON) -m ovate_cells.vco.core --out build/vco
 	$(PYTHON_HDL21) -m ovate_cells.hdl21 --out build/vco build/vco/vco_core.json
 	$(PYTHON) -m ovate_cells.vco.bench build/vco/vco_core.json --out build/vco
@@ -138,7 +138,7 @@ vco-sizing: $(VENV)/.installed
 	$(PYTHON) -m ovate_cells.vco.tails
 
 # Schematic studies of the VCO core at every corner of signoff/vco.toml, each ngspice run on one core.
-vco-trade vco-corners vco-stop: vco-%: netlists
+vco-trade vco-corners vco-stop vco-loops vco-offsets: vco-%: netlists
 	$(PYTHON) -m ovate_cells.vco.study $* --jobs $(JOBS)
 
 # COMMITTED VIEWS
@@ -148,7 +148,7 @@ views: netlists
 	cp build/netlist/*.spice design/primitives/
 	cp build/benches/*.sp benches/
 	cp build/vco/vco_core.spice design/vco/
-	cp build/vco/vco_core.sp benches/vco/
+	cp build/vco/vco_core.sp build/vco/replica_*.sp benches/vco/
 
 # TESTS AND SIGN-OFF
 test: all pytest signoff

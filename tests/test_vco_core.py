@@ -6,7 +6,8 @@ import pytest
 from conftest import ROOT, edited_copy
 from ovate_cells.cells.cases import load_cases
 from ovate_cells.sizing.core import SizingError
-from ovate_cells.sizing.ngspice import read_wrdata
+from ovate_cells.benches import schematic_deck
+from ovate_cells.sizing.ngspice import read_wrdata, run_deck
 from ovate_cells.vco import bench, core, study
 from ovate_cells.vco.tails import TABLE, read_table
 
@@ -24,7 +25,7 @@ def test_parts_are_the_primitive_cases():
     drawn = {case["cell"]: case for case in load_cases(CASES)}
     for role, part in params["parts"].items():
         assert part == drawn[part["cell"]], role
-    assert params["ports"] == ["VDD", "VSS", "IMAIN", "ILATCH", "IBUF", "OUTP", "OUTN"]
+    assert params["ports"] == ["VDD", "VSS", "EN", "IMAIN", "ILATCH", "IBUF", "IBIAS", "OUTP", "OUTN"]
 
 
 def test_every_core_device_is_in_the_table():
@@ -98,9 +99,10 @@ def test_missing_case_folder(tmp_path):
 def test_bench_probes_every_unit_of_one_tail():
     params = core.resolve()
     text = bench.deck(params)
-    for role in ("main_tails", "latch_tails", "buffer_tail"):
+    for line, (_, role, _) in bench.LINES.items():
         count = params["parts"][role]["units"]["OUT1"]
-        assert len(re.findall(rf"^\.save @n\.xdut\.x{role}\.xmout1_\d+\.nsg13_lv_nmos\[ids\]$", text, re.M)) == count
+        assert len(re.findall(rf"^\.save @n\.xdut\.x{line}_line\.xtails\.xmout1_\d+\.nsg13_lv_nmos\[ids\]$", text,
+                              re.M)) == count
 
 
 def test_with_params_sets_one_line():
@@ -165,7 +167,7 @@ def ring_at_tt(tmp_path_factory, netlist):
     job["deck"] = bench.deck(params, wrdata="waves.txt")
     result = study._run(job)
     assert "error" not in result and result["stopped"] == 0
-    return result, read_wrdata(folder / "waves.txt", 3 + params["stages"])
+    return result, read_wrdata(folder / "waves.txt", 4 + params["stages"])
 
 
 def _cycles(time, difference):
@@ -189,7 +191,7 @@ def test_swing_and_lowest_drain_against_the_waveform(ring_at_tt):
     assert result["swing_mvpp"] == pytest.approx((output.max() - output.min()) * 1e3, rel=0.01)
     stage = columns[0][inside]
     assert result["swing1_mvpp"] == pytest.approx((stage.max() - stage.min()) * 1e3, rel=0.01)
-    lowest = min(column[inside].min() for column in columns[3:])
+    lowest = min(column[inside].min() for column in columns[3:-1])
     assert result["vds_main_mv"] == pytest.approx(lowest * 1e3, rel=0.01)
 
 
@@ -203,11 +205,40 @@ def test_mean_tail_current_against_the_waveform(ring_at_tt):
 
 
 def test_set_currents_by_hand(ring_at_tt):
-    # At tt the 1/R scaling is 1, so each set value is the bench's tt current times the drawn ratio over it
+    # At tt the 1/R scaling is 1, so each set value is the bench's tt current times the drawn ratio over it.
+    # The bench's PMOS mirror gives its output, near VDD - 0.38 V, 1 to 2 % less than its diode carries.
     result, _ = ring_at_tt
-    assert result["imain_set_ua"] == pytest.approx(bench.ITOT_UA, rel=0.005)
-    assert result["ibuf_set_ua"] == pytest.approx(bench.IBUF_UA, rel=0.005)
-    assert result["ilatch_set_ua"] == 0
+    assert result["imain_set_ua"] == pytest.approx(bench.ITOT_UA, rel=0.03)
+    assert result["ibuf_set_ua"] == pytest.approx(bench.IBUF_UA, rel=0.03)
+    assert abs(result["ilatch_set_ua"]) < 0.01
+
+
+def test_mean_tail_current_against_an_operating_point(ring_at_tt, netlist, tmp_path):
+    # One main tail's current at the run's mean gate and drain voltages, from a DC operating point of the
+    # tail group alone, against the bench's mean over whole cycles. The tail stays in saturation at tt,
+    # where its current is close to linear in VDS, so the two agree to well under 1 %.
+    result, (time, columns) = ring_at_tt
+    _, inside = _cycles(time, columns[0])
+    span = time[inside]
+
+    def mean(column):
+        values = column[inside]
+        return np.sum((values[1:] + values[:-1]) / 2 * np.diff(span)) / (span[-1] - span[0])
+
+    params = core.resolve()
+    drains = [mean(column) for column in columns[3:-1]]
+    cell = f"{params['parts']['main_tails']['cell']}_split"
+    units = params["parts"]["main_tails"]["units"]["OUT1"]
+    probe = " + ".join(f"@n.xtails.xmout1_{k}.nsg13_lv_nmos[ids]" for k in range(1, units + 1))
+    assert len(drains) == 4
+    lines = ["main tail operating point", f"VLINE line 0 {mean(columns[-1]):.6f}", "VREF ref 0 0.3"]
+    lines += [f"VD{k} d{k} 0 {drain:.6f}" for k, drain in enumerate(drains, 1)]
+    lines += [f"XTAILS line ref {' '.join(f'd{k}' for k in range(1, len(drains) + 1))} 0 {cell}",
+              ".control", "op", f"let itail_ua = ({probe}) * 1e6", 'echo "itail_ua = $&itail_ua"', ".endc", ".end"]
+    deck = schematic_deck("\n".join(lines) + "\n", [netlist])
+    run_deck(deck, tmp_path / "op")
+    found = re.search(r"^itail_ua = (\S+)", (tmp_path / "op" / "ngspice.log").read_text(), re.M)
+    assert result["imain_ua"] == pytest.approx(float(found.group(1)), rel=0.01)
 
 
 def test_latched_ring_prints_zero(tmp_path, netlist):

@@ -1,7 +1,8 @@
 import re
 from dataclasses import dataclass
 
-from ..kit import CAP_SECTIONS, RES_SECTIONS, KitError, ngspice_models
+from ..kit import CAP_SECTIONS, PASSIVE_GRID_UM, RES_SECTIONS, KitError, ngspice_models
+from .core import SizingError
 from .mismatch import PARAM, check_geometry, number, pick, read_kit_file
 
 CAP_CORNERS = "cornerCAP.lib"
@@ -133,3 +134,14 @@ def rppd_resistance(w_um, l_um, section="res_typ", kit="ihp-sg13g2"):
     figures = rppd_figures(section, kit)
     squares = l_um / (w_um + figures.width_offset_um)
     return figures.rsh_ohm * squares + figures.ends * figures.end_ohm_um / w_um
+
+
+def rppd_length(w_um, ohm, section="res_typ", kit="ihp-sg13g2"):
+    """Drawn L (um) of one straight rppd of width w_um for a resistance, on the layout grid."""
+    check_geometry(w_um, 1.0)
+    figures = rppd_figures(section, kit)
+    body = ohm - figures.ends * figures.end_ohm_um / w_um
+    if not body > 0:
+        raise SizingError(f"{ohm:g} ohm is under the {ohm - body:.0f} ohm of an rppd's ends at W = {w_um} um")
+    l_um = round(body * (w_um + figures.width_offset_um) / figures.rsh_ohm / PASSIVE_GRID_UM) * PASSIVE_GRID_UM
+    return round(l_um, 6)

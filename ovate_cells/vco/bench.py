@@ -4,18 +4,25 @@ import sys
 from pathlib import Path
 
 from ..cells.cases import template
+from ..sizing.core import size_mos
 from ..sizing.passives import rppd_resistance
 
 NAME = "vco_core"
 TEMPLATE = Path(__file__).with_name("vco_core.sp.j2")
 ITOT_UA = 340               # ring current per stage at tt
 IBUF_UA = 250
-KICK_MV = 30
+KICK_UA = 50                # current pulse of 100 ps into stage 1's P output
 CLOAD_FF = 50
 STEP_PS = 2
-START_NS = 10               # counting window
-STOP_NS = 30
+START_NS = 60               # counting window, after the replica loops have taken up the ring's start
+STOP_NS = 80
 MIN_RISES = 4               # fewer rising crossings in the window is a stopped ring
+FEED_L_UM = 0.5             # the bench's PMOS mirrors that feed the collectors, at IC 3 at tt
+FEED_IC = 3.0
+LINES = {"main": ("imain", "main_tails", "itot * (1 - ix) / {ratio}"),
+         "latch": ("ilatch", "latch_tails", "itot * ix / {ratio}"),
+         "buffer": ("ibuf", "buffer_tail", "ibuf / {ratio}")}
+LINE_START_V = 0.45         # the start given to each gate line; a start on the collectors failed at tt, Ix = 0
 
 
 def _ratio(part):
@@ -23,10 +30,39 @@ def _ratio(part):
     return part["units"][outputs[0]] / part["units"]["IREF"]
 
 
-def _probes(role, part, output):
+def _probes(line, part, output, prefix="xdut."):
     """The drain current of one tail output, as the sum of its units' PSP currents."""
     count = part["units"][output]
-    return [f"@n.xdut.x{role}.xm{output.lower()}_{k}.nsg13_lv_nmos[ids]" for k in range(1, count + 1)]
+    return [f"@n.{prefix}x{line}_line.xtails.xm{output.lower()}_{k}.nsg13_lv_nmos[ids]" for k in range(1, count + 1)]
+
+
+def feed_pmos(current_a):
+    """The bench's PMOS for a reference current at tt, as an instance's model and sizes."""
+    size = size_mos(current_a, FEED_L_UM, FEED_IC, model="sg13_lv_pmos", section="mos_tt", temp_c=27.0)
+    return f"sg13_lv_pmos w={size.w_um:g}u l={size.l_um:g}u ng={size.ng}"
+
+
+def line_currents(params):
+    """Each line's largest reference current at tt (A): the main line at Ix = 0, the latch line at the cap."""
+    from .tails import IX_CAP
+    parts = params["parts"]
+    return {"main": ITOT_UA * 1e-6 / _ratio(parts["main_tails"]),
+            "latch": ITOT_UA * 1e-6 * IX_CAP / _ratio(parts["latch_tails"]),
+            "buffer": IBUF_UA * 1e-6 / _ratio(parts["buffer_tail"])}
+
+
+def nodeset(prefix="xdut."):
+    return " ".join(f"v({prefix}line_{line})={LINE_START_V:g}" for line in LINES)
+
+
+def branches():
+    found = []
+    for line, (port, _, _) in LINES.items():
+        found.append({"name": f"rep_{line}", "probe": f"i(v{port})"})
+        for part, device in (("ota", "xmota_header"), ("chain", "xmchain_header")):
+            found.append({"name": f"{part}_{line}",
+                          "probe": f"abs(@n.xdut.x{line}_line.xreplica.{device}.nsg13_lv_pmos[ids])"})
+    return found
 
 
 def deck(params, wrdata=None):
@@ -36,21 +72,60 @@ def deck(params, wrdata=None):
     rl_ohm = rppd_resistance(load["unit_w_um"], load["unit_l_um"]) * load["series"] / load["parallel"]
 
     tails, probes = [], []
-    for name, role, meter in (("imain", "main_tails", "vimain"), ("ilatch", "latch_tails", "vilatch"),
-                              ("ibuf", "buffer_tail", "vibuf")):
-        terms = _probes(role, parts[role], "OUT1")
+    for name, role, meter, line in (("imain", "main_tails", "vimain", "main"),
+                                    ("ilatch", "latch_tails", "vilatch", "latch"), ("ibuf", "buffer_tail", "vibuf", "buffer")):
+        terms = _probes(line, parts[role], "OUT1")
         probes += terms
         tails.append({"name": name, "sum": " + ".join(terms), "ratio": f"{_ratio(parts[role]):.6g}", "meter": meter})
     drains = [{"name": "main", "nodes": [f"xdut.emain{k}" for k in stages]},
               {"name": "latch", "nodes": [f"xdut.elatch{k}" for k in stages]},
               {"name": "buffer", "nodes": ["xdut.ebuf"]}]
 
+    currents = line_currents(params)
+    feeds = [{"name": port, "gain": gain.format(ratio=f"{_ratio(parts[role]):.6g}"), "pmos": feed_pmos(currents[line])}
+             for line, (port, role, gain) in LINES.items()]
+    bias = params["replica"]["devices"]["bias_ref"]["id_ua"]
     return template(TEMPLATE.name, TEMPLATE.parent).render(
-        itot_ua=f"{ITOT_UA:g}", ibuf_ua=f"{IBUF_UA:g}", rl_ohm=f"{rl_ohm:.6g}", kick_mv=f"{KICK_MV:g}",
+        itot_ua=f"{ITOT_UA:g}", ibuf_ua=f"{IBUF_UA:g}", rl_ohm=f"{rl_ohm:.6g}", kick_ua=f"{KICK_UA:g}",
+        ibias_ua=f"{bias:g}", feeds=feeds, nodeset=nodeset(), branches=branches(),
         cload_ff=f"{CLOAD_FF:g}", load_cell=load["cell"], main_ratio=f"{_ratio(parts['main_tails']):.6g}",
         latch_ratio=f"{_ratio(parts['latch_tails']):.6g}", buffer_ratio=f"{_ratio(parts['buffer_tail']):.6g}",
         stages=stages, probes=probes, tails=tails, drains=drains, step_ps=f"{STEP_PS:g}", start_ns=f"{START_NS:g}",
         stop_ns=f"{STOP_NS:g}", min_rises=MIN_RISES, wrdata=wrdata)
+
+
+LINE_TEMPLATE = Path(__file__).with_name("replica_line.sp.j2")
+LINE_IX = {"main": 0.0, "latch": None, "buffer": 0.0}     # None: the latch line at the Ix cap
+STEP_AT_NS = 20
+LINE_TRAN_STOP_NS = 520
+LINE_TRAN_STEP_NS = 0.5
+AC_POINTS, AC_START, AC_STOP = 40, "10k", "10g"
+
+
+def line_deck(params, line, ix=None):
+    """The loop-gain, step and power-down bench of one line's replica reference, on the line's own tails."""
+    from .tails import IX_CAP
+    parts = params["parts"]
+    port, role, gain = LINES[line]
+    tails = parts[role]
+    outputs = [name for name in tails["ports"] if name.startswith("OUT")]
+    if ix is None:
+        ix = IX_CAP if LINE_IX[line] is None else LINE_IX[line]
+    load = parts["ring_load"]
+    rl_ohm = rppd_resistance(load["unit_w_um"], load["unit_l_um"]) * load["series"] / load["parallel"]
+    bias = params["replica"]["devices"]["bias_ref"]
+    units = tails["units"]["OUT1"]
+    return template(LINE_TEMPLATE.name, LINE_TEMPLATE.parent).render(
+        line=line, itot_ua=f"{ITOT_UA:g}", ibuf_ua=f"{IBUF_UA:g}", ix=f"{ix:g}", rl_ohm=f"{rl_ohm:.6g}",
+        ibias_ua=f"{bias['id_ua']:g}", step_at_ns=STEP_AT_NS, sense_units=list(range(1, load["series"] + 1)),
+        sense_unit=f"w={load['unit_w_um']:g}u l={load['unit_l_um']:g}u",
+        gain=gain.format(ratio=f"{_ratio(tails):.6g}"), pmos=feed_pmos(line_currents(params)[line]),
+        bias_device=f"{bias['model']} w={bias['w_um']:g}u l={bias['l_um']:g}u ng={bias['ng']}",
+        drains=[f"d{k}" for k in range(1, len(outputs) + 1)],
+        line_start=f"{LINE_START_V:g}", ratio=f"{_ratio(tails):.6g}",
+        probes=_probes(line, tails, "OUT1", prefix=""),
+        ac_points=AC_POINTS, ac_start=AC_START, ac_stop=AC_STOP, step_pct=1, tran_step_ns=LINE_TRAN_STEP_NS,
+        tran_stop_ns=LINE_TRAN_STOP_NS)
 
 
 def main(argv=None):
@@ -64,7 +139,10 @@ def main(argv=None):
         return 1
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    (out / f"{NAME}.sp").write_text(deck(json.loads(path.read_text())))
+    params = json.loads(path.read_text())
+    (out / f"{NAME}.sp").write_text(deck(params))
+    for line in LINES:
+        (out / f"replica_{line}.sp").write_text(line_deck(params, line))
     return 0
 
 

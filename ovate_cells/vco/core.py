@@ -9,7 +9,8 @@ from ..sizing.core import SizingError
 from .tails import TABLE, read_sizing, read_table
 
 STAGES = 4
-PORTS = ["VDD", "VSS", "IMAIN", "ILATCH", "IBUF", "OUTP", "OUTN"]
+PORTS = ["VDD", "VSS", "EN", "IMAIN", "ILATCH", "IBUF", "IBIAS", "OUTP", "OUTN"]
+LINES = ("main", "latch", "buffer")
 WIDTH_TOLERANCE = 0.02      # a case's unit split against the table's finger split
 
 # role in the core, the table's row and the reference row of a tail group
@@ -19,6 +20,15 @@ PARTS = {"main_pair": "main_pair", "latch_pair": "latch_pair", "buffer_pair": "b
          "ring_load": "ring_load", "buffer_load": "buffer_load", "node_cap": "node_cap"}
 COUNTS = {"main_tail": STAGES, "latch_tail": STAGES, "buffer_tail": 1, "main_pair": STAGES, "latch_pair": STAGES,
           "buffer_pair": 1, "ring_load": STAGES, "buffer_load": 1, "node_cap": 2 * STAGES}
+
+# The replica references: one replica, offset chain and amplifier on each tail line, drawn by the VCO's own
+# generator. Each MOS row counts its devices over the three lines, and each resistor row is one line's.
+REPLICA_CELL = "vco_core"
+REPLICA_MOS = {"bias_ref": 1, "chain_sink": 3, "ota_tail": 3, "ota_pair": 6, "ota_load": 12, "ota_mirror": 6,
+               "ota_header": 3, "chain_header": 3, "base_pulldown": 3, "line_pulldown": 3, "inverter_n": 1,
+               "inverter_p": 1}
+REPLICA_HBT = ("replica", 3)
+REPLICA_RESISTORS = ("offset", "chain", "collector")    # rows offset_main, chain_main, collector_main, ...
 
 
 class CoreError(ValueError):
@@ -71,6 +81,33 @@ def _part_problems(case, row):
     return problems
 
 
+def _replica(rows, sizes, table):
+    """Sizes of the replica references' devices, each from its table row."""
+    def row_of(name, models, count):
+        if name not in rows:
+            raise CoreError(f"{table}: no {name} row, which the replica references need")
+        row = rows[name]
+        if row["model"] not in models or row["count"] != count or row["cell"] != REPLICA_CELL:
+            raise CoreError(f"{table}: {name} must be {count} x {' or '.join(models)} drawn by {REPLICA_CELL}, "
+                            f"not {row['count']} x {row['model']} by {row['cell']}")
+        return row
+
+    devices = {}
+    for name, count in REPLICA_MOS.items():
+        row_of(name, ("sg13_lv_nmos", "sg13_lv_pmos"), count)
+        size = sizes[name].size
+        devices[name] = {"model": size.model, "w_um": size.w_um, "l_um": size.l_um, "ng": size.ng,
+                         "id_ua": size.id_a * 1e6, "ic": size.ic}
+    hbt = row_of(REPLICA_HBT[0], ("npn13G2",), REPLICA_HBT[1])
+    lines = {}
+    for line in LINES:
+        lines[line] = {}
+        for kind in REPLICA_RESISTORS:
+            row = row_of(f"{kind}_{line}", ("rppd",), 1)
+            lines[line][kind] = {"w_um": row["w_um"], "l_um": row["l_um"], "units": row["units"]}
+    return {"devices": devices, "nx": hbt["nx"], "lines": lines}
+
+
 def resolve(table=TABLE, cases=DEFAULT_CASES):
     """The core's parameters: every part is the primitive case that its table row names, held to that row."""
     try:
@@ -106,7 +143,8 @@ def resolve(table=TABLE, cases=DEFAULT_CASES):
             raise CoreError(f"case {case['cell']} does not draw row {device}: " + "; ".join(problems))
         parts[role] = case
     return {"cell": "vco_core", "kind": "vco_core", "generator": "hdl21", "schematic": "ovate_cells.vco.schematic",
-            "sources": "design/vco/sizing.csv and tests/cases", "ports": PORTS, "stages": STAGES, "parts": parts}
+            "sources": "design/vco/sizing.csv and tests/cases", "ports": PORTS, "stages": STAGES, "parts": parts,
+            "replica": _replica(rows, sizes, table)}
 
 
 def main(argv=None):

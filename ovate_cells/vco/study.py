@@ -12,6 +12,7 @@ from ..benches import schematic_deck
 from ..cells.tail_mirror.layout import placement
 from ..cells.tail_mirror.params import resolve as resolve_mirror
 from ..sizing.ngspice import SimulationError, run_deck
+from ..sizing.passives import rppd_length
 from . import bench, core, trade
 from .tails import IX_CAP
 
@@ -20,6 +21,8 @@ CONFIG = ROOT / "signoff" / "vco.toml"
 HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)\s*$", re.M)
 TRADE_CORNERS = ("ss_cold", "ss_hot")
+SET_FLOOR_UA = 1.0          # a tail set below this (the latch line at Ix = 0) is printed, not judged
+SUPPLY_CORNERS = ("tt", "ff_cold")
 STOP_SWEEP = [round(0.40 + 0.02 * k, 2) for k in range(29)]     # 0.40 to 0.96 of Itot
 
 
@@ -89,7 +92,8 @@ def figures(log):
     return found
 
 
-def _run(job):
+def _run(job, reader=None):
+    reader = reader or figures
     folder = Path(job["folder"])
     corner = job["corner"]
     deck = schematic_deck(with_params(job["deck"], **job["params"]), [Path(job["netlist"])], vdd=corner["vdd"],
@@ -98,12 +102,15 @@ def _run(job):
         run_deck(deck, folder)
     except SimulationError as error:
         return {**job["key"], "error": str(error)}
-    return {**job["key"], **figures((folder / "ngspice.log").read_text())}
+    try:
+        return {**job["key"], **reader((folder / "ngspice.log").read_text())}
+    except StudyError as error:
+        return {**job["key"], "error": f"{error} in {folder}"}
 
 
-def run_all(jobs, workers):
+def run_all(jobs, workers, reader=None):
     with Pool(workers) as pool:
-        results = pool.map(_run, jobs, chunksize=1)
+        results = pool.starmap(_run, [(job, reader) for job in jobs], chunksize=1)
     failed = [result for result in results if "error" in result]
     if failed:
         raise StudyError(f"{len(failed)} runs failed, first: {failed[0]['error']}")
@@ -143,6 +150,20 @@ def study_trade(run_root, workers):
     return results
 
 
+def error_pct(result, name):
+    """A tail's mean current against its set value in percent, or None where nothing is set."""
+    value, setting = result.get(f"{name}_ua"), result.get(f"{name}_set_ua")
+    if value is None or setting is None:
+        raise StudyError(f"the bench printed no {name}_ua or {name}_set_ua")
+    return 100 * (value / setting - 1) if setting > SET_FLOOR_UA else None
+
+
+def _tail(result, name):
+    error = error_pct(result, name)
+    text = f"{result[f'{name}_ua']:.1f} ({result[f'{name}_set_ua']:.1f})"
+    return text + (f" {error:+.2f} %" if error is not None else "")
+
+
 def study_corners(run_root, workers, cap):
     params = core.resolve()
     path = netlist(params, run_root / "netlist")
@@ -158,10 +179,94 @@ def study_corners(run_root, workers, cap):
             continue
         stages = " / ".join(f"{result[f'swing{k}_mvpp']:.0f}" for k in range(1, 5))
         print(f"| {result['corner']} | {result['ix']:g} | {result['f_ghz']:.3f} GHz | {result['swing_mvpp']:.0f} mVpp | "
-              f"{stages} | {result['imain_ua']:.1f} ({result['imain_set_ua']:.1f}) | "
-              f"{result['ilatch_ua']:.1f} ({result['ilatch_set_ua']:.1f}) | {result['ibuf_ua']:.1f} "
-              f"({result['ibuf_set_ua']:.1f}) | {result['vds_main_mv']:.0f} / {result['vds_latch_mv']:.0f} / "
-              f"{result['vds_buffer_mv']:.0f} mV |")
+              f"{stages} | {_tail(result, 'imain')} | {_tail(result, 'ilatch')} | {_tail(result, 'ibuf')} | "
+              f"{result['vds_main_mv']:.0f} / {result['vds_latch_mv']:.0f} / {result['vds_buffer_mv']:.0f} mV |")
+    print("")
+    print("SUPPLY BY BRANCH (uA, mean over whole cycles)")
+    names = ["ring", "ibuf"] + [f"{part}_{line}" for line in bench.LINES for part in ("rep", "ota", "chain")]
+    print("| Corner | Ix | " + " | ".join(names) + " | bias | other | total |")
+    for result in results:
+        if result["stopped"] or result["corner"] not in SUPPLY_CORNERS:
+            continue
+        print(f"| {result['corner']} | {result['ix']:g} | " + " | ".join(f"{result[f'{n}_ua']:.1f}" for n in names)
+              + f" | {result['bias_ua']:.1f} | {result['other_ua']:.1f} | {result['supply_ua']:.1f} |")
+    return results
+
+
+LOOP_FIGURES = ("tail_error_pct", "offset_mv", "window_mv", "ugf_mhz", "pm_deg", "t0_db", "settle_ns",
+                "overshoot_pct", "idd_on_ua", "idd_off_ua")
+
+
+def study_loops(run_root, workers):
+    """Each line's replica loop at every corner: loop gain, the 1 % step and the power-down current."""
+    params = core.resolve()
+    path = netlist(params, run_root / "netlist")
+    jobs = []
+    for line in bench.LINES:
+        for name, corner in corners().items():
+            jobs.append({"key": {"line": line, "corner": name}, "deck": bench.line_deck(params, line),
+                         "netlist": str(path), "corner": corner, "folder": str(run_root / f"run_{line}_{name}"),
+                         "params": {}})
+    results = run_all(jobs, workers, reader=loop_figures)
+    print("REPLICA LOOPS (Tian's loop gain with the line's own tails; 1 % settling of a 1 % step)")
+    print("| Line | Corner | Tail (set) at the reference's VDS | Offset | VDD - collector | UGF | Phase margin | "
+          "DC loop gain | 1 % settling | Overshoot | VDD current on / off |")
+    for r in results:
+        print(f"| {r['line']} | {r['corner']} | {r['tail_error_pct']:+.2f} % | {r['offset_mv']:.1f} mV | "
+              f"{r['window_mv']:.0f} mV | {r['ugf_mhz']:.1f} MHz | {r['pm_deg']:.0f} deg | {r['t0_db']:.0f} dB | "
+              f"{r['settle_ns']:.0f} ns | {r['overshoot_pct']:.1f} % | {r['idd_on_ua']:.1f} / {r['idd_off_ua']:.3f} uA |")
+    return results
+
+
+def loop_figures(log):
+    found = {name: float(value) for name, value in FIGURE.findall(log)}
+    missing = [name for name in LOOP_FIGURES if name not in found]
+    if missing:
+        raise StudyError(f"the line bench printed no {', '.join(missing)}")
+    return found
+
+
+# Offset resistors (ohm) tried on each line, each line's three values run together; the middle row is the
+# table's own.
+OFFSET_CANDIDATES = ({"main": 1800, "latch": 5800, "buffer": 6300},
+                     {"main": 2400, "latch": 6600, "buffer": 7000},
+                     {"main": 3000, "latch": 7400, "buffer": 7700})
+
+
+def with_offsets(params, ohms):
+    """The core's parameters with each line's offset rppd redrawn for a resistance."""
+    params = json.loads(json.dumps(params))
+    for line, ohm in ohms.items():
+        spec = params["replica"]["lines"][line]["offset"]
+        if spec["units"] != 1:
+            raise StudyError(f"the {line} offset has {spec['units']} units; the study redraws one")
+        spec["l_um"] = rppd_length(spec["w_um"], ohm)
+    return params
+
+
+def study_offsets(run_root, workers, cap):
+    """Tail currents at every corner, Ix at 0 and at the cap, for three offset resistors on each line."""
+    base = core.resolve()
+    jobs = []
+    for k, ohms in enumerate(OFFSET_CANDIDATES):
+        params = with_offsets(base, ohms)
+        path = netlist(params, run_root / f"netlist_{k}")
+        for name, corner in corners().items():
+            for ix in (0.0, cap):
+                jobs.append(job({"candidate": k, "corner": name, "ix": ix}, params, path, corner,
+                                run_root / f"run_{k}_{name}_{ix:g}", ix=ix))
+    results = run_all(jobs, workers)
+    print(f"OFFSETS: tail current against its set value (%), Ix at 0 and at the cap ({cap:g} Itot)")
+    print("| Offset rppd main / latch / buffer | Corner | Main, 0 | Main, cap | Latch, cap | Buffer, 0 | Buffer, cap |")
+    for k, ohms in enumerate(OFFSET_CANDIDATES):
+        for name in corners():
+            row = {r["ix"]: r for r in results if r["candidate"] == k and r["corner"] == name}
+            cells = []
+            for ix, tail in ((0.0, "imain"), (cap, "imain"), (cap, "ilatch"), (0.0, "ibuf"), (cap, "ibuf")):
+                result = row[ix]
+                error = None if result["stopped"] else error_pct(result, tail)
+                cells.append("stopped" if error is None else f"{error:+.2f}")
+            print(f"| {ohms['main']} / {ohms['latch']} / {ohms['buffer']} ohm | {name} | " + " | ".join(cells) + " |")
     return results
 
 
@@ -188,7 +293,7 @@ def study_stop(run_root, workers):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="schematic studies of the VCO core")
-    parser.add_argument("study", choices=("trade", "corners", "stop"))
+    parser.add_argument("study", choices=("trade", "corners", "stop", "loops", "offsets"))
     parser.add_argument("--cap", type=float, default=IX_CAP, help="Ix cap as a fraction of Itot")
     parser.add_argument("--run-dir", default="build/vco/study")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
@@ -199,6 +304,10 @@ def main(argv=None):
             study_trade(run_root, args.jobs)
         elif args.study == "corners":
             study_corners(run_root, args.jobs, args.cap)
+        elif args.study == "loops":
+            study_loops(run_root, args.jobs)
+        elif args.study == "offsets":
+            study_offsets(run_root, args.jobs, args.cap)
         else:
             study_stop(run_root, args.jobs)
     except (StudyError, core.CoreError) as error:
