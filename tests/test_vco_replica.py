@@ -160,3 +160,12 @@ def test_loop_gain_measure_sees_a_positive_loop(tmp_path):
     margin = float(re.search(r"^pm_deg = (\S+)", log, re.M).group(1))
     _, expected, _ = _analytic_loop()
     assert abs(margin - expected) == pytest.approx(180, abs=1.0)
+
+
+def test_core_bench_saves_every_branch_it_averages():
+    text = bench.deck(core.resolve())
+    for branch in bench.branches():
+        if branch["saved"]:
+            assert re.search(rf"^\.save {re.escape(branch['saved'])}$", text, re.M), branch["name"]
+            assert f"let i_{branch['name']} = {branch['probe']}" in text
+    assert re.search(r"^let other_ua = supply_ua - ring_ua - ibuf_ua - bias_ua( - \w+_ua){9}$", text, re.M)

@@ -56,12 +56,14 @@ def nodeset(prefix="xdut."):
 
 
 def branches():
+    """Each replica branch's current: the collector's feed, and the drain current of the amplifier's and the
+    offset chain's headers, which the deck saves."""
     found = []
     for line, (port, _, _) in LINES.items():
-        found.append({"name": f"rep_{line}", "probe": f"i(v{port})"})
+        found.append({"name": f"rep_{line}", "probe": f"i(v{port})", "saved": None})
         for part, device in (("ota", "xmota_header"), ("chain", "xmchain_header")):
-            found.append({"name": f"{part}_{line}",
-                          "probe": f"abs(@n.xdut.x{line}_line.xreplica.{device}.nsg13_lv_pmos[ids])"})
+            saved = f"@n.xdut.x{line}_line.xreplica.{device}.nsg13_lv_pmos[ids]"
+            found.append({"name": f"{part}_{line}", "probe": f"abs({saved})", "saved": saved})
     return found
 
 

@@ -21,7 +21,7 @@ Each sign-off run ends in one verdict line:
 
 A check that has nothing to judge reports N/A with its reason (no LEF handed over, no goal listed) and counts as passed. While `signoff/pending` holds rows for the VCO and the primitives, `make test` ends SIGNOFF OPEN. The lock check compares `signoff/*.limits.toml` with the locked specification only where the shared lock folder sits beside the checkout, and reports N/A elsewhere.
 
-The sizing studies have targets of their own, outside CI: `make sizing-tables` rewrites the committed corner tables, `make exploration` repeats the reference paper's exploration and writes its plot under build/, `make vco-sizing` prints the VCO's tail sizes and their mismatch split, and `make bench-sizing` times the sizing against ngspice. The VCO core's schematic studies run every corner of `signoff/vco.toml`, one ngspice run a core: `make vco-trade` compares three main-tail sizes, `make vco-corners` gives the frequency, swing and tail currents at Ix = 0 and at the Ix cap, and `make vco-stop` sweeps Ix to the stop point. The VCO note in doc/ holds their tables. `make views` copies the built schematics and benches over the committed ones, which signoff's rebuilt check compares, and `make pictures` draws every built layout into `doc/pictures`. The Sizing note in doc/ describes the studies.
+The sizing studies have targets of their own, outside CI: `make sizing-tables` rewrites the committed corner tables, `make exploration` repeats the reference paper's exploration and writes its plot under build/, `make vco-sizing` prints the VCO's tail sizes and their mismatch split, and `make bench-sizing` times the sizing against ngspice. The VCO core's schematic studies run every corner of `signoff/vco.toml`, one ngspice run a core: `make vco-trade` compares three main-tail sizes, `make vco-corners` gives the frequency, swing, tail currents and supply by branch at Ix = 0 and at the Ix cap, `make vco-stop` sweeps Ix to the stop point, `make vco-offsets` tries three offset resistors on each replica line, and `make vco-loops` gives each replica loop's gain, step settling and power-down current. The VCO note in doc/ holds their tables. `make views` copies the built schematics and benches over the committed ones, which signoff's rebuilt check compares, and `make pictures` draws every built layout into `doc/pictures`. The Sizing note in doc/ describes the studies.
 
 ## Tools
 
@@ -54,7 +54,7 @@ ihp-hdl21's NPN13G2 carries no emitter size, and the model's default emitter (0.
 | Folder | Contents |
 |---|---|
 | `ovate_cells/sizing` | corner tables from ngspice sweeps (`make sizing-tables`), W from ID, L and IC, gm/ID, VDSAT, gain and fTi, Pelgrom mismatch, npn13G2, the reference paper's exploration |
-| `ovate_cells/vco` | the VCO core's Hdl21 generator (`core.py` holds each part to the sizing table, `schematic.py`), its study bench (`bench.py`, `vco_core.sp.j2`), the main-tail trade (`trade.py`), the corner studies (`study.py`) and the tail sizing (`make vco-sizing`) |
+| `ovate_cells/vco` | the VCO core's Hdl21 generator (`core.py` holds each part to the sizing table, `schematic.py` with the replica references), its study bench and replica line benches (`bench.py`, `vco_core.sp.j2`, `replica_line.sp.j2`), the main-tail trade (`trade.py`), the corner studies (`study.py`) and the tail sizing (`make vco-sizing`) |
 | `design/vco` | the VCO's sizing table of every core device and the committed `vco_core.spice` |
 | `ovate_cells/cells/<kind>` | one folder per primitive: `params.py` (case to parameters, with W from the sizing module), `schematic.py` (Hdl21), `schematic.spice.j2` (Jinja2, where kept), `layout.py` (klayout.db), `bench.py` and `bench.sp.j2` (its bench) |
 | `ovate_cells/cells/cases.py` | reads `tests/cases/primitives/*.toml` and writes each cell's parameters and Jinja2 schematic |
