@@ -1,6 +1,6 @@
 # VCO
 
-The VCO is a four-stage CML ring of npn13G2 pairs on 1.2 V, tuned by current steering between a main pair and a cross-coupled latch pair in each stage, with a fifth CML pair as the output buffer. This note covers its core at schematic level: the ring, the buffer and the three tail groups, each fed at a port from an ideal reference current. The replica references, the bias, the V-to-I and the enable follow in later steps, so the core is a subcircuit of the VCO and is not signed off on its own.
+The VCO is a four-stage CML ring of npn13G2 pairs on 1.2 V, tuned by current steering between a main pair and a cross-coupled latch pair in each stage, with a fifth CML pair as the output buffer. This note covers its core at schematic level: the ring, the buffer and the three tail groups, each with a replica reference that sets its gate line from a reference current fed at a port. The bias table, the core reference, the V-to-I, the cut-off devices and the precharge follow in later steps, so the core is a subcircuit of the VCO and is not signed off on its own.
 
 ## The core
 
@@ -9,12 +9,14 @@ The VCO is a four-stage CML ring of npn13G2 pairs on 1.2 V, tuned by current ste
 | Port | Description |
 |---|---|
 | VDD, VSS | supply; VSS is also the substrate |
-| IMAIN | reference current of the main tail line, into a diode-connected reference of half a main tail |
-| ILATCH | reference current of the latch tail line, into a reference of one eighth of a latch tail |
-| IBUF | reference current of the buffer tail line, into a reference of one eighth of the buffer tail |
+| EN | high enables the replica references; low opens their headers and pulls each replica's base and each gate line to VSS |
+| IMAIN | reference current of the main tail line, into the collector of its replica, over a reference of half a main tail |
+| ILATCH | reference current of the latch tail line, into its replica's collector, over a reference of one eighth of a latch tail |
+| IBUF | reference current of the buffer tail line, into its replica's collector, over a reference of one eighth of the buffer tail |
+| IBIAS | bias current of the offset chains and the line amplifiers, into a diode of one quarter of a chain sink |
 | OUTP, OUTN | collectors of the output buffer |
 
-Each stage holds a main pair (hbt_pair_nx2), a latch pair (hbt_pair_nx1) cross-coupled on the stage's outputs, a load pair (rppd_ring) and a MIM array on each output (mim_node). A stage's P output follows its P input, and stage 1 takes stage 4's outputs crossed. The buffer (hbt_pair_nx1 on rppd_buffer) takes stage 4's outputs. The three tail groups are tail_mirror_main (four main tails), tail_mirror_latch (four latch tails) and tail_mirror_buffer, each on its own gate line.
+Each stage holds a main pair (hbt_pair_nx2), a latch pair (hbt_pair_nx1) cross-coupled on the stage's outputs, a load pair (rppd_ring) and a MIM array on each output (mim_node). A stage's P output follows its P input, and stage 1 takes stage 4's outputs crossed. The buffer (hbt_pair_nx1 on rppd_buffer) takes stage 4's outputs. The three tail groups are the units of tail_mirror_main (four main tails), tail_mirror_latch (four latch tails) and tail_mirror_buffer, each on its own gate line. In the core each group's reference drain is split from its gate line (modules `tail_mirror_main_split` and so on), and each line is a module of its own (`line_main`, `line_latch`, `line_buffer`) that holds the tail group and its replica reference. The primitives themselves keep the diode-connected form until the tail mirror is redrawn in replica form.
 
 | Device | Count | Cell | ID at the sizing point | L | IC | W |
 |---|---|---|---|---|---|---|
@@ -33,13 +35,128 @@ Each stage holds a main pair (hbt_pair_nx2), a latch pair (hbt_pair_nx1) cross-c
 
 The MOS rows are sized at the mismatch row's point: mos_ss, −40 °C, VCTRL = 0.2 V, where Itot is taken as 306 µA (340 µA at tt times the plan's 1/R factor of 0.9, against 313 µA in the study bench's own scaling) and Ix sits at its cap of 0.58 Itot. The W and L columns are from `make vco-sizing` on commit 89a37dd.
 
+## Replica references
+
+A diode-connected reference sits at VDS = VGS while its tails sit at their own drain voltage, 0.13 to 0.15 V over a cycle at ss_cold and near 0.5 V at ff_hot, so with diode references the tails ran 6 to 14 % short at ss_cold and up to 24 % over at ff_hot (the diode column of the table below). Each line's reference device now has its drain held at the tails' drain voltage by a replica.
+
+| Part | Device | Size |
+|---|---|---|
+| replica | npn13G2, Nx = 1, collector IREF, emitter on the reference drain | one a line |
+| offset chain | PMOS header, offset rppd, chain rppd, NMOS sink from IBIAS | sink 8 µA (4 × 3.09 / 2 µm), header 3.96 / 0.13 µm |
+| offset rppd (main, latch, buffer) | rppd, 0.5 µm wide | 4.45, 12.72 and 13.51 µm: 2.40, 6.60 and 7.00 kΩ |
+| chain rppd | rppd, 0.5 µm wide | 71.11, 59.54 and 54.37 µm |
+| collector rppd | rppd, 0.5 µm wide, from the collector to the chain's tap | 58.8 µm (30 kΩ) on main and latch, 15.48 µm (8 kΩ) on the buffer |
+| line amplifier | symmetrical OTA: NMOS pair, PMOS loads and mirrors, NMOS output mirror, NMOS tail from IBIAS, PMOS header | pair 12.68 / 1 µm (4 µA, IC 0.5), PMOS 9.18 / 1 µm (IC 3), output mirror 2.2 / 1 µm, tail 12.08 / 2 µm (8 µA), header 3.96 / 0.13 µm |
+| power-down | base and line pull-downs, EN inverter | 0.63 / 0.13 µm each |
+| bias | NMOS diode at IBIAS, one quarter of a chain sink | 3.09 / 2 µm |
+
+Every MOS above is a row of design/vco/sizing.csv, sized by the sizing module from its current, L and IC at mos_ss and −40 °C. The OTA's tail is sized on its own (2 fingers of 6.04 µm) and so does not share the bias diode's finger; its current sets only the amplifier's gm.
+
+How it works, per line:
+
+- The reference current enters the replica's collector. The replica's emitter is the reference device's drain, and its base sits below VDD by the offset, so the reference device's drain sits one VBE and one offset below VDD, where the tails' drains sit on average over a cycle.
+- The offset chain's current (8 µA at tt, from IBIAS, which the core reference will make as 1/R) flows from VDD through the header, the offset rppd and the chain rppd into the sink. The offset is that current times an rppd of the same kind as the ring loads, so it holds over temperature and resistor corner. On the latch and buffer lines the replica carries one eighth of its pair's current density, and the offset also takes up that density's VBE difference.
+- The chain's lower tap VC sits 0.35 to 0.40 V below VDD. The OTA compares the collector with VC and drives the gate line: a collector above VC means the reference device carries less than the reference current, and the line rises.
+- The collector rppd ties the collector to VC. It makes the collector a node of known resistance, so the line's own gate capacitance is the loop's one dominant pole and no capacitor is added anywhere. The buffer's line carries 2.5 pF against 7 pF on the latch line and 18 pF on the main line, so its collector rppd is 8 kΩ rather than 30 kΩ; at 30 kΩ its phase margin was 9 to 30° and its step took 69 to 156 ns.
+- EN low drives ENB high, which opens the OTA's header and the chain's header and pulls the replica's base and the gate line to VSS. The offset rppd hangs from its header, and the base is pulled down on its own side, so no path from VDD through the resistor remains.
+
+The main line keeps its reference at N = 2, where the Nx = 1 replica carries the Nx = 2 pair's density. The latch and buffer lines run at 1:8, each reference 4 whole fingers of its tail's finger width and L.
+
+### Loops
+
+`make vco-loops` on commit 9d2d8d2 runs `benches/vco/replica_LINE.sp` for each line at every locked corner: the line's module with its tails' drains following the reference drain, the main line at Ix = 0 (the most current), the latch line at the Ix cap. The loop is broken between the amplifier's output and the line, and Tian's method (a voltage and a current injection at the same break) gives the loop gain. The step is a 1 % step of the reference current; the settling time is the last time one tail's current leaves a band of 1 % of the step around its final value.
+
+| Line | Corner | Offset | VDD − collector | UGF | Phase margin | DC loop gain | 1 % settling | Overshoot |
+|---|---|---|---|---|---|---|---|---|
+| main | tt | 29.6 mV | 391 mV | 13.1 MHz | 65° | 54 dB | 40 ns | 2.3 % |
+| main | ss_cold | 29.0 mV | 375 mV | 15.2 MHz | 64° | 55 dB | 35 ns | 3.0 % |
+| main | ss_hot | 31.0 mV | 382 mV | 9.0 MHz | 70° | 52 dB | 46 ns | 0.0 % |
+| main | ff_cold | 28.9 mV | 400 mV | 19.6 MHz | 59° | 56 dB | 43 ns | 8.0 % |
+| main | ff_hot | 29.4 mV | 399 mV | 10.9 MHz | 68° | 52 dB | 34 ns | 0.3 % |
+| latch | tt | 72.1 mV | 382 mV | 17.9 MHz | 61° | 49 dB | 33 ns | 6.5 % |
+| latch | ss_cold | 69.5 mV | 365 mV | 22.0 MHz | 56° | 52 dB | 40 ns | 11.4 % |
+| latch | ss_hot | 71.9 mV | 375 mV | 12.3 MHz | 67° | 47 dB | 41 ns | 1.7 % |
+| latch | ff_cold | 72.6 mV | 390 mV | 27.2 MHz | 53° | 52 dB | 35 ns | 14.9 % |
+| latch | ff_hot | 73.5 mV | 394 mV | 14.6 MHz | 66° | 44 dB | 37 ns | 2.5 % |
+| buffer | tt | 78.4 mV | 370 mV | 18.4 MHz | 68° | 40 dB | 25 ns | 1.2 % |
+| buffer | ss_cold | 75.2 mV | 351 mV | 22.8 MHz | 65° | 43 dB | 24 ns | 3.6 % |
+| buffer | ss_hot | 78.6 mV | 365 mV | 12.5 MHz | 73° | 38 dB | 33 ns | 0.0 % |
+| buffer | ff_cold | 78.6 mV | 375 mV | 28.5 MHz | 62° | 43 dB | 21 ns | 6.3 % |
+| buffer | ff_hot | 80.5 mV | 384 mV | 15.0 MHz | 72° | 35 dB | 26 ns | 0.0 % |
+
+Every line settles to 1 % in 21 to 46 ns, inside the start-up budget's line share of 60 ns, with 53 to 73° of phase margin. The choice of ratio, amplifier current and compensation: N = 2 on the main line and 1:8 on the others, one 16 µA amplifier a line (8 µA tail and two 4 µA output branches), and the collector rppd as the loop's gain element. Neither a follower inside the loop nor a bias boost during the precharge is needed for the line's own settling. The slowest line is the main line at ss_hot (46 ns). These are small-signal figures; the precharge of the enable step must bring each line and each collector within the loop's reach, and its slewing is not covered here.
+
+The offsets are flat over temperature, within 2.1 mV on the main line, 4.0 mV on the latch line and 5.3 mV on the buffer line over the five corners, as the design review's S21 asks. Each includes the header's drop and the replica's base current through the offset rppd.
+
+The step's overshoot against the phase margin is a second reading of the same loops. A two-pole loop with 53, 56, 59, 61, 64 and 70° of margin overshoots by 15.2, 12.3, 9.6, 7.9, 5.5 and 1.4 % in its closed-loop step (damping from the margin, by hand); the lines read 14.9, 11.4, 8.0, 6.5, 3.0 and 0 % at those margins (latch ff_cold, latch ss_cold, main ff_cold, latch tt, main ss_cold, main ss_hot). The measured overshoot sits at or under the two-pole figure, as it does for a loop whose second pole lies further out than a two-pole model's. `tests/test_vco_replica.py` holds the loop-gain measure itself to a two-pole loop with a known gain (tests/cases/measure/two_pole_loop.sp): unity-gain frequency within 1 %, phase margin within 1°, DC gain within 0.1 dB, and the same loop with its feedback turned round reads 180° off.
+
+### Offsets
+
+`make vco-offsets` on commit 9d2d8d2 ran the core bench at every corner, Ix at 0 and at the cap, with three offset rppds on each line (each set run together, since each line's offset moves only its own tails). It gives each tail's mean current against its set value in percent:
+
+| Offset rppd main / latch / buffer | Corner | Main, Ix = 0 | Main, cap | Latch, cap | Buffer, Ix = 0 | Buffer, cap |
+|---|---|---|---|---|---|---|
+| 1.80 / 5.80 / 6.30 kΩ | tt | −0.52 % | +0.17 % | −0.56 % | −0.93 % | +0.10 % |
+| 1.80 / 5.80 / 6.30 kΩ | ss_cold | −0.78 % | +0.16 % | −0.16 % | −0.74 % | +0.22 % |
+| 1.80 / 5.80 / 6.30 kΩ | ss_hot | −0.45 % | +0.26 % | −1.20 % | −1.55 % | −0.43 % |
+| 1.80 / 5.80 / 6.30 kΩ | ff_cold | −0.49 % | +0.11 % | +0.29 % | −0.01 % | +0.82 % |
+| 1.80 / 5.80 / 6.30 kΩ | ff_hot | −0.38 % | +0.13 % | −0.56 % | −0.31 % | +0.47 % |
+| 2.40 / 6.60 / 7.00 kΩ | tt | −0.35 % | +0.38 % | −0.08 % | −0.51 % | +0.52 % |
+| 2.40 / 6.60 / 7.00 kΩ | ss_cold | −0.50 % | +0.47 % | +0.50 % | −0.17 % | +0.79 % |
+| 2.40 / 6.60 / 7.00 kΩ | ss_hot | −0.27 % | +0.47 % | −0.72 % | −1.13 % | −0.02 % |
+| 2.40 / 6.60 / 7.00 kΩ | ff_cold | −0.32 % | +0.34 % | +0.80 % | +0.43 % | +1.26 % |
+| 2.40 / 6.60 / 7.00 kΩ | ff_hot | −0.27 % | +0.28 % | −0.20 % | 0.00 % | +0.78 % |
+| 3.00 / 7.40 / 7.70 kΩ | tt | −0.18 % | +0.60 % | +0.41 % | −0.09 % | +0.94 % |
+| 3.00 / 7.40 / 7.70 kΩ | ss_cold | −0.20 % | +0.78 % | +1.15 % | +0.40 % | +1.36 % |
+| 3.00 / 7.40 / 7.70 kΩ | ss_hot | −0.09 % | +0.68 % | −0.24 % | −0.72 % | +0.40 % |
+| 3.00 / 7.40 / 7.70 kΩ | ff_cold | −0.14 % | +0.57 % | +1.30 % | +0.86 % | +1.70 % |
+| 3.00 / 7.40 / 7.70 kΩ | ff_hot | −0.15 % | +0.44 % | +0.16 % | +0.31 % | +1.09 % |
+
+Every figure of the middle row is within ±1.3 %: main −0.50 to +0.47 %, latch −0.72 to +0.80 %, buffer −1.13 to +1.26 %. One fixed offset rppd per line is drawn, the middle row: 2.40 kΩ on the main line, 6.60 kΩ on the latch line and 7.00 kΩ on the buffer line. An earlier run of the same study (before commit 9d2d8d2, with 1.10 to 2.20 kΩ, 4.1 to 5.7 kΩ and 6.4 to 7.8 kΩ) put the middle of each line's spread there.
+
+### Tail currents
+
+`make vco-corners` on commit d78c33f, against the diode-connected references of the previous step (`make vco-corners` on commit 89a37dd). Each figure is one tail's mean current over whole cycles against its set value.
+
+| Corner | Ix | Main tail (set), replica | Diode | Latch tail (set), replica | Diode | Buffer tail (set), replica | Diode |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 333.9 (335.0) µA, −0.35 % | −0.5 % | 3.5 µA (set 0) | — | 244.0 (245.3) µA, −0.51 % | +4.3 % |
+| tt | 0.58 | 142.8 (142.3) µA, +0.38 % | +4.5 % | 193.8 (194.0) µA, −0.08 % | +10.2 % | 246.6 (245.3) µA, +0.52 % | +5.4 % |
+| ss_cold | 0 | 301.6 (303.1) µA, −0.50 % | −7.4 % | 1.9 µA (set 0) | — | 221.0 (221.4) µA, −0.17 % | −13.6 % |
+| ss_cold | 0.58 | 129.0 (128.4) µA, +0.47 % | −6.1 % | 176.1 (175.3) µA, +0.50 % | −8.8 % | 223.2 (221.4) µA, +0.79 % | −12.7 % |
+| ss_hot | 0 | 307.2 (308.0) µA, −0.27 % | −2.5 % | 4.7 µA (set 0) | — | 223.2 (225.7) µA, −1.13 % | −0.9 % |
+| ss_hot | 0.58 | 131.4 (130.8) µA, +0.47 % | +1.5 % | 177.1 (178.4) µA, −0.72 % | +4.7 % | 225.7 (225.8) µA, −0.02 % | +0.3 % |
+| ff_cold | 0 | 364.9 (366.0) µA, −0.32 % | +2.1 % | 2.5 µA (set 0) | — | 268.7 (267.5) µA, +0.43 % | +9.5 % |
+| ff_cold | 0.58 | 156.0 (155.4) µA, +0.34 % | +7.7 % | 213.5 (211.8) µA, +0.80 % | +15.6 % | 270.9 (267.5) µA, +1.26 % | +10.5 % |
+| ff_hot | 0 | 370.2 (371.2) µA, −0.27 % | +4.5 % | 13.2 µA (set 0) | — | 272.3 (272.3) µA, 0.00 % | +17.7 % |
+| ff_hot | 0.58 | 158.3 (157.8) µA, +0.28 % | +11.3 % | 214.7 (215.1) µA, −0.20 % | +23.8 % | 274.4 (272.3) µA, +0.78 % | +18.7 % |
+
+Every tail is within 2 % of its set value at every corner, at Ix = 0 and at the cap. With Ix = 0 the latch line's reference current is zero, and the latch tails still carry 1.9 to 13.2 µA each (ff_hot the most): the amplifier's output cannot pull the line below about 50 mV, and at ff_hot a latch tail at that gate voltage conducts 13 µA. That costs supply at the fast corners and is left for the bias table of the next step.
+
+### Supply by branch
+
+`make vco-corners` on commit d78c33f prints the mean current of each branch over whole cycles, in µA. The ring is four times one main and one latch tail; each replica branch is the current into its collector port; each amplifier and each offset chain is the current through its header; IBIAS is the bias input; the rest is the total less all of these (the replicas' base currents and leakage). The total is VDD's current and the four reference currents. The bench scales every reference as 1/R of an rppd, which gives 1.089 at ff_cold on the ring; the temperature part of the core reference's 1/R factor of 1.117 is not in it.
+
+| Corner | Ix | Ring (8 tails) | Buffer tail | Replica main / latch / buffer | Amplifier main / latch / buffer | Offset chain main / latch / buffer | IBIAS | Rest | Total |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 1349.4 | 244.0 | 167.5 / 0.0 / 30.7 | 21.5 / 21.5 / 21.7 | 10.2 / 10.4 / 10.4 | 2.0 | 2.4 | 1.892 mA |
+| tt | 0.58 | 1346.6 | 246.6 | 71.1 / 24.2 / 30.7 | 21.5 / 21.6 / 21.7 | 10.1 / 10.2 / 10.4 | 2.0 | 0.3 | 1.817 mA |
+| ff_cold | 0 | 1469.3 | 268.7 | 183.0 / 0.0 / 33.4 | 25.2 / 25.3 / 25.4 | 11.6 / 11.8 / 11.9 | 2.2 | 2.6 | 2.070 mA |
+| ff_cold | 0.58 | 1477.7 | 270.9 | 77.7 / 26.5 / 33.4 | 25.2 / 25.3 / 25.5 | 11.6 / 11.6 / 11.9 | 2.2 | 0.3 | 2.000 mA |
+
+Each amplifier draws 21.5 µA at tt against the 16 µA it is drawn for, and each offset chain 10.2 µA against 8 µA. The bias diode sits at 0.29 V at tt, while the chain sinks' drains sit at 0.81 V and the amplifiers' tails at 0.51 V, and the drain-induced barrier lowering of these L = 2 µm devices in moderate inversion gives 9.98 µA for the 8 µA sink and 10.6 µA for the 8 µA tail (operating point of the main line's bench at tt). The offsets above were set with these currents. Together the replica lines' amplifiers and chains draw 95.6 µA at tt and 111.1 µA at ff_cold, and the VCO core 1.892 mA at tt and 2.070 mA at ff_cold with Ix = 0.
+
+### Power-down
+
+With ENB high and no reference current, each line's module draws 0.000 to 0.001 µA from VDD at the cold corners and ss_hot, and 0.026 µA at ff_hot (`make vco-loops` on commit 9d2d8d2), 0.078 µA for the three lines at ff_hot. The tails' own leakage and the cut-off device belong to the enable step.
+
 ## Study bench
 
-`benches/vco/vco_core.sp` is typed out by `python -m ovate_cells.vco.bench` from the core's parameters. Each reference current is 1 V over a copy of the ring load, scaled to its tt value (340 µA a stage, 250 µA in the buffer), so Itot·RL holds over the resistor corner and temperature as the VCO's own 1/R reference will make it. The main line gets Itot(1 − ix)/2, the latch line Itot·ix/8 and the buffer line 250 µA/8, where the parameter ix is Ix as a fraction of Itot. OUTP and OUTN carry 50 fF each.
+`benches/vco/vco_core.sp` is typed out by `python -m ovate_cells.vco.bench` from the core's parameters. Each reference current is 1 V over a copy of the ring load, scaled to its tt value (340 µA a stage, 250 µA in the buffer, 2 µA of bias), so Itot·RL holds over the resistor corner and temperature as the VCO's own 1/R reference will make it. The main line gets Itot(1 − ix)/2, the latch line Itot·ix/8 and the buffer line 250 µA/8, where the parameter ix is Ix as a fraction of Itot. Each of the three enters its replica's collector from a PMOS mirror of the bench (L = 0.5 µm, IC 3 at tt) on a supply of its own, which stands for the mirror output that the core reference will drive: an ideal current source there let the operating point settle with the collector above VDD. IBIAS comes from the same scaling. OUTP and OUTN carry 50 fF each.
 
-The transient starts from an operating point taken with stage 1's P output held 30 mV above its balanced value. The bench counts rising crossings of stage 1's differential output from 10 to 30 ns and prints `f_ghz` from the count over the span between the first and the last crossing. With fewer than four crossings it prints `f_ghz = 0` and `stopped = 1` and nothing else, so a latched ring fails a row instead of voiding the run. Over the same whole cycles it prints the differential swing at OUTP/OUTN and at each stage, the mean current of one tail of each group against its set value (the reference current times the drawn ratio), and the lowest drain voltage of each group.
+The operating point is the balanced ring. ngspice starts it with each gate line at 0.45 V (`.nodeset`) and goes straight to gmin stepping (`.options noopiter`); from zero the first Newton iteration ran into the models' NaN at ff_hot, and a start on the collectors as well failed at tt with Ix = 0. A 50 µA pulse of 100 ps into stage 1's P output starts the ring. The bench counts rising crossings of stage 1's differential output from 60 to 80 ns and prints `f_ghz` from the count over the span between the first and the last crossing. The window starts late because the ring's start moves the tails' drains, which kick the gate lines through the tails' gate-drain capacitance; in a 10 to 30 ns window the main line had not settled back, and the main tail read 3.7 % high at ss_cold. With fewer than four crossings the bench prints `f_ghz = 0` and `stopped = 1` and nothing else, so a latched ring fails a row instead of voiding the run. Over the same whole cycles it prints the differential swing at OUTP/OUTN and at each stage, the mean current of one tail of each group against its set value (the mean current into the line's collector port times the drawn ratio), the lowest drain voltage of each group, and the supply by branch (below).
 
-`signoff sim signoff/vco.toml vco_core --schematic --corner NAME` runs it (44 s at ss_cold). No row of the specification uses it, so `signoff run` leaves it out. The Ix sweeps run outside CI through `python -m ovate_cells.vco.study` (`make vco-trade`, `make vco-corners`, `make vco-stop`), which types the same deck with ix set and puts the corner sections in as signoff does. `tests/test_vco_core.py` holds the bench's frequency to a second measure of the same waveform (the slope of the interpolated crossing times, within 0.3 %) at tt and Ix = 0, and shows that a ring latched at Ix = 0.98 Itot prints 0 GHz.
+`signoff sim signoff/vco.toml vco_core --schematic --corner NAME` runs it. No row of the specification uses it, so `signoff run` leaves it out. The studies run outside CI through `python -m ovate_cells.vco.study` (`make vco-trade`, `make vco-corners`, `make vco-stop`, `make vco-offsets`, `make vco-loops`), which types the same decks with ix set and puts the corner sections in as signoff does. `tests/test_vco_core.py` holds the bench's frequency to a second measure of the same waveform (the slope of the interpolated crossing times, within 0.3 %) at tt and Ix = 0, holds the mean main-tail current to the same waveform (0.5 %) and to a DC operating point of the tail group at the run's mean gate and drain voltages (1 %), and shows that a ring latched at Ix = 0.98 Itot prints 0 GHz.
 
 ## Main-tail trade
 
@@ -68,7 +185,7 @@ The latch tail's spread is not held by any row. At the mismatch row's point it r
 
 ## Stop point and Ix cap
 
-At each corner Ix was swept from 0.40 to 0.96 of Itot in steps of 0.02 (`make vco-stop` on commit 89a37dd). The stop point is the lowest Ix at which the ring latched from the bench's start.
+At each corner Ix was swept from 0.40 to 0.96 of Itot in steps of 0.02 (`make vco-stop` on commit 89a37dd, with the diode-connected references of that commit; the sweep was not run again with the replica references). The stop point is the lowest Ix at which the ring latched from the bench's start.
 
 | Corner | Stop point | Last running point below it | f at the cap (0.58 Itot) | Margin to 2.2 GHz | f at Ix = 0 | Margin to 2.6 GHz |
 |---|---|---|---|---|---|---|
@@ -78,30 +195,30 @@ At each corner Ix was swept from 0.40 to 0.96 of Itot in steps of 0.02 (`make vc
 | ff_cold | 0.80 Itot | 0.78, 1.43 GHz | 2.096 GHz | 4.7 % | 4.276 GHz | 64.5 % |
 | ff_hot | 0.74 Itot | 0.72, 1.50 GHz | 1.955 GHz | 11.1 % | 4.238 GHz | 63.0 % |
 
-The frequencies at the cap and at Ix = 0 are from `make vco-corners` (below).
+The frequencies at the cap and at Ix = 0 in this table are from `make vco-corners` on the same commit; the Corners section below has them with the replica references.
 
 Near the stop the ring is bistable. At ss_hot it latched at 0.76 and ran again from 0.78 to 0.84, and at ff_hot it latched at 0.74 and ran again at 0.76, 0.80 and 0.82, so the lowest stopped point is taken. The lowest stop is 0.74 Itot at ff_hot, and the Ix cap is set at 0.58 Itot, 78 % of it. Every point that ran had at least 664 mVpp on stage 1, so no oscillation that was still dying out in the window was counted as running.
 
 ## Corners
 
-`make vco-corners` on commit 89a37dd, Ix = 0 and Ix at the cap (0.58 Itot), 50 fF on OUTP and OUTN:
+`make vco-corners` on commit d78c33f, with the replica references, Ix = 0 and Ix at the cap (0.58 Itot), 50 fF on OUTP and OUTN. The tail currents are in the Replica references section.
 
-| Corner | Ix | f | Margin | Swing OUTP/OUTN | Stage swings 1 / 2 / 3 / 4 | Main tail (set) | Latch tail (set) | Buffer tail (set) | Lowest VDS, main / latch / buffer |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 3.637 GHz | +39.9 % over 2.6 | 613 mVpp | 680 / 683 / 690 / 639 | 338.3 (340.0) µA | 0 | 260.7 (250.0) µA | 313 / 519 / 309 mV |
-| tt | 0.58 | 1.713 GHz | −22.1 % under 2.2 | 818 mVpp | 815 / 808 / 813 / 788 | 149.2 (142.8) µA | 217.3 (197.2) µA | 263.5 (250.0) µA | 355 / 320 / 307 mV |
-| ss_cold | 0 | 2.797 GHz | +7.6 % | 587 mVpp | 702 / 691 / 700 / 651 | 290.0 (313.2) µA | 0 | 199.1 (230.3) µA | 146 / 364 / 140 mV |
-| ss_cold | 0.58 | 1.531 GHz | −30.4 % | 695 mVpp | 704 / 698 / 702 / 679 | 123.6 (131.6) µA | 165.8 (181.7) µA | 201.1 (230.3) µA | 173 / 149 / 138 mV |
-| ss_hot | 0 | 2.958 GHz | +13.8 % | 609 mVpp | 658 / 658 / 666 / 615 | 305.2 (313.0) µA | 0 | 228.2 (230.2) µA | 247 / 458 / 237 mV |
-| ss_hot | 0.58 | 1.403 GHz | −36.2 % | 789 mVpp | 763 / 756 / 760 / 734 | 133.5 (131.5) µA | 190.0 (181.5) µA | 230.8 (230.2) µA | 287 / 248 / 235 mV |
-| ff_cold | 0 | 4.276 GHz | +64.5 % | 628 mVpp | 730 / 733 / 739 / 689 | 378.0 (370.2) µA | 0 | 298.1 (272.2) µA | 378 / 564 / 376 mV |
-| ff_cold | 0.58 | 2.096 GHz | −4.7 % | 840 mVpp | 868 / 860 / 866 / 841 | 167.4 (155.5) µA | 248.2 (214.7) µA | 300.7 (272.2) µA | 414 / 386 / 373 mV |
-| ff_hot | 0 | 4.238 GHz | +63.0 % | 644 mVpp | 719 / 723 / 731 / 678 | 388.1 (371.3) µA | 0 | 321.3 (273.0) µA | 491 / 653 / 480 mV |
-| ff_hot | 0.58 | 1.955 GHz | −11.1 % | 897 mVpp | 890 / 882 / 888 / 862 | 173.6 (156.0) µA | 266.7 (215.4) µA | 324.0 (273.0) µA | 535 / 491 / 476 mV |
+| Corner | Ix | f | Margin | Swing OUTP/OUTN | Stage swings 1 / 2 / 3 / 4 | Lowest VDS, main / latch / buffer |
+|---|---|---|---|---|---|---|
+| tt | 0 | 3.586 GHz | +37.9 % over 2.6 | 581 mVpp | 673 / 676 / 682 / 633 | 314 / 464 / 313 mV |
+| tt | 0.58 | 1.744 GHz | −20.7 % under 2.2 | 754 mVpp | 739 / 733 / 737 / 713 | 361 / 332 / 316 mV |
+| ss_cold | 0 | 2.710 GHz | +4.2 % over 2.6 | 649 mVpp | 722 / 708 / 718 / 667 | 146 / 275 / 135 mV |
+| ss_cold | 0.58 | 1.527 GHz | −30.6 % under 2.2 | 761 mVpp | 728 / 722 / 727 / 701 | 170 / 146 / 132 mV |
+| ss_hot | 0 | 2.893 GHz | +11.3 % over 2.6 | 605 mVpp | 668 / 666 / 675 / 624 | 246 / 396 / 238 mV |
+| ss_hot | 0.58 | 1.426 GHz | −35.2 % under 2.2 | 761 mVpp | 720 / 713 / 718 / 691 | 291 / 256 / 240 mV |
+| ff_cold | 0 | 4.240 GHz | +63.1 % over 2.6 | 571 mVpp | 703 / 705 / 711 / 664 | 382 / 520 / 383 mV |
+| ff_cold | 0.58 | 2.140 GHz | −2.7 % under 2.2 | 745 mVpp | 760 / 754 / 759 / 735 | 422 / 399 / 384 mV |
+| ff_hot | 0 | 4.112 GHz | +58.2 % over 2.6 | 564 mVpp | 698 / 700 / 707 / 659 | 495 / 622 / 492 mV |
+| ff_hot | 0.58 | 2.017 GHz | −8.3 % under 2.2 | 746 mVpp | 748 / 742 / 746 / 722 | 547 / 513 / 496 mV |
 
-The margin is to 2.6 GHz at Ix = 0 and to 2.2 GHz at the cap. Every corner spans 2.2 to 2.6 GHz, the top is tightest at ss_cold (7.6 %) and the bottom at ff_cold (4.7 %). The smallest swing at OUTP/OUTN is 587 mVpp at ss_cold, 47 % over the 400 mVpp limit. At tt the span is 1.713 to 3.637 GHz, a ratio of 2.12, but it sits above the plan's tt target of 1.65 to 3.4 GHz, which the corner margins above replace.
+The margin is to 2.6 GHz at Ix = 0 and to 2.2 GHz at the cap. Every corner spans 2.2 to 2.6 GHz, the top is tightest at ss_cold (4.2 %) and the bottom at ff_cold (2.7 %). The smallest swing at OUTP/OUTN is 564 mVpp at ff_hot, 41 % over the 400 mVpp limit. At tt the span is 1.744 to 3.586 GHz, a ratio of 2.06, above the plan's tt target of 1.65 to 3.4 GHz, which the corner margins replace.
 
-The tail currents show the diode-connected references' error, which the replica references of the next step remove. At ss_cold the main tail runs 7.4 % short and the buffer 13.6 % short, because their drains sit at 140 to 146 mV over a cycle while each reference sits at its own VGS. At ff_hot the latch tail runs 23.8 % high and the buffer 17.7 % high, with their drains near 0.5 V. The ss_cold shortfall costs top-end frequency and buffer swing, and the fast-corner excess costs supply, so neither figure above is final.
+Both margins shrank against the diode-referenced core (`make vco-corners` on commit 89a37dd: 2.797 GHz at ss_cold, Ix = 0, and 2.096 GHz at ff_cold at the cap, 7.6 and 4.7 %). At the top the buffer now carries its set current at ss_cold (221.0 against 199.1 µA), and its larger input capacitance loads stage 4; the main tail there carries 301.6 against 290.0 µA, and the ring's swing grew from 587 to 649 mVpp at OUTP/OUTN. At the bottom the latch tails at ff_cold carry their set current (213.5 against 248.2 µA), so the latch steers less. The bias table of the next step moves the point again and reruns the stop point, the cap and the span.
 
 ## How the point moved
 
@@ -113,6 +230,9 @@ The plan's best known point, as first built (latch and buffer tails at L = 3.2 a
 
 ## Open
 
-- The core has no replica references, bias, V-to-I or enable, and its references are ideal, so no row of the specification is held on it yet (signoff/pending).
-- The tail arrays still exceed the floorplan: tail_mirror_main (8725 µm²), tail_mirror_latch (5922 µm²) and tail_mirror_buffer (2476 µm²) come to 17,123 µm², 1.4 times the 110 × 110 µm that the plan gives the whole VCO, with the main tails' gate area (2632 µm²) fixed by the mismatch row.
-- The top-end margin at ss_cold (7.6 %) is before the replica references, which return about 7 % of main-tail current there, and before extraction, which adds wiring to every node.
+- The reference currents and IBIAS come from the study bench; the core reference, the V-to-I, the cut-off devices and the precharge are not built, so no row of the specification is held on the core yet (signoff/pending).
+- The span's margins at the replica-referenced point are 4.2 % at the top (ss_cold) and 2.7 % at the bottom (ff_cold), before extraction, which adds wiring to every node; the stop point and the Ix cap were not run again with the replica references.
+- At Ix = 0 the latch line cannot turn its tails off: the amplifier's output stops near 50 mV, and the four latch tails carry 1.9 to 13.2 µA each (ff_hot the most), which the supply at the fast corners pays.
+- The amplifiers and offset chains carry 27 to 34 % more than drawn, from the bias diode's low drain voltage; the bias table of the next step takes their measured currents.
+- The loop figures are small-signal; the line's slewing from a discharged start belongs to the precharge.
+- The tail arrays still exceed the floorplan: tail_mirror_main (8725 µm²), tail_mirror_latch (5922 µm²) and tail_mirror_buffer (2476 µm²) come to 17,123 µm², 1.4 times the 110 × 110 µm that the plan gives the whole VCO, with the main tails' gate area (2632 µm²) fixed by the mismatch row, and the replica lines' devices and rppds come on top.
