@@ -41,15 +41,8 @@ def _resistor(cell, nets, name, spec, top, bottom):
 
 
 def replica(line, params):
-    """The replica reference of one tail line.
-
-    The reference device's drain (REF) is the emitter of an npn13G2 whose base sits below VDD by the offset
-    that the chain's current makes across the offset rppd. The reference current enters the collector
-    (IREF), which an rppd ties to VC, the chain's lower tap about 0.3 V below VDD. A symmetrical OTA
-    compares the collector with VC and drives the gate line, so the line settles where the reference
-    device carries the current that enters the collector. ENB high opens the OTA's header and the chain's
-    header, and pulls the base and the line to VSS.
-    """
+    """The replica reference of one tail line: an npn13G2 over the reference drain (REF), its base offset
+    chain, and an OTA that drives the line until the reference device carries the collector's current."""
     devices, resistors = params["devices"], params["lines"][line]
     cell, nets = module({"cell": f"replica_{line}", "ports": REPLICA_PORTS})
     vdd, vss, enb, nbias = nets["VDD"], nets["VSS"], nets["ENB"], nets["NBIAS"]
@@ -70,8 +63,8 @@ def replica(line, params):
     _resistor(cell, nets, "COLLECTOR", resistors["collector"], nets["IREF"], nets["VC"])
 
     # LINE AMPLIFIER
-    # M1 takes the collector and M2 the tap: a rising collector means too little reference current, and
-    # M1's side, mirrored by M3 and M5, raises the line.
+    # A collector above the tap means too little reference current, so the collector's side of the pair
+    # raises the line.
     supply, tail = node("OTA_SUPPLY"), node("OTA_TAIL")
     side_a, side_b, sink = node("OTA_A"), node("OTA_B"), node("OTA_SINK")
     add("MOTA_HEADER", "ota_header", supply, enb, vdd, vdd)

@@ -197,22 +197,24 @@ LOOP_FIGURES = ("tail_error_pct", "offset_mv", "window_mv", "ugf_mhz", "pm_deg",
                 "overshoot_pct", "idd_on_ua", "idd_off_ua")
 
 
-def study_loops(run_root, workers):
-    """Each line's replica loop at every corner: loop gain, the 1 % step and the power-down current."""
+def study_loops(run_root, workers, cap):
+    """Each line's replica loop at every corner: loop gain, the 1 % step and the power-down current. The main
+    line runs at Ix = 0 and at the cap, the latch line at the cap and the buffer line at its one current."""
     params = core.resolve()
     path = netlist(params, run_root / "netlist")
+    points = [("main", 0.0), ("main", cap), ("latch", cap), ("buffer", 0.0)]
     jobs = []
-    for line in bench.LINES:
+    for line, ix in points:
         for name, corner in corners().items():
-            jobs.append({"key": {"line": line, "corner": name}, "deck": bench.line_deck(params, line),
-                         "netlist": str(path), "corner": corner, "folder": str(run_root / f"run_{line}_{name}"),
-                         "params": {}})
+            jobs.append({"key": {"line": line, "ix": ix, "corner": name}, "deck": bench.line_deck(params, line, ix),
+                         "netlist": str(path), "corner": corner,
+                         "folder": str(run_root / f"run_{line}_{ix:g}_{name}"), "params": {}})
     results = run_all(jobs, workers, reader=loop_figures)
     print("REPLICA LOOPS (Tian's loop gain with the line's own tails; 1 % settling of a 1 % step)")
-    print("| Line | Corner | Tail (set) at the reference's VDS | Offset | VDD - collector | UGF | Phase margin | "
+    print("| Line | Ix | Corner | Tail (set) at the reference's VDS | Offset | VDD - collector | UGF | Phase margin | "
           "DC loop gain | 1 % settling | Overshoot | VDD current on / off |")
     for r in results:
-        print(f"| {r['line']} | {r['corner']} | {r['tail_error_pct']:+.2f} % | {r['offset_mv']:.1f} mV | "
+        print(f"| {r['line']} | {r['ix']:g} | {r['corner']} | {r['tail_error_pct']:+.2f} % | {r['offset_mv']:.1f} mV | "
               f"{r['window_mv']:.0f} mV | {r['ugf_mhz']:.1f} MHz | {r['pm_deg']:.0f} deg | {r['t0_db']:.0f} dB | "
               f"{r['settle_ns']:.0f} ns | {r['overshoot_pct']:.1f} % | {r['idd_on_ua']:.1f} / {r['idd_off_ua']:.3f} uA |")
     return results
@@ -305,7 +307,7 @@ def main(argv=None):
         elif args.study == "corners":
             study_corners(run_root, args.jobs, args.cap)
         elif args.study == "loops":
-            study_loops(run_root, args.jobs)
+            study_loops(run_root, args.jobs, args.cap)
         elif args.study == "offsets":
             study_offsets(run_root, args.jobs, args.cap)
         else:
