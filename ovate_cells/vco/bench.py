@@ -17,8 +17,10 @@ STEP_PS = 2
 START_NS = 60               # counting window, after the replica loops have taken up the ring's start
 STOP_NS = 80
 MIN_RISES = 4               # fewer rising crossings in the window is a stopped ring
-FEED_L_UM = 0.5             # the bench's PMOS mirrors that feed the collectors, at IC 3 at tt
-FEED_IC = 3.0
+# The bench's PMOS mirrors that feed the collectors stand for the strong-inversion mirrors of the core
+# reference. At IC 3 their drains loaded the main collector enough to cost the line 10 degrees of margin.
+FEED_L_UM = 0.5
+FEED_IC = 10.0
 LINES = {"main": ("imain", "main_tails", "itot * (1 - ix) / {ratio}"),
          "latch": ("ilatch", "latch_tails", "itot * ix / {ratio}"),
          "buffer": ("ibuf", "buffer_tail", "ibuf / {ratio}")}
