@@ -146,22 +146,22 @@ S3 to S6 and S9 to S12 came from readers who had only the requirements and the p
      - A diode-connected reference sits at VDS = VGS and the tails do not, so the tails ran 10 to 13 % short at ss_cold and up to 21 % over at ff_hot, and the supply reached 2.44 mA at ff_cold.
      - high
      - Every tail reference is a replica whose drain sits at the tail's drain voltage.
-     - The mirror bench's low-VDS row (M2) shows the loss of a plain mirror, 15.3 % at ss_cold on commit 04568a5. ``make vco-corners`` on commit d78c33f runs the core with replica references: every tail within 2 % of its set value at every corner (−1.13 to +1.26 %), against −13.6 to +23.8 % with diode references. The supply bench from VCTRL is not built yet.
+     - The mirror bench's low-VDS row (M2) shows the loss of a plain mirror, 15.3 % at ss_cold on commit 04568a5. ``make vco-corners`` on commit 50be059 runs the core with replica references: every tail within 2 % of its set value at every corner (−1.07 to +1.31 %), against −13.6 to +23.8 % with diode references. The supply bench from VCTRL is not built yet.
    * - S9
      - A follower from the replica's collector to the line leaves no window that works at both ff_hot and ss_cold.
      - high
      - The collector is held about 0.3 V below VDD, and an amplifier referenced to VDD drives the line.
-     - ``make vco-loops`` on commit 9d2d8d2 prints VDD minus the collector at every corner, 351 to 400 mV, and ``make vco-corners`` on commit d78c33f each tail's current against its set value. The tuning and supply benches from VCTRL are not built yet.
+     - ``make vco-loops`` on commit 50be059 prints VDD minus the collector at every corner, 351 to 405 mV, and ``make vco-corners`` on commit 50be059 each tail's current against its set value. The tuning and supply benches from VCTRL are not built yet.
    * - S10
      - Uncompensated, the replica loop rang at 147 MHz and took 281 ns to settle to 1 %.
      - high
      - Each line's loop is compensated from loop-gain runs at every corner with the extracted line.
-     - ``make vco-loops`` on commit 9d2d8d2: a loop-gain run per line at every corner, 53 to 73° of phase margin. The start-up bench and the extracted lines are not built yet.
+     - ``make vco-loops`` on commit 50be059: a loop-gain run per line at every corner, 48 to 75° of phase margin. The start-up bench and the extracted lines are not built yet.
    * - S11
      - With the replica's base at VDD, pulling the collector or the line low when EN is low drew hundreds of µA.
      - high
      - EN switches the replica's base to VSS and opens a header in each line driver.
-     - ``make vco-loops`` on commit 9d2d8d2: with ENB high and no reference current each line's module draws 0.026 µA at ff_hot. The VCO's power-down bench is not built yet.
+     - ``make vco-loops`` on commit 50be059: with ENB high and no reference current each line's module draws 0.026 µA at ff_hot. The VCO's power-down bench is not built yet.
    * - S12
      - At the Ix cap of 0.63 Itot the main tail carries 113 µA at ss_cold, the narrow tail and its reference give 0.89 %, and the subtraction multiplies the references' errors by 2.7 and 1.7.
      - high
@@ -186,17 +186,17 @@ S13 to S15, S21 and S22 came from two studies of our own of the replica at the b
      - With the replica's base at VDD, 10 of 25 tail figures over five corners and Ix at 0 and 0.66 Itot missed 2 %, all low, worst −4.0 %, because over a cycle the tail's drain sits 20 to 60 mV under the switched value.
      - medium
      - The base sits below VDD by an offset that a real element makes, and the operating point converges at every corner.
-     - ``make vco-offsets`` on commit 9d2d8d2: three offset rppds on each line at every corner, Ix at 0 and at the cap. ``make vco-corners`` on commit d78c33f: every tail within 2 % of its set value (−1.13 to +1.26 %). The bench starts each gate line at 0.45 V; the operating point converged at every corner and both Ix points.
+     - ``make vco-offsets`` on commit 50be059: three offset rppds on each line at every corner, Ix at 0 and at the cap. ``make vco-corners`` on commit 50be059: every tail within 2 % of its set value (−1.07 to +1.31 %). The bench starts each gate line at 0.45 V; the operating point converged at every corner and both Ix points.
    * - S14
      - Density-matched replicas at N = 1 on the latch and buffer lines drew 420 to 533 µA and amplifiers of 80 to 87 µA, about 2.45 mA at ff_cold before the core reference and the V-to-I.
      - high
      - The latch and buffer replicas run at 1:8, and the density's VBE difference goes into the base offset. The bias table holds ff_cold to 2.25 mA.
-     - The latch and buffer lines run at 1:8 with offsets of 70 to 74 mV and 75 to 81 mV (``make vco-loops`` on commit 9d2d8d2). ``make vco-corners`` on commit d78c33f prints the supply by branch at tt and ff_cold. The bias table is the next step and is not built yet.
+     - The latch and buffer lines run at 1:8 with offsets of 70 to 74 mV and 75 to 81 mV (``make vco-loops`` on commit 50be059). ``make vco-corners`` on commit 50be059 prints the supply by branch at tt and ff_cold. The bias table is the next step and is not built yet.
    * - S15
      - A symmetrical OTA at 10 µA with 10 kΩ and 5 pF on the collector and 10 pF on the line took 126 to 375 ns to settle to 1 % after a 1 % step, against a line share of 60 ns.
      - high
      - No capacitance on the line beyond the tails' gates; the loop chosen for the line share.
-     - ``make vco-loops`` on commit 9d2d8d2: an rppd from the collector to the chain's tap makes the line the one dominant pole, and with no capacitor added every line settles in 21 to 46 ns with 53 to 73° of margin at every corner. The start-up bench is not built yet.
+     - ``make vco-loops`` on commit 50be059: an rppd from the collector to the chain's tap makes the line the one dominant pole, and with no capacitor added every line settles in 19 to 58 ns with 48 to 75° of margin at every corner, the main line at Ix = 0 and at the cap. The start-up bench is not built yet.
    * - S16
      - A main line above N = 2 takes tail and reference from 0.50 % to 0.65 % (N = 4) or 0.87 % (N = 8) at the mismatch row's point.
      - high
@@ -211,7 +211,7 @@ S13 to S15, S21 and S22 came from two studies of our own of the replica at the b
      - With EN low the base is pulled to VSS while the offset rppd ties it to VDD, about 86 µA at ff_hot.
      - high
      - A header above the offset rppd, with the base pulled down on its own side.
-     - ``make vco-loops`` on commit 9d2d8d2: each line's module draws 0.026 µA at ff_hot with ENB high. The VCO's power-down bench is not built yet.
+     - ``make vco-loops`` on commit 50be059: each line's module draws 0.026 µA at ff_hot with ENB high. The VCO's power-down bench is not built yet.
    * - S19
      - A foot switch under a tail group takes gate voltage from the tails, about 13 % of their current for 10 mV.
      - medium
@@ -221,17 +221,17 @@ S13 to S15, S21 and S22 came from two studies of our own of the replica at the b
      - At 1:8 the latch and buffer loops are about 8 times slower, and three amplifiers at 80 µA would cost 0.22 mA at ff_cold.
      - medium
      - Ratio, amplifier current and compensation are chosen together against the line share and the supply.
-     - ``make vco-loops`` on commit 9d2d8d2: the 1:8 lines settle in 21 to 41 ns with one 16 µA amplifier each, no follower and no boost. The bias table is not built yet.
+     - ``make vco-loops`` on commit 50be059: the 1:8 lines settle in 19 to 41 ns with one amplifier each, drawn for 16 µA, no follower and no boost. The bias table is not built yet.
    * - S21
      - A PTAT base offset left 6 of 70 tail figures outside 2 %, worst +2.8 %.
      - medium
      - The offset is the core reference's temperature-flat current through an rppd, one fixed offset per line.
-     - IBIAS (1/R in the study bench) through an rppd on each line: the offsets vary by 2.1 to 5.3 mV over the five corners (``make vco-loops`` on commit 9d2d8d2), and every tail is within 2 % (``make vco-corners`` on commit d78c33f).
+     - IBIAS (1/R in the study bench) through an rppd on each line: the offsets vary by 2.2 to 5.4 mV over the five corners (``make vco-loops`` on commit 50be059), and every tail is within 2 % (``make vco-corners`` on commit 50be059).
    * - S22
      - Four reference fingers of another width than the tail's ran the latch tails 14 to 20 % high.
      - high
      - Each reference is whole fingers of its tail's finger width and L.
-     - tail_mirror_latch and tail_mirror_buffer draw 4 of 32 whole fingers, and the latch and buffer tails are within 2 % at every corner (``make vco-corners`` on commit d78c33f). The replica-form mirror bench is the next step.
+     - tail_mirror_latch and tail_mirror_buffer draw 4 of 32 whole fingers, and the latch and buffer tails are within 2 % at every corner (``make vco-corners`` on commit 50be059). The replica-form mirror bench is the next step.
 
 Plan cases from the first measurements
 --------------------------------------

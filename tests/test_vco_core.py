@@ -206,10 +206,11 @@ def test_mean_tail_current_against_the_waveform(ring_at_tt):
 
 def test_set_currents_by_hand(ring_at_tt):
     # At tt the 1/R scaling is 1, so each set value is the bench's tt current times the drawn ratio over it.
-    # The bench's PMOS mirror gives its output, near VDD - 0.38 V, 1 to 2 % less than its diode carries.
+    # The bench's PMOS mirror at L = 0.5 um gives its output, near VDD - 0.38 V, 3 to 3.5 % less than its
+    # diode carries.
     result, _ = ring_at_tt
-    assert result["imain_set_ua"] == pytest.approx(bench.ITOT_UA, rel=0.03)
-    assert result["ibuf_set_ua"] == pytest.approx(bench.IBUF_UA, rel=0.03)
+    assert result["imain_set_ua"] == pytest.approx(bench.ITOT_UA, rel=0.05)
+    assert result["ibuf_set_ua"] == pytest.approx(bench.IBUF_UA, rel=0.05)
     assert abs(result["ilatch_set_ua"]) < 0.01
 
 

@@ -45,7 +45,7 @@ A diode-connected reference sits at VDS = VGS while its tails sit at their own d
 | offset chain | PMOS header, offset rppd, chain rppd, NMOS sink from IBIAS | sink 8 µA (4 × 3.09 / 2 µm), header 3.96 / 0.13 µm |
 | offset rppd (main, latch, buffer) | rppd, 0.5 µm wide | 4.45, 12.72 and 13.51 µm: 2.40, 6.60 and 7.00 kΩ |
 | chain rppd | rppd, 0.5 µm wide | 71.11, 59.54 and 54.37 µm |
-| collector rppd | rppd, 0.5 µm wide, from the collector to the chain's tap | 58.8 µm (30 kΩ) on main and latch, 15.48 µm (8 kΩ) on the buffer |
+| collector rppd | rppd, 0.5 µm wide, from the collector to the chain's tap | 74.555 µm (38 kΩ) on main, 58.8 µm (30 kΩ) on latch, 15.48 µm (8 kΩ) on the buffer |
 | line amplifier | symmetrical OTA: NMOS pair, PMOS loads and mirrors, NMOS output mirror, NMOS tail from IBIAS, PMOS header | pair 12.68 / 1 µm (4 µA, IC 0.5), PMOS 9.18 / 1 µm (IC 3), output mirror 2.2 / 1 µm, tail 12.08 / 2 µm (8 µA), header 3.96 / 0.13 µm |
 | power-down | base and line pull-downs, EN inverter | 0.63 / 0.13 µm each |
 | bias | NMOS diode at IBIAS, one quarter of a chain sink | 3.09 / 2 µm |
@@ -57,102 +57,107 @@ How it works, per line:
 - The reference current enters the replica's collector. The replica's emitter is the reference device's drain, and its base sits below VDD by the offset, so the reference device's drain sits one VBE and one offset below VDD, where the tails' drains sit on average over a cycle.
 - The offset chain's current (8 µA at tt, from IBIAS, which the core reference will make as 1/R) flows from VDD through the header, the offset rppd and the chain rppd into the sink. The offset is that current times an rppd of the same kind as the ring loads, so it holds over temperature and resistor corner. On the latch and buffer lines the replica carries one eighth of its pair's current density, and the offset also takes up that density's VBE difference.
 - The chain's lower tap VC sits 0.35 to 0.40 V below VDD. The OTA compares the collector with VC and drives the gate line: a collector above VC means the reference device carries less than the reference current, and the line rises.
-- The collector rppd ties the collector to VC. It makes the collector a node of known resistance, so the line's own gate capacitance is the loop's one dominant pole and no capacitor is added anywhere. The buffer's line carries 2.5 pF against 7 pF on the latch line and 18 pF on the main line, so its collector rppd is 8 kΩ rather than 30 kΩ; at 30 kΩ its phase margin was 9 to 30° and its step took 69 to 156 ns.
+- The collector rppd ties the collector to VC. It makes the collector a node of known resistance, so the line's own gate capacitance is the loop's one dominant pole and no capacitor is added anywhere. The buffer's line carries 2.5 pF against 7 pF on the latch line and 18 pF on the main line, so its collector rppd is 8 kΩ rather than 30 kΩ; at 30 kΩ its phase margin was 9 to 30° and its step took 69 to 156 ns. The main line's is 38 kΩ, because its slowest point is ss_hot at Ix = 0, where the amplifier's and the reference's gm are lowest; at 30 kΩ that point took 73 ns.
 - EN low drives ENB high, which opens the OTA's header and the chain's header and pulls the replica's base and the gate line to VSS. The offset rppd hangs from its header, and the base is pulled down on its own side, so no path from VDD through the resistor remains.
 
 The main line keeps its reference at N = 2, where the Nx = 1 replica carries the Nx = 2 pair's density. The latch and buffer lines run at 1:8, each reference 4 whole fingers of its tail's finger width and L.
 
 ### Loops
 
-`make vco-loops` on commit 9d2d8d2 runs `benches/vco/replica_LINE.sp` for each line at every locked corner: the line's module with its tails' drains following the reference drain, the main line at Ix = 0 (the most current), the latch line at the Ix cap. The loop is broken between the amplifier's output and the line, and Tian's method (a voltage and a current injection at the same break) gives the loop gain. The step is a 1 % step of the reference current; the settling time is the last time one tail's current leaves a band of 1 % of the step around its final value.
+`make vco-loops` on commit 50be059 runs `benches/vco/replica_LINE.sp` for each line at every locked corner: the line's module with its tails' drains following the reference drain, the main line at Ix = 0 (the most current) and at the Ix cap (the least), the latch line at the cap. The loop is broken between the amplifier's output and the line, and Tian's method (a voltage and a current injection at the same break) gives the loop gain. The step is a 1 % step of the reference current; the settling time is the last time one tail's current leaves a band of 1 % of the step around its final value.
 
-| Line | Corner | Offset | VDD − collector | UGF | Phase margin | DC loop gain | 1 % settling | Overshoot |
-|---|---|---|---|---|---|---|---|---|
-| main | tt | 29.6 mV | 391 mV | 13.1 MHz | 65° | 54 dB | 40 ns | 2.3 % |
-| main | ss_cold | 29.0 mV | 375 mV | 15.2 MHz | 64° | 55 dB | 35 ns | 3.0 % |
-| main | ss_hot | 31.0 mV | 382 mV | 9.0 MHz | 70° | 52 dB | 46 ns | 0.0 % |
-| main | ff_cold | 28.9 mV | 400 mV | 19.6 MHz | 59° | 56 dB | 43 ns | 8.0 % |
-| main | ff_hot | 29.4 mV | 399 mV | 10.9 MHz | 68° | 52 dB | 34 ns | 0.3 % |
-| latch | tt | 72.1 mV | 382 mV | 17.9 MHz | 61° | 49 dB | 33 ns | 6.5 % |
-| latch | ss_cold | 69.5 mV | 365 mV | 22.0 MHz | 56° | 52 dB | 40 ns | 11.4 % |
-| latch | ss_hot | 71.9 mV | 375 mV | 12.3 MHz | 67° | 47 dB | 41 ns | 1.7 % |
-| latch | ff_cold | 72.6 mV | 390 mV | 27.2 MHz | 53° | 52 dB | 35 ns | 14.9 % |
-| latch | ff_hot | 73.5 mV | 394 mV | 14.6 MHz | 66° | 44 dB | 37 ns | 2.5 % |
-| buffer | tt | 78.4 mV | 370 mV | 18.4 MHz | 68° | 40 dB | 25 ns | 1.2 % |
-| buffer | ss_cold | 75.2 mV | 351 mV | 22.8 MHz | 65° | 43 dB | 24 ns | 3.6 % |
-| buffer | ss_hot | 78.6 mV | 365 mV | 12.5 MHz | 73° | 38 dB | 33 ns | 0.0 % |
-| buffer | ff_cold | 78.6 mV | 375 mV | 28.5 MHz | 62° | 43 dB | 21 ns | 6.3 % |
-| buffer | ff_hot | 80.5 mV | 384 mV | 15.0 MHz | 72° | 35 dB | 26 ns | 0.0 % |
+| Line | Ix | Corner | Offset | VDD − collector | UGF | Phase margin | DC loop gain | 1 % settling | Overshoot |
+|---|---|---|---|---|---|---|---|---|---|
+| main | 0 | tt | 29.6 mV | 391 mV | 15.6 MHz | 67° | 55 dB | 24 ns | 0.0 % |
+| main | 0 | ss_cold | 29.0 mV | 375 mV | 19.2 MHz | 64° | 57 dB | 25 ns | 2.2 % |
+| main | 0 | ss_hot | 31.0 mV | 382 mV | 10.1 MHz | 74° | 53 dB | 58 ns | 0.0 % |
+| main | 0 | ff_cold | 28.9 mV | 400 mV | 25.0 MHz | 59° | 58 dB | 34 ns | 7.4 % |
+| main | 0 | ff_hot | 29.4 mV | 400 mV | 12.2 MHz | 72° | 53 dB | 46 ns | 0.0 % |
+| main | 0.58 | tt | 29.4 mV | 395 mV | 16.9 MHz | 57° | 55 dB | 50 ns | 9.7 % |
+| main | 0.58 | ss_cold | 28.8 mV | 378 mV | 20.9 MHz | 52° | 57 dB | 45 ns | 15.3 % |
+| main | 0.58 | ss_hot | 30.3 mV | 387 mV | 11.7 MHz | 63° | 53 dB | 47 ns | 3.5 % |
+| main | 0.58 | ff_cold | 28.9 mV | 403 mV | 25.6 MHz | 48° | 57 dB | 47 ns | 19.8 % |
+| main | 0.58 | ff_hot | 29.4 mV | 405 mV | 13.8 MHz | 62° | 52 dB | 41 ns | 4.6 % |
+| latch | 0.58 | tt | 72.1 mV | 382 mV | 18.0 MHz | 64° | 49 dB | 31 ns | 3.9 % |
+| latch | 0.58 | ss_cold | 69.5 mV | 365 mV | 22.7 MHz | 59° | 52 dB | 36 ns | 9.1 % |
+| latch | 0.58 | ss_hot | 71.9 mV | 375 mV | 12.1 MHz | 70° | 47 dB | 30 ns | 0.0 % |
+| latch | 0.58 | ff_cold | 72.6 mV | 390 mV | 28.1 MHz | 55° | 52 dB | 32 ns | 12.4 % |
+| latch | 0.58 | ff_hot | 73.5 mV | 394 mV | 14.4 MHz | 69° | 44 dB | 24 ns | 0.5 % |
+| buffer | 0 | tt | 78.4 mV | 370 mV | 18.4 MHz | 71° | 40 dB | 20 ns | 0.0 % |
+| buffer | 0 | ss_cold | 75.2 mV | 351 mV | 23.3 MHz | 67° | 43 dB | 20 ns | 1.7 % |
+| buffer | 0 | ss_hot | 78.6 mV | 365 mV | 12.3 MHz | 75° | 38 dB | 41 ns | 0.0 % |
+| buffer | 0 | ff_cold | 78.6 mV | 375 mV | 29.1 MHz | 64° | 43 dB | 19 ns | 4.0 % |
+| buffer | 0 | ff_hot | 80.6 mV | 385 mV | 14.8 MHz | 74° | 35 dB | 32 ns | 0.0 % |
 
-Every line settles to 1 % in 21 to 46 ns, inside the start-up budget's line share of 60 ns, with 53 to 73° of phase margin. The choice of ratio, amplifier current and compensation: N = 2 on the main line and 1:8 on the others, one 16 µA amplifier a line (8 µA tail and two 4 µA output branches), and the collector rppd as the loop's gain element. Neither a follower inside the loop nor a bias boost during the precharge is needed for the line's own settling. The slowest line is the main line at ss_hot (46 ns). These are small-signal figures; the precharge of the enable step must bring each line and each collector within the loop's reach, and its slewing is not covered here.
+Every line settles to 1 % in 19 to 58 ns, inside the start-up budget's line share of 60 ns, with 48 to 75° of phase margin. The choice of ratio, amplifier current and compensation: N = 2 on the main line and 1:8 on the others, one 16 µA amplifier a line (8 µA tail and two 4 µA output branches), and the collector rppd as the loop's gain element. Neither a follower inside the loop nor a bias boost during the precharge is needed for the line's own settling. The slowest point is the main line at ss_hot with Ix = 0 (58 ns, 10.1 MHz), and the least margin is the main line at the cap at ff_cold (48°, 19.8 % overshoot); a larger collector rppd would trade one against the other. These are small-signal figures; the precharge of the enable step must bring each line and each collector within the loop's reach, and its slewing is not covered here.
 
-The offsets are flat over temperature, within 2.1 mV on the main line, 4.0 mV on the latch line and 5.3 mV on the buffer line over the five corners, as the design review's S21 asks. Each includes the header's drop and the replica's base current through the offset rppd.
+The offsets are flat over temperature, within 2.2 mV on the main line, 4.0 mV on the latch line and 5.4 mV on the buffer line over the five corners, as the design review's S21 asks. Each includes the header's drop and the replica's base current through the offset rppd.
 
-The step's overshoot against the phase margin is a second reading of the same loops. A two-pole loop with 53, 56, 59, 61, 64 and 70° of margin overshoots by 15.2, 12.3, 9.6, 7.9, 5.5 and 1.4 % in its closed-loop step (damping from the margin, by hand); the lines read 14.9, 11.4, 8.0, 6.5, 3.0 and 0 % at those margins (latch ff_cold, latch ss_cold, main ff_cold, latch tt, main ss_cold, main ss_hot). The measured overshoot sits at or under the two-pole figure, as it does for a loop whose second pole lies further out than a two-pole model's. `tests/test_vco_replica.py` holds the loop-gain measure itself to a two-pole loop with a known gain (tests/cases/measure/two_pole_loop.sp): unity-gain frequency within 1 %, phase margin within 1°, DC gain within 0.1 dB, and the same loop with its feedback turned round reads 180° off.
+The step's overshoot against the phase margin is a second reading of the same loops. A two-pole loop with 48, 52, 55, 57, 59, 64 and 70° of margin overshoots by 20.2, 16.1, 13.3, 11.4, 9.6, 5.5 and 1.4 % in its closed-loop step (damping from the margin, by hand); the lines read 19.8, 15.3, 12.4, 9.7, 9.1 and 7.4, 3.9 and 2.2, and 0 % at those margins (main at the cap ff_cold, main at the cap ss_cold, latch ff_cold, main at the cap tt, latch ss_cold and main ff_cold, latch tt and main ss_cold, latch ss_hot). The measured overshoot sits at or under the two-pole figure, as it does for a loop whose second pole lies further out than a two-pole model's. `tests/test_vco_replica.py` holds the loop-gain measure itself to a two-pole loop with a known gain (tests/cases/measure/two_pole_loop.sp): unity-gain frequency within 1 %, phase margin within 1°, DC gain within 0.1 dB, and the same loop with its feedback turned round reads 180° off.
 
 ### Offsets
 
-`make vco-offsets` on commit 9d2d8d2 ran the core bench at every corner, Ix at 0 and at the cap, with three offset rppds on each line (each set run together, since each line's offset moves only its own tails). It gives each tail's mean current against its set value in percent:
+`make vco-offsets` on commit 50be059 ran the core bench at every corner, Ix at 0 and at the cap, with three offset rppds on each line (each set run together, since each line's offset moves only its own tails). It gives each tail's mean current against its set value in percent:
 
 | Offset rppd main / latch / buffer | Corner | Main, Ix = 0 | Main, cap | Latch, cap | Buffer, Ix = 0 | Buffer, cap |
 |---|---|---|---|---|---|---|
-| 1.80 / 5.80 / 6.30 kΩ | tt | −0.52 % | +0.17 % | −0.56 % | −0.93 % | +0.10 % |
-| 1.80 / 5.80 / 6.30 kΩ | ss_cold | −0.78 % | +0.16 % | −0.16 % | −0.74 % | +0.22 % |
-| 1.80 / 5.80 / 6.30 kΩ | ss_hot | −0.45 % | +0.26 % | −1.20 % | −1.55 % | −0.43 % |
-| 1.80 / 5.80 / 6.30 kΩ | ff_cold | −0.49 % | +0.11 % | +0.29 % | −0.01 % | +0.82 % |
-| 1.80 / 5.80 / 6.30 kΩ | ff_hot | −0.38 % | +0.13 % | −0.56 % | −0.31 % | +0.47 % |
-| 2.40 / 6.60 / 7.00 kΩ | tt | −0.35 % | +0.38 % | −0.08 % | −0.51 % | +0.52 % |
-| 2.40 / 6.60 / 7.00 kΩ | ss_cold | −0.50 % | +0.47 % | +0.50 % | −0.17 % | +0.79 % |
-| 2.40 / 6.60 / 7.00 kΩ | ss_hot | −0.27 % | +0.47 % | −0.72 % | −1.13 % | −0.02 % |
-| 2.40 / 6.60 / 7.00 kΩ | ff_cold | −0.32 % | +0.34 % | +0.80 % | +0.43 % | +1.26 % |
-| 2.40 / 6.60 / 7.00 kΩ | ff_hot | −0.27 % | +0.28 % | −0.20 % | 0.00 % | +0.78 % |
-| 3.00 / 7.40 / 7.70 kΩ | tt | −0.18 % | +0.60 % | +0.41 % | −0.09 % | +0.94 % |
-| 3.00 / 7.40 / 7.70 kΩ | ss_cold | −0.20 % | +0.78 % | +1.15 % | +0.40 % | +1.36 % |
-| 3.00 / 7.40 / 7.70 kΩ | ss_hot | −0.09 % | +0.68 % | −0.24 % | −0.72 % | +0.40 % |
-| 3.00 / 7.40 / 7.70 kΩ | ff_cold | −0.14 % | +0.57 % | +1.30 % | +0.86 % | +1.70 % |
-| 3.00 / 7.40 / 7.70 kΩ | ff_hot | −0.15 % | +0.44 % | +0.16 % | +0.31 % | +1.09 % |
+| 1.80 / 5.80 / 6.30 kΩ | tt | −0.50 % | +0.14 % | −0.52 % | −0.87 % | +0.16 % |
+| 1.80 / 5.80 / 6.30 kΩ | ss_cold | −0.77 % | +0.14 % | −0.13 % | −0.72 % | +0.25 % |
+| 1.80 / 5.80 / 6.30 kΩ | ss_hot | −0.43 % | +0.27 % | −1.18 % | −1.49 % | −0.37 % |
+| 1.80 / 5.80 / 6.30 kΩ | ff_cold | −0.48 % | +0.12 % | +0.32 % | +0.04 % | +0.87 % |
+| 1.80 / 5.80 / 6.30 kΩ | ff_hot | −0.37 % | +0.12 % | −0.52 % | −0.22 % | +0.55 % |
+| 2.40 / 6.60 / 7.00 kΩ | tt | −0.33 % | +0.35 % | −0.04 % | −0.45 % | +0.58 % |
+| 2.40 / 6.60 / 7.00 kΩ | ss_cold | −0.49 % | +0.45 % | +0.52 % | −0.15 % | +0.83 % |
+| 2.40 / 6.60 / 7.00 kΩ | ss_hot | −0.25 % | +0.49 % | −0.70 % | −1.07 % | +0.05 % |
+| 2.40 / 6.60 / 7.00 kΩ | ff_cold | −0.31 % | +0.35 % | +0.82 % | +0.48 % | +1.31 % |
+| 2.40 / 6.60 / 7.00 kΩ | ff_hot | −0.25 % | +0.27 % | −0.17 % | +0.09 % | +0.86 % |
+| 3.00 / 7.40 / 7.70 kΩ | tt | −0.17 % | +0.57 % | +0.44 % | −0.03 % | +1.00 % |
+| 3.00 / 7.40 / 7.70 kΩ | ss_cold | −0.20 % | +0.76 % | +1.18 % | +0.42 % | +1.40 % |
+| 3.00 / 7.40 / 7.70 kΩ | ss_hot | −0.07 % | +0.70 % | −0.21 % | −0.66 % | +0.47 % |
+| 3.00 / 7.40 / 7.70 kΩ | ff_cold | −0.13 % | +0.58 % | +1.33 % | +0.92 % | +1.75 % |
+| 3.00 / 7.40 / 7.70 kΩ | ff_hot | −0.13 % | +0.43 % | +0.19 % | +0.40 % | +1.17 % |
 
-Every figure of the middle row is within ±1.3 %: main −0.50 to +0.47 %, latch −0.72 to +0.80 %, buffer −1.13 to +1.26 %. One fixed offset rppd per line is drawn, the middle row: 2.40 kΩ on the main line, 6.60 kΩ on the latch line and 7.00 kΩ on the buffer line. An earlier run of the same study (before commit 9d2d8d2, with 1.10 to 2.20 kΩ, 4.1 to 5.7 kΩ and 6.4 to 7.8 kΩ) put the middle of each line's spread there.
+Every figure of the middle row is within ±1.4 %: main −0.49 to +0.49 %, latch −0.70 to +0.82 %, buffer −1.07 to +1.31 %. One fixed offset rppd per line is drawn, the middle row: 2.40 kΩ on the main line, 6.60 kΩ on the latch line and 7.00 kΩ on the buffer line. An earlier run of the same study (before commit 9d2d8d2, with 1.10 to 2.20 kΩ, 4.1 to 5.7 kΩ and 6.4 to 7.8 kΩ) put the middle of each line's spread there, and the run on commit 9d2d8d2, before the feed mirrors and the main collector rppd changed, read within 0.09 % of the figures above.
 
 ### Tail currents
 
-`make vco-corners` on commit d78c33f, against the diode-connected references of the previous step (`make vco-corners` on commit 89a37dd). Each figure is one tail's mean current over whole cycles against its set value.
+`make vco-corners` on commit 50be059, against the diode-connected references of the previous step (`make vco-corners` on commit 89a37dd). Each figure is one tail's mean current over whole cycles against its set value.
 
 | Corner | Ix | Main tail (set), replica | Diode | Latch tail (set), replica | Diode | Buffer tail (set), replica | Diode |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 333.9 (335.0) µA, −0.35 % | −0.5 % | 3.5 µA (set 0) | — | 244.0 (245.3) µA, −0.51 % | +4.3 % |
-| tt | 0.58 | 142.8 (142.3) µA, +0.38 % | +4.5 % | 193.8 (194.0) µA, −0.08 % | +10.2 % | 246.6 (245.3) µA, +0.52 % | +5.4 % |
-| ss_cold | 0 | 301.6 (303.1) µA, −0.50 % | −7.4 % | 1.9 µA (set 0) | — | 221.0 (221.4) µA, −0.17 % | −13.6 % |
-| ss_cold | 0.58 | 129.0 (128.4) µA, +0.47 % | −6.1 % | 176.1 (175.3) µA, +0.50 % | −8.8 % | 223.2 (221.4) µA, +0.79 % | −12.7 % |
-| ss_hot | 0 | 307.2 (308.0) µA, −0.27 % | −2.5 % | 4.7 µA (set 0) | — | 223.2 (225.7) µA, −1.13 % | −0.9 % |
-| ss_hot | 0.58 | 131.4 (130.8) µA, +0.47 % | +1.5 % | 177.1 (178.4) µA, −0.72 % | +4.7 % | 225.7 (225.8) µA, −0.02 % | +0.3 % |
-| ff_cold | 0 | 364.9 (366.0) µA, −0.32 % | +2.1 % | 2.5 µA (set 0) | — | 268.7 (267.5) µA, +0.43 % | +9.5 % |
-| ff_cold | 0.58 | 156.0 (155.4) µA, +0.34 % | +7.7 % | 213.5 (211.8) µA, +0.80 % | +15.6 % | 270.9 (267.5) µA, +1.26 % | +10.5 % |
-| ff_hot | 0 | 370.2 (371.2) µA, −0.27 % | +4.5 % | 13.2 µA (set 0) | — | 272.3 (272.3) µA, 0.00 % | +17.7 % |
-| ff_hot | 0.58 | 158.3 (157.8) µA, +0.28 % | +11.3 % | 214.7 (215.1) µA, −0.20 % | +23.8 % | 274.4 (272.3) µA, +0.78 % | +18.7 % |
+| tt | 0 | 328.8 (330.0) µA, −0.33 % | −0.5 % | 3.5 µA (set 0) | — | 240.4 (241.5) µA, −0.45 % | +4.3 % |
+| tt | 0.58 | 140.8 (140.3) µA, +0.35 % | +4.5 % | 191.0 (191.1) µA, −0.04 % | +10.2 % | 242.9 (241.5) µA, +0.58 % | +5.4 % |
+| ss_cold | 0 | 298.6 (300.1) µA, −0.49 % | −7.4 % | 1.9 µA (set 0) | — | 219.0 (219.4) µA, −0.15 % | −13.6 % |
+| ss_cold | 0.58 | 127.6 (127.0) µA, +0.45 % | −6.1 % | 174.5 (173.6) µA, +0.52 % | −8.8 % | 221.2 (219.4) µA, +0.83 % | −12.7 % |
+| ss_hot | 0 | 302.4 (303.1) µA, −0.25 % | −2.5 % | 4.7 µA (set 0) | — | 219.7 (222.1) µA, −1.07 % | −0.9 % |
+| ss_hot | 0.58 | 129.6 (129.0) µA, +0.49 % | +1.5 % | 174.4 (175.6) µA, −0.70 % | +4.7 % | 222.2 (222.1) µA, +0.05 % | +0.3 % |
+| ff_cold | 0 | 359.4 (360.5) µA, −0.31 % | +2.1 % | 2.5 µA (set 0) | — | 264.8 (263.6) µA, +0.48 % | +9.5 % |
+| ff_cold | 0.58 | 153.7 (153.2) µA, +0.35 % | +7.7 % | 210.3 (208.6) µA, +0.82 % | +15.6 % | 267.0 (263.6) µA, +1.31 % | +10.5 % |
+| ff_hot | 0 | 363.1 (364.0) µA, −0.25 % | +4.5 % | 13.2 µA (set 0) | — | 267.1 (266.9) µA, +0.09 % | +17.7 % |
+| ff_hot | 0.58 | 155.7 (155.3) µA, +0.27 % | +11.3 % | 210.6 (211.0) µA, −0.17 % | +23.8 % | 269.2 (266.9) µA, +0.86 % | +18.7 % |
 
-Every tail is within 2 % of its set value at every corner, at Ix = 0 and at the cap. With Ix = 0 the latch line's reference current is zero, and the latch tails still carry 1.9 to 13.2 µA each (ff_hot the most): the amplifier's output cannot pull the line below about 50 mV, and at ff_hot a latch tail at that gate voltage conducts 13 µA. That costs supply at the fast corners and is left for the bias table of the next step.
+Every tail is within 2 % of its set value at every corner, at Ix = 0 and at the cap: main −0.49 to +0.49 %, latch −0.70 to +0.82 %, buffer −1.07 to +1.31 %. With Ix = 0 the latch line's reference current is zero, and the latch tails still carry 1.9 to 13.2 µA each (ff_hot the most): the amplifier's output cannot pull the line below about 50 mV, and at ff_hot a latch tail at that gate voltage conducts 13 µA. That costs supply at the fast corners and is left for the bias table of the next step.
 
 ### Supply by branch
 
-`make vco-corners` on commit d78c33f prints the mean current of each branch over whole cycles, in µA. The ring is four times one main and one latch tail; each replica branch is the current into its collector port; each amplifier and each offset chain is the current through its header; IBIAS is the bias input; the rest is the total less all of these (the replicas' base currents and leakage). The total is VDD's current and the four reference currents. The bench scales every reference as 1/R of an rppd, which gives 1.089 at ff_cold on the ring; the temperature part of the core reference's 1/R factor of 1.117 is not in it.
+`make vco-corners` on commit 50be059 prints the mean current of each branch over whole cycles, in µA. The ring is four times one main and one latch tail; each replica branch is the current into its collector port; each amplifier and each offset chain is the current through its header; IBIAS is the bias input; the rest is the total less all of these (the replicas' base currents and leakage). The total is VDD's current and the four reference currents. The bench scales every reference as 1/R of an rppd, which gives 1.089 at ff_cold on the ring; the temperature part of the core reference's 1/R factor of 1.117 is not in it.
 
 | Corner | Ix | Ring (8 tails) | Buffer tail | Replica main / latch / buffer | Amplifier main / latch / buffer | Offset chain main / latch / buffer | IBIAS | Rest | Total |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 1349.4 | 244.0 | 167.5 / 0.0 / 30.7 | 21.5 / 21.5 / 21.7 | 10.2 / 10.4 / 10.4 | 2.0 | 2.4 | 1.892 mA |
-| tt | 0.58 | 1346.6 | 246.6 | 71.1 / 24.2 / 30.7 | 21.5 / 21.6 / 21.7 | 10.1 / 10.2 / 10.4 | 2.0 | 0.3 | 1.817 mA |
-| ff_cold | 0 | 1469.3 | 268.7 | 183.0 / 0.0 / 33.4 | 25.2 / 25.3 / 25.4 | 11.6 / 11.8 / 11.9 | 2.2 | 2.6 | 2.070 mA |
-| ff_cold | 0.58 | 1477.7 | 270.9 | 77.7 / 26.5 / 33.4 | 25.2 / 25.3 / 25.5 | 11.6 / 11.6 / 11.9 | 2.2 | 0.3 | 2.000 mA |
+| tt | 0 | 1329.3 | 240.4 | 165.0 / 0.0 / 30.2 | 21.5 / 21.5 / 21.7 | 10.2 / 10.4 / 10.4 | 2.0 | 2.3 | 1.865 mA |
+| tt | 0.58 | 1327.0 | 242.9 | 70.1 / 23.9 / 30.2 | 21.5 / 21.6 / 21.7 | 10.1 / 10.2 / 10.5 | 2.0 | 0.3 | 1.792 mA |
+| ff_cold | 0 | 1447.3 | 264.8 | 180.2 / 0.0 / 32.9 | 25.2 / 25.3 / 25.4 | 11.6 / 11.8 / 11.9 | 2.2 | 2.5 | 2.041 mA |
+| ff_cold | 0.58 | 1456.3 | 267.0 | 76.6 / 26.1 / 32.9 | 25.2 / 25.3 / 25.4 | 11.6 / 11.6 / 11.9 | 2.2 | 0.3 | 1.972 mA |
 
-Each amplifier draws 21.5 µA at tt against the 16 µA it is drawn for, and each offset chain 10.2 µA against 8 µA. The bias diode sits at 0.29 V at tt, while the chain sinks' drains sit at 0.81 V and the amplifiers' tails at 0.51 V, and the drain-induced barrier lowering of these L = 2 µm devices in moderate inversion gives 9.98 µA for the 8 µA sink and 10.6 µA for the 8 µA tail (operating point of the main line's bench at tt). The offsets above were set with these currents. Together the replica lines' amplifiers and chains draw 95.6 µA at tt and 111.1 µA at ff_cold, and the VCO core 1.892 mA at tt and 2.070 mA at ff_cold with Ix = 0.
+Each amplifier draws 21.5 µA at tt against the 16 µA it is drawn for, and each offset chain 10.2 µA against 8 µA. The bias diode sits at 0.29 V at tt, while the chain sinks' drains sit at 0.81 V and the amplifiers' tails at 0.51 V, and the drain-induced barrier lowering of these L = 2 µm devices in moderate inversion gives 9.98 µA for the 8 µA sink and 10.6 µA for the 8 µA tail (operating point of the main line's bench at tt). The offsets above were set with these currents. Together the replica lines' amplifiers and chains draw 95.7 µA at tt and 111.2 µA at ff_cold, and the VCO core 1.865 mA at tt and 2.041 mA at ff_cold with Ix = 0.
 
 ### Power-down
 
-With ENB high and no reference current, each line's module draws 0.000 to 0.001 µA from VDD at the cold corners and ss_hot, and 0.026 µA at ff_hot (`make vco-loops` on commit 9d2d8d2), 0.078 µA for the three lines at ff_hot. The tails' own leakage and the cut-off device belong to the enable step.
+With ENB high and no reference current, each line's module draws 0.000 to 0.001 µA from VDD at the cold corners and ss_hot, and 0.026 µA at ff_hot (`make vco-loops` on commit 50be059), 0.078 µA for the three lines at ff_hot. The tails' own leakage and the cut-off device belong to the enable step.
 
 ## Study bench
 
-`benches/vco/vco_core.sp` is typed out by `python -m ovate_cells.vco.bench` from the core's parameters. Each reference current is 1 V over a copy of the ring load, scaled to its tt value (340 µA a stage, 250 µA in the buffer, 2 µA of bias), so Itot·RL holds over the resistor corner and temperature as the VCO's own 1/R reference will make it. The main line gets Itot(1 − ix)/2, the latch line Itot·ix/8 and the buffer line 250 µA/8, where the parameter ix is Ix as a fraction of Itot. Each of the three enters its replica's collector from a PMOS mirror of the bench (L = 0.5 µm, IC 3 at tt) on a supply of its own, which stands for the mirror output that the core reference will drive: an ideal current source there let the operating point settle with the collector above VDD. IBIAS comes from the same scaling. OUTP and OUTN carry 50 fF each.
+`benches/vco/vco_core.sp` is typed out by `python -m ovate_cells.vco.bench` from the core's parameters. Each reference current is 1 V over a copy of the ring load, scaled to its tt value (340 µA a stage, 250 µA in the buffer, 2 µA of bias), so Itot·RL holds over the resistor corner and temperature as the VCO's own 1/R reference will make it. The main line gets Itot(1 − ix)/2, the latch line Itot·ix/8 and the buffer line 250 µA/8, where the parameter ix is Ix as a fraction of Itot. Each of the three enters its replica's collector from a PMOS mirror of the bench (L = 0.5 µm, IC 10 at tt) on a supply of its own, which stands for the strong-inversion mirror output that the core reference will drive. An ideal current source there let the operating point settle with the collector above VDD, and a mirror at IC 3 (137 µm wide for the main line) loaded the main collector enough that the main line at the Ix cap had only 47 to 59° of margin and settled in 57 to 71 ns (`make vco-loops` on commit 25e44fd). IBIAS comes from the same scaling. OUTP and OUTN carry 50 fF each.
 
 The operating point is the balanced ring. ngspice starts it with each gate line at 0.45 V (`.nodeset`) and goes straight to gmin stepping (`.options noopiter`); from zero the first Newton iteration ran into the models' NaN at ff_hot, and a start on the collectors as well failed at tt with Ix = 0. A 50 µA pulse of 100 ps into stage 1's P output starts the ring. The bench counts rising crossings of stage 1's differential output from 60 to 80 ns and prints `f_ghz` from the count over the span between the first and the last crossing. The window starts late because the ring's start moves the tails' drains, which kick the gate lines through the tails' gate-drain capacitance; in a 10 to 30 ns window the main line had not settled back, and the main tail read 3.7 % high at ss_cold. With fewer than four crossings the bench prints `f_ghz = 0` and `stopped = 1` and nothing else, so a latched ring fails a row instead of voiding the run. Over the same whole cycles it prints the differential swing at OUTP/OUTN and at each stage, the mean current of one tail of each group against its set value (the mean current into the line's collector port times the drawn ratio), the lowest drain voltage of each group, and the supply by branch (below).
 
@@ -201,24 +206,24 @@ Near the stop the ring is bistable. At ss_hot it latched at 0.76 and ran again f
 
 ## Corners
 
-`make vco-corners` on commit d78c33f, with the replica references, Ix = 0 and Ix at the cap (0.58 Itot), 50 fF on OUTP and OUTN. The tail currents are in the Replica references section.
+`make vco-corners` on commit 50be059, with the replica references, Ix = 0 and Ix at the cap (0.58 Itot), 50 fF on OUTP and OUTN. The tail currents are in the Replica references section.
 
 | Corner | Ix | f | Margin | Swing OUTP/OUTN | Stage swings 1 / 2 / 3 / 4 | Lowest VDS, main / latch / buffer |
 |---|---|---|---|---|---|---|
-| tt | 0 | 3.586 GHz | +37.9 % over 2.6 | 581 mVpp | 673 / 676 / 682 / 633 | 314 / 464 / 313 mV |
-| tt | 0.58 | 1.744 GHz | −20.7 % under 2.2 | 754 mVpp | 739 / 733 / 737 / 713 | 361 / 332 / 316 mV |
-| ss_cold | 0 | 2.710 GHz | +4.2 % over 2.6 | 649 mVpp | 722 / 708 / 718 / 667 | 146 / 275 / 135 mV |
-| ss_cold | 0.58 | 1.527 GHz | −30.6 % under 2.2 | 761 mVpp | 728 / 722 / 727 / 701 | 170 / 146 / 132 mV |
-| ss_hot | 0 | 2.893 GHz | +11.3 % over 2.6 | 605 mVpp | 668 / 666 / 675 / 624 | 246 / 396 / 238 mV |
-| ss_hot | 0.58 | 1.426 GHz | −35.2 % under 2.2 | 761 mVpp | 720 / 713 / 718 / 691 | 291 / 256 / 240 mV |
-| ff_cold | 0 | 4.240 GHz | +63.1 % over 2.6 | 571 mVpp | 703 / 705 / 711 / 664 | 382 / 520 / 383 mV |
-| ff_cold | 0.58 | 2.140 GHz | −2.7 % under 2.2 | 745 mVpp | 760 / 754 / 759 / 735 | 422 / 399 / 384 mV |
-| ff_hot | 0 | 4.112 GHz | +58.2 % over 2.6 | 564 mVpp | 698 / 700 / 707 / 659 | 495 / 622 / 492 mV |
-| ff_hot | 0.58 | 2.017 GHz | −8.3 % under 2.2 | 746 mVpp | 748 / 742 / 746 / 722 | 547 / 513 / 496 mV |
+| tt | 0 | 3.587 GHz | +38.0 % over 2.6 | 571 mVpp | 662 / 665 / 671 / 623 | 316 / 464 / 315 mV |
+| tt | 0.58 | 1.741 GHz | −20.9 % under 2.2 | 743 mVpp | 728 / 722 / 726 / 702 | 362 / 333 / 317 mV |
+| ss_cold | 0 | 2.724 GHz | +4.8 % over 2.6 | 641 mVpp | 712 / 699 / 708 / 657 | 146 / 275 / 136 mV |
+| ss_cold | 0.58 | 1.525 GHz | −30.7 % under 2.2 | 754 mVpp | 720 / 714 / 719 / 694 | 171 / 147 / 133 mV |
+| ss_hot | 0 | 2.904 GHz | +11.7 % over 2.6 | 593 mVpp | 655 / 654 / 662 / 612 | 247 / 396 / 240 mV |
+| ss_hot | 0.58 | 1.424 GHz | −35.3 % under 2.2 | 749 mVpp | 709 / 703 / 707 / 681 | 292 / 258 / 241 mV |
+| ff_cold | 0 | 4.243 GHz | +63.2 % over 2.6 | 562 mVpp | 691 / 694 / 700 / 653 | 383 / 520 / 385 mV |
+| ff_cold | 0.58 | 2.138 GHz | −2.8 % under 2.2 | 734 mVpp | 749 / 743 / 748 / 724 | 424 / 400 / 386 mV |
+| ff_hot | 0 | 4.112 GHz | +58.2 % over 2.6 | 551 mVpp | 684 / 685 / 693 / 646 | 497 / 622 / 494 mV |
+| ff_hot | 0.58 | 2.015 GHz | −8.4 % under 2.2 | 731 mVpp | 735 / 729 / 733 / 709 | 549 / 515 / 498 mV |
 
-The margin is to 2.6 GHz at Ix = 0 and to 2.2 GHz at the cap. Every corner spans 2.2 to 2.6 GHz, the top is tightest at ss_cold (4.2 %) and the bottom at ff_cold (2.7 %). The smallest swing at OUTP/OUTN is 564 mVpp at ff_hot, 41 % over the 400 mVpp limit. At tt the span is 1.744 to 3.586 GHz, a ratio of 2.06, above the plan's tt target of 1.65 to 3.4 GHz, which the corner margins replace.
+The margin is to 2.6 GHz at Ix = 0 and to 2.2 GHz at the cap. Every corner spans 2.2 to 2.6 GHz, the top is tightest at ss_cold (4.8 %) and the bottom at ff_cold (2.8 %). The smallest swing at OUTP/OUTN is 551 mVpp at ff_hot, 38 % over the 400 mVpp limit. At tt the span is 1.741 to 3.587 GHz, a ratio of 2.06, above the plan's tt target of 1.65 to 3.4 GHz, which the corner margins replace.
 
-Both margins shrank against the diode-referenced core (`make vco-corners` on commit 89a37dd: 2.797 GHz at ss_cold, Ix = 0, and 2.096 GHz at ff_cold at the cap, 7.6 and 4.7 %). At the top the buffer now carries its set current at ss_cold (221.0 against 199.1 µA), and its larger input capacitance loads stage 4; the main tail there carries 301.6 against 290.0 µA, and the ring's swing grew from 587 to 649 mVpp at OUTP/OUTN. At the bottom the latch tails at ff_cold carry their set current (213.5 against 248.2 µA), so the latch steers less. The bias table of the next step moves the point again and reruns the stop point, the cap and the span.
+Both margins shrank against the diode-referenced core (`make vco-corners` on commit 89a37dd: 2.797 GHz at ss_cold, Ix = 0, and 2.096 GHz at ff_cold at the cap, 7.6 and 4.7 %). At the top the buffer now carries its set current at ss_cold (219.0 against 199.1 µA), and its larger input capacitance loads stage 4; the main tail there carries 298.6 against 290.0 µA, and the swing at OUTP/OUTN grew from 587 to 641 mVpp. At the bottom the latch tails at ff_cold carry their set current (210.3 against 248.2 µA), so the latch steers less. The bench's feed mirrors give 2.9 % less than their nominal current at tt (330.0 µA for the main tails' 340 µA), which the set values carry. The bias table of the next step moves the point again and reruns the stop point, the cap and the span.
 
 ## How the point moved
 
@@ -231,7 +236,7 @@ The plan's best known point, as first built (latch and buffer tails at L = 3.2 a
 ## Open
 
 - The reference currents and IBIAS come from the study bench; the core reference, the V-to-I, the cut-off devices and the precharge are not built, so no row of the specification is held on the core yet (signoff/pending).
-- The span's margins at the replica-referenced point are 4.2 % at the top (ss_cold) and 2.7 % at the bottom (ff_cold), before extraction, which adds wiring to every node; the stop point and the Ix cap were not run again with the replica references.
+- The span's margins at the replica-referenced point are 4.8 % at the top (ss_cold) and 2.8 % at the bottom (ff_cold), before extraction, which adds wiring to every node; the stop point and the Ix cap were not run again with the replica references.
 - At Ix = 0 the latch line cannot turn its tails off: the amplifier's output stops near 50 mV, and the four latch tails carry 1.9 to 13.2 µA each (ff_hot the most), which the supply at the fast corners pays.
 - The amplifiers and offset chains carry 27 to 34 % more than drawn, from the bias diode's low drain voltage; the bias table of the next step takes their measured currents.
 - The loop figures are small-signal; the line's slewing from a discharged start belongs to the precharge.
