@@ -56,8 +56,8 @@ How it works, per line:
 
 - The reference current enters the replica's collector. The replica's emitter is the reference device's drain, and its base sits below VDD by the offset, so the reference device's drain sits one VBE and one offset below VDD, where the tails' drains sit on average over a cycle.
 - The offset chain's current (8 µA at tt, from IBIAS, which the core reference will make as 1/R) flows from VDD through the header, the offset rppd and the chain rppd into the sink. The offset is that current times an rppd of the same kind as the ring loads, so it holds over temperature and resistor corner. On the latch and buffer lines the replica carries one eighth of its pair's current density, and the offset also takes up that density's VBE difference.
-- The chain's lower tap VC sits 0.35 to 0.40 V below VDD. The OTA compares the collector with VC and drives the gate line: a collector above VC means the reference device carries less than the reference current, and the line rises.
-- The collector rppd ties the collector to VC. It makes the collector a node of known resistance, so the line's own gate capacitance is the loop's one dominant pole and no capacitor is added anywhere. The buffer's line carries 2.5 pF against 7 pF on the latch line and 18 pF on the main line, so its collector rppd is 8 kΩ rather than 30 kΩ; at 30 kΩ its phase margin was 9 to 30° and its step took 69 to 156 ns. The main line's is 38 kΩ, because its slowest point is ss_hot at Ix = 0, where the amplifier's and the reference's gm are lowest; at 30 kΩ that point took 73 ns.
+- The chain's lower tap VC sits 0.35 to 0.41 V below VDD. The OTA compares the collector with VC and drives the gate line: a collector above VC means the reference device carries less than the reference current, and the line rises.
+- The collector rppd ties the collector to VC. It makes the collector a node of known resistance, so the line's own gate capacitance is the loop's one dominant pole and no capacitor is added anywhere. The buffer's line carries 2.5 pF against 7 pF on the latch line and 18 pF on the main line, so its collector rppd is 8 kΩ rather than 30 kΩ; at 30 kΩ, in a run of the same bench before commit 9d2d8d2, its phase margin was 9 to 30° and its step took 69 to 156 ns. The main line's is 38 kΩ, because its slowest point is ss_hot at Ix = 0, where the amplifier's and the reference's gm are lowest; at 30 kΩ that point took 73 ns in a scratch run of the same bench, not kept, and at 40 kΩ the main line's margin at the cap at ff_cold fell to 46°.
 - EN low drives ENB high, which opens the OTA's header and the chain's header and pulls the replica's base and the gate line to VSS. The offset rppd hangs from its header, and the base is pulled down on its own side, so no path from VDD through the resistor remains.
 
 The main line keeps its reference at N = 2, where the Nx = 1 replica carries the Nx = 2 pair's density. The latch and buffer lines run at 1:8, each reference 4 whole fingers of its tail's finger width and L.
