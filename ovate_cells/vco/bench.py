@@ -6,6 +6,7 @@ from pathlib import Path
 from ..cells.cases import template
 from ..sizing.core import size_mos
 from ..sizing.passives import rppd_resistance
+from .tails import IX_CAP
 
 NAME = "vco_core"
 TEMPLATE = Path(__file__).with_name("vco_core.sp.j2")
@@ -46,7 +47,6 @@ def feed_pmos(current_a):
 
 def line_currents(params):
     """Each line's largest reference current at tt (A): the main line at Ix = 0, the latch line at the cap."""
-    from .tails import IX_CAP
     parts = params["parts"]
     return {"main": ITOT_UA * 1e-6 / _ratio(parts["main_tails"]),
             "latch": ITOT_UA * 1e-6 * IX_CAP / _ratio(parts["latch_tails"]),
@@ -108,7 +108,6 @@ AC_POINTS, AC_START, AC_STOP = 40, "10k", "10g"
 
 def line_deck(params, line, ix=None):
     """The loop-gain, step and power-down bench of one line's replica reference, on the line's own tails."""
-    from .tails import IX_CAP
     parts = params["parts"]
     port, role, gain = LINES[line]
     tails = parts[role]

@@ -9,7 +9,7 @@ make          # builds every netlist, bench and layout from source into build/, 
 make test     # runs pytest on every core and both sign-off runs (signoff/primitives.toml, signoff/vco.toml)
 ```
 
-On a fresh clone these two commands do all the set-up. The first call creates two Python environments: `.venv` from `pyproject.toml`, with the project and its test packages, and `.venv-hdl21` on Python 3.11 from `requirements-hdl21.txt`, with the pinned Hdl21 packages. A later change to either file installs that environment again, and `make distclean` removes both. HOME may be empty. pytest runs one worker per core that make may use (`nproc`, so a `taskset` limit holds), each test file on one worker, and `make test JOBS=1` runs it serially. `.ci/run` checks the system packages and tools, runs `make test` and prints `signoff/pending`. On a clean clone of commit ef0a7ab with an empty HOME, `.ci/run` took 201 s on 8 cores and 352 s on 2 (`taskset -c 0,1`), of which pytest took 97 and 228 s. The VCO core's two ring transients hold one pytest worker for about 90 s. The Ix sweeps and the main-tail trade run outside CI (`make vco-stop` took 11 minutes on 8 cores).
+On a fresh clone these two commands do all the set-up. The first call creates two Python environments: `.venv` from `pyproject.toml`, with the project and its test packages, and `.venv-hdl21` on Python 3.11 from `requirements-hdl21.txt`, with the pinned Hdl21 packages. A later change to either file installs that environment again, and `make distclean` removes both. HOME may be empty. pytest runs one worker per core that make may use (`nproc`, so a `taskset` limit holds), each test file on one worker, and `make test JOBS=1` runs it serially. `.ci/run` checks the system packages and tools, runs `make test` and prints `signoff/pending`. On a clean clone with an empty HOME, `.ci/run` took 414 s on 8 cores (commit 0a71154) and 583 s on 2 (`taskset -c 0,1`, commit 81fddb9, which changes only the VCO note), of which pytest took 291 and 444 s. The VCO core's two ring transients of 80 ns and the operating-point check after them hold one pytest worker for about 290 s, which sets pytest's time on 8 cores. The Ix sweeps and the main-tail trade run outside CI (`make vco-stop` took 11 minutes on 8 cores).
 
 Each sign-off run ends in one verdict line:
 

@@ -93,7 +93,7 @@ Every line settles to 1 % in 19 to 58 ns, inside the start-up budget's line shar
 
 The offsets are flat over temperature, within 2.2 mV on the main line, 4.0 mV on the latch line and 5.4 mV on the buffer line over the five corners, as the design review's S21 asks. Each includes the header's drop and the replica's base current through the offset rppd.
 
-The step's overshoot against the phase margin is a second reading of the same loops. A two-pole loop with 48, 52, 55, 57, 59, 64 and 70° of margin overshoots by 20.2, 16.1, 13.3, 11.4, 9.6, 5.5 and 1.4 % in its closed-loop step (damping from the margin, by hand); the lines read 19.8, 15.3, 12.4, 9.7, 9.1 and 7.4, 3.9 and 2.2, and 0 % at those margins (main at the cap ff_cold, main at the cap ss_cold, latch ff_cold, main at the cap tt, latch ss_cold and main ff_cold, latch tt and main ss_cold, latch ss_hot). The measured overshoot sits at or under the two-pole figure, as it does for a loop whose second pole lies further out than a two-pole model's. `tests/test_vco_replica.py` holds the loop-gain measure itself to a two-pole loop with a known gain (tests/cases/measure/two_pole_loop.sp): unity-gain frequency within 1 %, phase margin within 1°, DC gain within 0.1 dB, and the same loop with its feedback turned round reads 180° off.
+The step's overshoot against the phase margin is a second reading of the same loops. A two-pole loop with 48, 52, 55, 57, 59, 64 and 70° of margin overshoots by 20.2, 16.1, 13.3, 11.4, 9.6, 5.5 and 1.4 % in its closed-loop step (the second-order relations from margin to damping to overshoot); the lines read 19.8, 15.3, 12.4, 9.7, 9.1 and 7.4, 3.9 and 2.2, and 0 % at those margins (main at the cap ff_cold, main at the cap ss_cold, latch ff_cold, main at the cap tt, latch ss_cold and main ff_cold, latch tt and main ss_cold, latch ss_hot). The measured overshoot sits at or under the two-pole figure, as it does for a loop whose second pole lies further out than a two-pole model's. `tests/test_vco_replica.py` holds the loop-gain measure itself to a two-pole loop with a known gain (tests/cases/measure/two_pole_loop.sp): unity-gain frequency within 1 %, phase margin within 1°, DC gain within 0.1 dB, and the same loop with its feedback turned round reads 180° off.
 
 ### Offsets
 
