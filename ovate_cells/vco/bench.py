@@ -39,6 +39,12 @@ def _probes(line, part, output, prefix="xdut."):
     return [f"@n.{prefix}x{line}_line.xtails.xm{output.lower()}_{k}.nsg13_lv_nmos[ids]" for k in range(1, count + 1)]
 
 
+def load_ohm(parts):
+    """One side of the ring load at res_typ, which the 1/R reference currents are scaled by."""
+    load = parts["ring_load"]
+    return rppd_resistance(load["unit_w_um"], load["unit_l_um"]) * load["series"] / load["parallel"]
+
+
 def feed_pmos(current_a):
     """The bench's PMOS for a reference current at tt, as an instance's model and sizes."""
     size = size_mos(current_a, FEED_L_UM, FEED_IC, model="sg13_lv_pmos", section="mos_tt", temp_c=27.0)
@@ -73,7 +79,7 @@ def deck(params, wrdata=None):
     parts = params["parts"]
     stages = list(range(1, params["stages"] + 1))
     load = parts["ring_load"]
-    rl_ohm = rppd_resistance(load["unit_w_um"], load["unit_l_um"]) * load["series"] / load["parallel"]
+    rl_ohm = load_ohm(parts)
 
     tails, probes = [], []
     for name, role, meter, line in (("imain", "main_tails", "vimain", "main"),
@@ -101,6 +107,7 @@ def deck(params, wrdata=None):
 LINE_TEMPLATE = Path(__file__).with_name("replica_line.sp.j2")
 LINE_IX = {"main": 0.0, "latch": None, "buffer": 0.0}     # None: the latch line at the Ix cap
 STEP_AT_NS = 20
+STEP = 0.01                 # reference-current step, as a fraction
 LINE_TRAN_STOP_NS = 520
 LINE_TRAN_STEP_NS = 0.5
 AC_POINTS, AC_START, AC_STOP = 40, "10k", "10g"
@@ -115,9 +122,8 @@ def line_deck(params, line, ix=None):
     if ix is None:
         ix = IX_CAP if LINE_IX[line] is None else LINE_IX[line]
     load = parts["ring_load"]
-    rl_ohm = rppd_resistance(load["unit_w_um"], load["unit_l_um"]) * load["series"] / load["parallel"]
+    rl_ohm = load_ohm(parts)
     bias = params["replica"]["devices"]["bias_ref"]
-    units = tails["units"]["OUT1"]
     return template(LINE_TEMPLATE.name, LINE_TEMPLATE.parent).render(
         line=line, itot_ua=f"{ITOT_UA:g}", ibuf_ua=f"{IBUF_UA:g}", ix=f"{ix:g}", rl_ohm=f"{rl_ohm:.6g}",
         ibias_ua=f"{bias['id_ua']:g}", step_at_ns=STEP_AT_NS, sense_units=list(range(1, load["series"] + 1)),
@@ -127,7 +133,7 @@ def line_deck(params, line, ix=None):
         drains=[f"d{k}" for k in range(1, len(outputs) + 1)],
         line_start=f"{LINE_START_V:g}", ratio=f"{_ratio(tails):.6g}",
         probes=_probes(line, tails, "OUT1", prefix=""),
-        ac_points=AC_POINTS, ac_start=AC_START, ac_stop=AC_STOP, step_pct=1, tran_step_ns=LINE_TRAN_STEP_NS,
+        ac_points=AC_POINTS, ac_start=AC_START, ac_stop=AC_STOP, step=f"{STEP:g}", step_pct=f"{STEP * 100:g}", tran_step_ns=LINE_TRAN_STEP_NS,
         tran_stop_ns=LINE_TRAN_STOP_NS)
 
 

@@ -117,8 +117,9 @@ def run_all(jobs, workers, reader=None):
     return results
 
 
-def job(key, params, netlist_path, corner, folder, **values):
-    return {"key": key, "deck": bench.deck(params), "netlist": str(netlist_path), "corner": corner,
+def job(key, params, netlist_path, corner, folder, deck=None, **values):
+    """One run of a deck (the core bench unless given) at a corner, with some of its .param lines set."""
+    return {"key": key, "deck": deck or bench.deck(params), "netlist": str(netlist_path), "corner": corner,
             "folder": str(folder), "params": values}
 
 
@@ -206,9 +207,8 @@ def study_loops(run_root, workers, cap):
     jobs = []
     for line, ix in points:
         for name, corner in corners().items():
-            jobs.append({"key": {"line": line, "ix": ix, "corner": name}, "deck": bench.line_deck(params, line, ix),
-                         "netlist": str(path), "corner": corner,
-                         "folder": str(run_root / f"run_{line}_{ix:g}_{name}"), "params": {}})
+            jobs.append(job({"line": line, "ix": ix, "corner": name}, params, path, corner,
+                            run_root / f"run_{line}_{ix:g}_{name}", deck=bench.line_deck(params, line, ix)))
     results = run_all(jobs, workers, reader=loop_figures)
     print("REPLICA LOOPS (Tian's loop gain with the line's own tails; 1 % settling of a 1 % step)")
     print("| Line | Ix | Corner | Tail (set) at the reference's VDS | Offset | VDD - collector | UGF | Phase margin | "
