@@ -113,7 +113,7 @@ The cascoded mirror is built like the tail mirror from equal units, with a casco
 | cascode_mirror_ix | nmos | 96.5 µA | 17.52 µm, 10 µm, IC 40 | 14.3 µm, 0.5 µm, IC 3 | lv_branch | mos_ss, −40 °C |
 | cascode_mirror_s | nmos | 20 µA (1:2) | 6.47 µm, 2 µm, IC 2 | 3.36 µm, 1 µm, IC 2 | stacked_diode | mos_tt, 27 °C |
 
-cascode_mirror_itot and cascode_mirror_ix are the V-to-I's Itot and Ix mirrors from the VCO's sizing table. A stacked-diode bias would need about VGS + VDSAT, near 1.1 V at ss and −40 °C, from a 1.08 V supply, so both take the low-voltage branch. At that corner the Itot mirror's ICASC node sits only 0.12 V above ground, which the circuit that feeds it must allow for.
+cascode_mirror_itot and cascode_mirror_ix are the V-to-I's Itot and Ix mirrors from the VCO's sizing table. Fed directly from such a cascoded output, the VCO's main line keeps little phase margin at the fast cold corners (VCO note, Loops). A stacked-diode bias would need about VGS + VDSAT, near 1.1 V at ss and −40 °C, from a 1.08 V supply, so both take the low-voltage branch. At that corner the Itot mirror's ICASC node sits only 0.12 V above ground, which the circuit that feeds it must allow for.
 
 The bench (`benches/cascode_mirror.sp`) feeds each reference its design current and holds the outputs at two voltages from the rail, the lowest that keeps the cascode saturated plus 0.1 V, and 0.1 V from the far supply. It prints the largest current error against the drawn ratio and the smallest output resistance (from the real part of a 1 Hz AC run) at each voltage, over all cells. `signoff sim signoff/primitives.toml cascode_mirror --schematic` on commit 51ca0e5 gave:
 

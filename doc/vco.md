@@ -89,6 +89,8 @@ The main line keeps its reference at N = 2, where the Nx = 1 replica carries the
 | buffer | 0 | ff_cold | 78.6 mV | 375 mV | 29.1 MHz | 64° | 43 dB | 19 ns | 4.0 % |
 | buffer | 0 | ff_hot | 80.6 mV | 385 mV | 14.8 MHz | 74° | 35 dB | 32 ns | 0.0 % |
 
+These margins hold with the bench's PMOS feed mirror, whose output resistance lies across the collector rppd. A feed of higher output resistance lowers them: from cascode_mirror_itot the main line keeps little margin at the fast cold corners, and from an ideal current source it has none left there. The main line's feed must therefore keep an output resistance like this mirror's.
+
 Every line settles to 1 % in 19 to 58 ns, inside the start-up budget's line share of 60 ns, with 48 to 75° of phase margin. The choice of ratio, amplifier current and compensation: N = 2 on the main line and 1:8 on the others, one 16 µA amplifier a line (8 µA tail and two 4 µA output branches), and the collector rppd as the loop's gain element. Neither a follower inside the loop nor a bias boost during the precharge is needed for the line's own settling. The slowest point is the main line at ss_hot with Ix = 0 (58 ns, 10.1 MHz), and the least margin is the main line at the cap at ff_cold (48°, 19.8 % overshoot); a larger collector rppd would trade one against the other. These are small-signal figures; the precharge of the enable step must bring each line and each collector within the loop's reach, and its slewing is not covered here.
 
 The offsets are flat over temperature, within 2.2 mV on the main line, 4.0 mV on the latch line and 5.4 mV on the buffer line over the five corners, as the design review's S21 asks. Each includes the header's drop and the replica's base current through the offset rppd.
@@ -221,7 +223,7 @@ Near the stop the ring is bistable. At ss_hot it latched at 0.76 and ran again f
 | ff_hot | 0 | 4.112 GHz | +58.2 % over 2.6 | 551 mVpp | 684 / 685 / 693 / 646 | 497 / 622 / 494 mV |
 | ff_hot | 0.58 | 2.015 GHz | −8.4 % under 2.2 | 731 mVpp | 735 / 729 / 733 / 709 | 549 / 515 / 498 mV |
 
-The margin is to 2.6 GHz at Ix = 0 and to 2.2 GHz at the cap. Every corner spans 2.2 to 2.6 GHz, the top is tightest at ss_cold (4.8 %) and the bottom at ff_cold (2.8 %). The smallest swing at OUTP/OUTN is 551 mVpp at ff_hot, 38 % over the 400 mVpp limit. At tt the span is 1.741 to 3.587 GHz, a ratio of 2.06, above the plan's tt target of 1.65 to 3.4 GHz, which the corner margins replace.
+The margin is to 2.6 GHz at Ix = 0 and to 2.2 GHz at the cap. Every corner spans 2.2 to 2.6 GHz, the top is tightest at ss_cold (4.8 %) and the bottom at ff_cold (2.8 %). These are figures on the primitives' schematics. With the primitives' extracted netlists in the core, the top end fails 2.6 GHz at ss_cold and ss_hot. The smallest swing at OUTP/OUTN is 551 mVpp at ff_hot, 38 % over the 400 mVpp limit. At tt the span is 1.741 to 3.587 GHz, a ratio of 2.06, above the plan's tt target of 1.65 to 3.4 GHz, which the corner margins replace.
 
 Both margins shrank against the diode-referenced core (`make vco-corners` on commit 89a37dd: 2.797 GHz at ss_cold, Ix = 0, and 2.096 GHz at ff_cold at the cap, 7.6 and 4.7 %). At the top the buffer now carries its set current at ss_cold (219.0 against 199.1 µA), and its larger input capacitance loads stage 4; the main tail there carries 298.6 against 290.0 µA, and the swing at OUTP/OUTN grew from 587 to 641 mVpp. At the bottom the latch tails at ff_cold carry their set current (210.3 against 248.2 µA), so the latch steers less. The bench's feed mirrors give 2.9 % less than their nominal current at tt (330.0 µA for the main tails' 340 µA), which the set values carry. The bias table of the next step moves the point again and reruns the stop point, the cap and the span.
 
@@ -236,7 +238,7 @@ The plan's best known point, as first built (latch and buffer tails at L = 3.2 a
 ## Open
 
 - The reference currents and IBIAS come from the study bench; the core reference, the V-to-I, the cut-off devices and the precharge are not built, so no row of the specification is held on the core yet (signoff/pending).
-- The span's margins at the replica-referenced point are 4.8 % at the top (ss_cold) and 2.8 % at the bottom (ff_cold), before extraction, which adds wiring to every node; the stop point and the Ix cap were not run again with the replica references.
+- The span's margins at the replica-referenced point are 4.8 % at the top (ss_cold) and 2.8 % at the bottom (ff_cold), on the primitives' schematics; with their extracted netlists in the core the top end already fails 2.6 GHz at ss_cold and ss_hot. The stop point and the Ix cap were not run again with the replica references.
 - At Ix = 0 the latch line cannot turn its tails off: the amplifier's output stops near 50 mV, and the four latch tails carry 1.9 to 13.2 µA each (ff_hot the most), which the supply at the fast corners pays.
 - The amplifiers and offset chains carry 27 to 34 % more than drawn, from the bias diode's low drain voltage; the bias table of the next step takes their measured currents.
 - The loop figures are small-signal; the line's slewing from a discharged start belongs to the precharge.
